@@ -1,0 +1,44 @@
+# keisense: `make` builds every layout and netlist, `make test` runs the tests and the sign-off.
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all views test pytest signoff pending clean
+
+all: views
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+views: $(VENV)/installed
+	$(VPY) -m keisense all --out build
+
+test: views
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory pytest || exit 1; \
+	echo "pytest took $$(( $$(date +%s) - start )) s"; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pytest: $(VENV)/installed
+	$(VPY) -m pytest -q
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

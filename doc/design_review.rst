@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Three reviewers who had no part in it each
+looked for one kind of failure: normal operation, limits and mode changes, and the budgets.
+They worked cases by hand and with changed copies of the feasibility decks (schematic only),
+and reported only faults they could show. A second review of the plan later added three cases
+(S1 to S3), found by reading alone. The plan was changed for every finding and no limit was
+eased.
+
+The table keeps each finding with the test or run that covers it. A row whose test belongs to
+a later part names that part and stays open, and the pending list carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - change to the design
+     - covered by
+   * - R1
+     - An ABBA pair with one finger a letter gives device A both end drains and both dummies.
+       In the StrongARM that imbalance alone made 22 to 33 mV of systematic offset at tt,
+       ss_hot and ff_cold, so offset_3sigma fails on a clean design and the W-halved fault
+       cannot turn a pass into a fail.
+     - serious
+     - Each letter is a source-drain-source pair (A A B B B B A A, nf a multiple of 4) with
+       sources at both ends and shorted dummies. The rule check compares drain area,
+       perimeter and gate-edge count of the two halves. The reference pair has four fingers
+       a side.
+     - Open. Rule-check tests with an asymmetric pair (ABBA pair and rule check parts), and
+       offset_3sigma after extraction (sense amplifier).
+   * - R2
+     - The offset budget left out the latch NMOS. A 10 mV shift of it referred as 21 mV at
+       the input, because the input pair integrates with a gain near 0.5 at VDD. Monte Carlo
+       runs gave 15 to 33 mV from that pair against 5 to 8 mV from the input pair.
+     - serious
+     - The budget carries every device group times its measured referral gain. The study
+       raises the integration gain and sizes the latch NMOS, with per-group runs at tt and a
+       cold corner. A lower bitline level is one lever (5.5 mV instead of 21.2 mV at 0.8 V).
+     - Open. Per-group table of the topology study, and offset_sigma.
+   * - R3
+     - The isolated candidate misses 400 ps. Measured to Q as the row defines it, it took
+       329 to 392 ps at tt and 418 to 500 ps at ss_cold, a corner the study had left out.
+     - serious
+     - Every candidate runs at all nine locked corners and is ranked by its worst.
+     - Open. Topology study table at nine corners.
+   * - R4
+     - On the SAE falling edge the isolation switches closed while the gates sat at 0.51 to
+       0.56 V, and the bitlines fell 38 to 41 mV, twice the kickback limit. A restore device
+       left on through precharge also leaked the bitline difference away.
+     - serious
+     - A restore pulse from the SAE falling edge ends before the switches close. The
+       switches run on the OR of SAE and a signal delayed past the pulse, and a bench checks
+       the order of the edges.
+     - Open. Edge-order bench at every corner, and the kickback row. See also S2.
+   * - R5
+     - Eight rows make about 5 fF of bitline. A sense amplifier that meets 20 mV at 100 fF
+       kicks a 5 fF line by about 0.3 V, and 6 sigma develops in about 10 ps, so the margin
+       row says nothing.
+     - serious
+     - Every column bench loads each bitline to 100 fF with lumped bench capacitors and
+       times SAE against that load.
+     - Open. Column pattern and read benches.
+   * - R6
+     - Snapping a finger to the 5 nm grid made the GDS width differ from the SPICE width by
+       1.5 % (w 0.65, nf 4), past the LVS tolerance, and 0.165 um fingers cannot be drawn by
+       the kit's PCells.
+     - serious
+     - The device record rounds the finger first and writes w = nf times the finger to both
+       views. A finger under 0.3 um must be a multiple of 10 nm, and any other is refused.
+     - tests/test_views.py (an off-grid width read back from the drawn gates and from the
+       SPICE), tests/test_parameters.py (w 0.652 in four fingers and w 0.33 in two are
+       refused), and LVS of the primitive grid in ``signoff run signoff/primitives.toml``.
+       The comparison with the kit's PCells is still open.
+   * - R7
+     - Sixteen cycles cannot hold 64 accesses, and reading each bit right after its write
+       misses the disturb of a half-selected neighbour by a later write.
+     - minor
+     - All writes of a pattern come before all reads, checkerboard and then inverse, 64
+       cycles.
+     - Open. Column pattern bench. See also S3.
+   * - R8
+     - The W-halved fault moves the offset to about 179 mV, out of a bracket sized for
+       10 mV, and a bisection that leaves its bracket voids the run, which is no catch.
+     - minor
+     - The bisection spans plus and minus 300 mV, and a flag figure fails its row at the
+       bracket's edge.
+     - Open. Offset bench test with the fault patch.
+   * - R9
+     - Energy is over budget before wiring. The direct circuit with a two-inverter SAE
+       buffer, output inverters on 5 fF and the bench's SAE inverter took 84 fJ at tt and
+       91 fJ at ff_hot.
+     - serious
+     - Each part of the block gets an energy budget at ff_hot with a wiring allowance, and
+       the SAE buffer is a study result.
+     - Open. Energy table of the topology study, and the energy row.
+   * - R10
+     - The rings and their clearances leave about 29 um2 of a 60 um2 square for devices and
+       wiring, and the feasibility devices alone take about 31 um2.
+     - serious
+     - One p+ ring around the block with an n-well tap strip, each input device stacked with
+       its latch NMOS on the shared drain, and the floorplan drawn in the study.
+     - Open. Floorplan of the topology study, and the area row.
+   * - R11
+     - The offset Monte Carlo fills the CI stage: 120 runs, again for the W-halved fault, of
+       14 full 2 ns decisions each, take about 18 minutes on 2 cores.
+     - serious
+     - Decisions start from precharged initial conditions with 0.6 ns windows, 13 decisions
+       reach 0.1 mV, and the stage budget comes from a timed run with every fault on 2 cores.
+     - Open. The timed CI run of each sense amplifier part.
+   * - N1
+     - A locked lock folder without a pending file was said to force an empty pending list.
+     - not a fault
+     - None needed. signoff compares the pending list only where one is locked, and ignores
+       rows of a configuration that does not exist yet, which CI still prints.
+     - The CI runs of the primitive grid, which printed the unbuilt blocks' rows and passed.
+   * - S1
+     - A bitline precharged to VDD - Vth by an NMOS keeps charging while the chip idles in
+       precharge, because the device never fully cuts off. With 1 um / 0.13 um and 100 fF it
+       rose from 0.69 V at 1 ns to 0.99 V after 1 us at tt and 125 C, and to 1.04 V at ff
+       (doc/studies/precharge_idle.sh). The latch NMOS refers several times more strongly
+       at 1.0 V than at 0.8 V, so the first read after idle has a larger offset than a bench
+       with ideal 0.8 V sources sees.
+     - serious
+     - The offset, decision and column benches run at the lowest and the highest bitline
+       level that the real precharge circuit reaches at each corner, long idle included, or
+       the level is held by a circuit with a defined DC level.
+     - Open. Offset and decision benches (sense amplifier), column benches.
+   * - S2
+     - If the isolation switches close only after the kickback window (200 ps after SAE
+       falls), gates restored to 1.2 V and reconnected to 0.8 V bitlines lift them by about
+       0.4 x 5.7 / 105.7 = 22 mV, which the row never sees. An NMOS precharge cannot pull the
+       lines back down, so repeated reads pump them up. This follows from the plan's own
+       figures and was not simulated, as the isolated circuit does not exist yet.
+     - serious
+     - The gates are restored to the bitline precharge level, not to VDD. The edge-order
+       bench fails unless the switches have closed and the floating bitlines have settled
+       within 200 ps of SAE falling, at every corner.
+     - Open. Edge-order bench and kickback row (sense amplifier).
+   * - S3
+     - The pattern test writes each row in address order in both passes, so a control fault
+       that also writes column 1 whenever column 0 is written is repaired by the next write
+       every time, and pattern_errors stays 0. A half-selected cell of column 1 flipped by a
+       column 0 write hides in the same way. This holds by reasoning alone.
+     - serious
+     - The inverse pass runs in reverse address order, so that each column is once the
+       neighbour written earlier. The test keeps 64 cycles and the row's definition.
+     - Open. Column pattern bench.

@@ -1,0 +1,247 @@
+"""Cells, device records and the GDS and SPICE writers."""
+
+import datetime
+import math
+import os
+from dataclasses import dataclass, field
+
+import gdstk
+
+from keisense import tech
+
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+
+def format_um(value):
+    """A length in um as a SPICE value, for example 0.13 -> 0.13u."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def name_um(value):
+    """A length for a cell name, for example 2.0 -> 2u, 0.13 -> 130n."""
+    nanometres = round(value * 1000)
+    if nanometres % 1000 == 0:
+        return f"{nanometres // 1000}u"
+    return f"{nanometres}n"
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit transistor. w is the total width over all fingers, as in the kit's models."""
+
+    model: str
+    finger: float
+    l: float
+    nf: int
+    m: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def w(self):
+        return round(self.nf * self.finger, 4)
+
+    def spice(self, name):
+        return (f"X{name} {self.d} {self.g} {self.s} {self.b} {self.model} "
+                f"w={format_um(self.w)} l={format_um(self.l)} ng={self.nf} m={self.m}")
+
+
+def make_device(kind, w, l, nf, m, nets, kit=tech.KIT):
+    """Check and snap a device's sizes before either view is drawn.
+
+    The finger width is rounded to the grid first and the total width becomes nf times
+    that finger, so the GDS and the SPICE carry the same number.
+    """
+    tech.check_kit(kit)
+    if kind not in tech.MODELS:
+        raise ValueError(f"unknown device kind {kind!r}: use one of {sorted(tech.MODELS)}")
+    if not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf must be a whole number of at least 1, not {nf!r}")
+    if not isinstance(m, int) or m < 1:
+        raise ValueError(f"m must be a whole number of at least 1, not {m!r}")
+    if not tech.MIN_LENGTH - 1e-9 <= l <= tech.MAX_LENGTH:
+        raise ValueError(f"l = {l} um is outside {tech.MIN_LENGTH} to {tech.MAX_LENGTH} um")
+    if not tech.on_grid(l):
+        raise ValueError(f"l = {l} um is not on the {tech.GRID} um grid")
+    finger = tech.snap(w / nf)
+    if not tech.MIN_FINGER - 1e-9 <= finger <= tech.MAX_FINGER:
+        raise ValueError(f"finger width {finger} um (w = {w} um over {nf} fingers) is outside "
+                         f"{tech.MIN_FINGER} to {tech.MAX_FINGER} um")
+    if finger < tech.NARROW_FINGER - 1e-9:
+        steps = finger / tech.NARROW_STEP
+        if abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"finger width {finger} um is under {tech.NARROW_FINGER} um and not a "
+                             f"multiple of {tech.NARROW_STEP * 1000:.0f} nm, which the kit cannot contact")
+    d, g, s, b = nets
+    return Device(tech.MODELS[kind], finger, tech.snap(l), nf, m, d, g, s, b)
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    layer: str
+    box: tuple
+
+
+@dataclass
+class Placement:
+    cell: "Cell"
+    origin: tuple
+    nets: dict
+
+
+@dataclass
+class Cell:
+    name: str
+    gds: gdstk.Cell = None
+    devices: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    placements: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.gds is None:
+            self.gds = gdstk.Cell(self.name)
+
+    # drawing
+
+    def rect(self, layer, x0, y0, x1, y1):
+        """Draw a rectangle, every edge snapped to the grid."""
+        x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
+        y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
+        if x1 - x0 < tech.GRID / 2 or y1 - y0 < tech.GRID / 2:
+            raise ValueError(f"{self.name}: empty {layer} rectangle at ({x0}, {y0})")
+        number, datatype = tech.LAYERS[layer]
+        self.gds.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def polygon(self, layer, polygon):
+        number, datatype = tech.LAYERS[layer]
+        points = [(tech.snap(x), tech.snap(y)) for x, y in polygon.points]
+        self.gds.add(gdstk.Polygon(points, layer=number, datatype=datatype))
+
+    def place(self, cell, x=0.0, y=0.0, nets=None):
+        """Place a subcell. nets maps its port names to nets of this cell."""
+        nets = dict(nets or {})
+        names = {port.name for port in cell.ports}
+        unknown = set(nets) - names
+        if unknown:
+            raise ValueError(f"{self.name}: {cell.name} has no port {sorted(unknown)}")
+        origin = (tech.snap(x), tech.snap(y))
+        self.gds.add(gdstk.Reference(cell.gds, origin))
+        self.placements.append(Placement(cell, origin, nets))
+        return origin
+
+    def add_port(self, name, layer, box, direction="inout"):
+        if any(port.name == name for port in self.ports):
+            raise ValueError(f"{self.name}: port {name} given twice")
+        if box is not None:
+            box = tuple(tech.snap(value) for value in box)
+        self.ports.append(Port(name, direction, layer, box))
+
+    def port(self, name):
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise KeyError(f"{self.name} has no port {name}")
+
+    def bbox(self):
+        box = self.gds.bounding_box()
+        if box is None:
+            raise ValueError(f"{self.name} is empty")
+        (x0, y0), (x1, y1) = box
+        return (tech.snap(x0), tech.snap(y0), tech.snap(x1), tech.snap(y1))
+
+    def area(self):
+        x0, y0, x1, y1 = self.bbox()
+        return (x1 - x0) * (y1 - y0)
+
+    # netlist
+
+    def has_devices(self):
+        return bool(self.devices) or any(p.cell.has_devices() for p in self.placements)
+
+    def subcircuits(self):
+        """This cell's subcircuit and those it instantiates, each once, callees first."""
+        seen = {}
+        self._collect(seen)
+        return list(seen.values())
+
+    def _collect(self, seen):
+        for placement in self.placements:
+            if placement.cell.has_devices():
+                placement.cell._collect(seen)
+        if self.name not in seen:
+            seen[self.name] = self._subckt()
+
+    def _subckt(self):
+        lines = [f".subckt {self.name} {' '.join(port.name for port in self.ports)}"]
+        for index, device in enumerate(self.devices, start=1):
+            lines.append(device.spice(f"M{index}"))
+        count = 0
+        for placement in self.placements:
+            sub = placement.cell
+            if not sub.has_devices():
+                continue
+            count += 1
+            missing = [port.name for port in sub.ports if port.name not in placement.nets]
+            if missing:
+                raise ValueError(f"{self.name}: ports {missing} of {sub.name} are not connected")
+            pins = " ".join(placement.nets[port.name] for port in sub.ports)
+            lines.append(f"X{count} {pins} {sub.name}")
+        lines.append(".ends")
+        return "\n".join(lines)
+
+    def spice(self):
+        head = f"* {self.name}: written by keisense from its device records\n"
+        return head + "\n\n".join(self.subcircuits()) + "\n"
+
+    # files
+
+    def labelled_gds(self):
+        """The top cell with a pin shape and a text for every port.
+
+        Labels go in the top cell only, because the sign-off LVS reads them there and a
+        label left in a subcell would name a net of the parent.
+        """
+        top = self.gds.copy(self.name)
+        for port in self.ports:
+            if port.layer is None:
+                continue
+            number, _ = tech.LAYERS[port.layer]
+            x0, y0, x1, y1 = port.box
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=tech.PIN_DATATYPE))
+            top.add(gdstk.Label(port.name, ((x0 + x1) / 2, (y0 + y1) / 2),
+                                layer=number, texttype=tech.TEXT_DATATYPE))
+        return top
+
+    def write_gds(self, path):
+        top = self.labelled_gds()
+        library = gdstk.Library("keisense", unit=1e-6, precision=1e-9)
+        library.add(top, *sorted(self.gds.dependencies(True), key=lambda cell: cell.name))
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        library.write_gds(path, timestamp=GDS_TIMESTAMP)
+
+    def write_spice(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(self.spice())
+
+
+def contact_count(length, size, space, margin):
+    """How many cuts of size and space fit in length with margin at both ends."""
+    return max(0, math.floor((length - 2 * margin + space) / (size + space) + 1e-9))
+
+
+def cut_row(start, stop, size, space, margin):
+    """Centres of the cuts that fit between start and stop, centred as a group."""
+    count = contact_count(stop - start, size, space, margin)
+    if count == 0:
+        return []
+    span = count * size + (count - 1) * space
+    slack = math.floor(((stop - start - 2 * margin - span) / 2) / tech.GRID + 1e-9) * tech.GRID
+    first = start + margin + slack + size / 2
+    return [tech.snap(first + index * (size + space)) for index in range(count)]

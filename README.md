@@ -1,0 +1,54 @@
+# keisense
+
+keisense draws layout primitives for the IHP SG13G2 1.2 V transistors (sg13_lv_nmos and
+sg13_lv_pmos) with gdstk, and the SRAM sense-amplifier blocks we build from them. Every
+primitive is a Python function that returns a cell, and each cell writes its GDS and its SPICE
+subcircuit from the same device records, so the two views agree on every size.
+
+## Set-up
+
+```
+make          # builds every layout and netlist into build/
+make test     # pytest, then signoff on every configuration, then prints signoff/pending
+```
+
+`make` creates build/venv and installs the Python dependencies there. The project also needs
+what the chip machines carry: the ihp-sg13g2 kit under `PDK_ROOT`, KLayout, Magic, netgen,
+ngspice, and `signoff`, the sign-off command. `signoff run signoff/NAME.toml` runs the kit's
+DRC deck, LVS with Magic and netgen, parasitic extraction and our benches for one
+configuration. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in signoff/pending, which CI prints whole.
+
+| Python package | why |
+|---|---|
+| gdstk | draws and writes the GDS |
+| numpy | gdstk's geometry arrays |
+| klayout | the comparison against the kit's PCells |
+| pytest | the tests |
+
+## Cells
+
+| function | module |
+|---|---|
+| `mos_array(kind, w, l, nf, m)` | keisense/primitives/mos_array.py |
+| `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
+| `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
+| `ringed_mos(kind, w, l, nf, m, stack)` and the primitive grid | keisense/grid.py |
+
+`w` is the total width over all `nf` fingers, as in the kit's models, and `m` places that many
+copies side by side. The finger width is rounded to the 5 nm grid before either view is
+written, and a finger under 0.3 um must be a multiple of 10 nm. `kind` is `nmos` or `pmos`.
+
+`python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
+each cell of the primitive grid. `python -m keisense all` writes every target.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| keisense/ | the generators; tech.py holds layers and rule values, cell.py the writers |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere, tests/faults deliberate-bug patches |
+| doc/ | the design review table and studies |
+| benches/ | ngspice benches |
+| views/ | committed LEF, symbol and Verilog views |
