@@ -101,6 +101,8 @@ class Cell:
     devices: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     placements: list = field(default_factory=list)
+    # named boxes that a parent routes to, such as the gate strap
+    anchors: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if self.gds is None:
@@ -220,8 +222,13 @@ class Cell:
 
     def write_gds(self, path):
         top = self.labelled_gds()
+        subcells = _subcells(self.gds)
+        names = [cell.name for cell in subcells] + [self.name]
+        clashes = sorted({name for name in names if names.count(name) > 1})
+        if clashes:
+            raise ValueError(f"{self.name}: different cells share the names {clashes}; place one cell twice instead")
         library = gdstk.Library("keisense", unit=1e-6, precision=1e-9)
-        library.add(top, *sorted(self.gds.dependencies(True), key=lambda cell: cell.name))
+        library.add(top, *sorted(subcells, key=lambda cell: cell.name))
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         library.write_gds(path, timestamp=GDS_TIMESTAMP)
 
@@ -229,6 +236,18 @@ class Cell:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         with open(path, "w") as handle:
             handle.write(self.spice())
+
+
+def _subcells(cell):
+    """Every distinct cell object below cell. gdstk's own list merges cells by name."""
+    found = {}
+    stack = [reference.cell for reference in cell.references]
+    while stack:
+        sub = stack.pop()
+        if id(sub) not in found:
+            found[id(sub)] = sub
+            stack.extend(reference.cell for reference in sub.references)
+    return list(found.values())
 
 
 def contact_count(length, size, space, margin):

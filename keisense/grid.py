@@ -21,9 +21,9 @@ def ringed_mos(kind, w, l, nf=1, m=1, stack=None, kit=tech.KIT):
         name += f"_{terminal.lower()}_{top_metal.lower()}"
     cell = Cell(name)
     cell.place(array, nets={"D": "D", "G": "G", "S": "S", "B": bulk})
-    geometry = array.geometry
-    ports = {"D": ("Metal2", geometry.drain_strap), "G": ("Metal1", geometry.gate_strap),
-             "S": ("Metal1", geometry.source_strap)}
+    anchors = array.anchors
+    ports = {"D": ("Metal2", anchors["drain_strap"]), "G": ("Metal1", anchors["gate_strap"]),
+             "S": ("Metal1", anchors["source_strap"])}
 
     if stack is not None:
         bottom, strap = ports[terminal]

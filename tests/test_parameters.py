@@ -68,3 +68,14 @@ def test_rings_refuse_a_width_without_room_for_contacts():
         tap_ring(2.0, 2.0, width=0.25)
     with pytest.raises(ValueError, match="too small"):
         nwell_ring(0.2, 2.0)
+
+
+def test_two_cells_under_one_name_are_refused(tmp_path):
+    from keisense.cell import Cell
+
+    top = Cell("top")
+    top.place(mos_array("nmos", 1.0, 0.13, 1), nets={"D": "D", "G": "G", "S": "S", "B": "VSS"})
+    top.place(mos_array("nmos", 1.0, 0.13, 1), 5.0, 0.0, nets={"D": "D", "G": "G", "S": "S", "B": "VSS"})
+    with pytest.raises(ValueError, match="share the names"):
+        top.write_gds(tmp_path / "top.gds")
+    assert not (tmp_path / "top.gds").exists()

@@ -1,7 +1,5 @@
 """Multi-finger MOS array with source, drain and gate straps."""
 
-from dataclasses import dataclass
-
 from keisense import tech
 from keisense.cell import Cell, cut_row, make_device, name_um
 
@@ -26,16 +24,6 @@ DRAIN_STRAP = VIA1 + 2 * VIA1_CAP
 # The gate M1 strap keeps 0.24 um from the drain columns so that a via stack's
 # Metal2 plate, drawn level with it, clears the drain strap under Mn.e.
 GATE_STRAP_SPACE = tech.rule("Mn.e")
-
-
-@dataclass(frozen=True)
-class ArrayGeometry:
-    """Boxes a parent needs to route to the array."""
-
-    activ: tuple
-    gate_strap: tuple
-    source_strap: tuple
-    drain_strap: tuple
 
 
 def _min_length(length, width, area):
@@ -150,9 +138,8 @@ def mos_array(kind, w, l, nf=1, m=1, kit=tech.KIT):
     cell.add_port("G", "Metal1", gate_strap, direction="input")
     cell.add_port("S", "Metal1", source_strap)
     cell.add_port("B", None, None)
-    cell.geometry = ArrayGeometry(
-        activ=(0.0, activ_bottom, (m - 1) * pitch + copy_width, activ_top),
-        gate_strap=gate_strap, source_strap=source_strap, drain_strap=drain_strap)
+    cell.anchors.update(activ=(0.0, activ_bottom, (m - 1) * pitch + copy_width, activ_top),
+                        gate_strap=gate_strap, source_strap=source_strap, drain_strap=drain_strap)
     return cell
 
 

@@ -42,7 +42,7 @@ def _ring(name, inner_width, inner_height, width, net):
             cell.rect("Cont", x - half, y - half, x + half, y + half)
 
     cell.add_port(net, "Metal1", (x0 - width, y0 - width, x1 + width, y0))
-    cell.inner = (x0, y0, x1, y1)
+    cell.anchors["opening"] = (x0, y0, x1, y1)
     return cell
 
 
@@ -51,7 +51,7 @@ def tap_ring(inner_width, inner_height, width=RING_WIDTH):
     name = f"tap_ring_{name_um(inner_width)}_{name_um(inner_height)}_w{name_um(width)}"
     cell = _ring(name, inner_width, inner_height, width, "VSS")
     implant = tech.rule("pSD.c1")
-    x0, y0, x1, y1 = cell.inner
+    x0, y0, x1, y1 = cell.anchors["opening"]
     cell.polygon("pSD", _ring_polygon(x0 + implant, y0 + implant, x1 - implant, y1 - implant,
                                       tech.snap(width) + 2 * implant))
     return cell
@@ -62,7 +62,7 @@ def nwell_ring(inner_width, inner_height, width=RING_WIDTH):
     name = f"nwell_ring_{name_um(inner_width)}_{name_um(inner_height)}_w{name_um(width)}"
     cell = _ring(name, inner_width, inner_height, width, "VDD")
     well = tech.snap(width) + tech.rule("NW.e")
-    x0, y0, x1, y1 = cell.inner
+    x0, y0, x1, y1 = cell.anchors["opening"]
     cell.rect("NWell", x0 - well, y0 - well, x1 + well, y1 + well)
     return cell
 
