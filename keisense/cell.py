@@ -221,12 +221,12 @@ class Cell:
         return top
 
     def write_gds(self, path):
-        top = self.labelled_gds()
         subcells = _subcells(self.gds)
         names = [cell.name for cell in subcells] + [self.name]
         clashes = sorted({name for name in names if names.count(name) > 1})
         if clashes:
             raise ValueError(f"{self.name}: different cells share the names {clashes}; place one cell twice instead")
+        top = self.labelled_gds()
         library = gdstk.Library("keisense", unit=1e-6, precision=1e-9)
         library.add(top, *sorted(subcells, key=lambda cell: cell.name))
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)

@@ -76,7 +76,7 @@ def mos_array(kind, w, l, nf=1, m=1, kit=tech.KIT):
 
     top_of_columns = max(column_top, drain_top)
     pad_bottom = tech.snap_up(max(activ_top + tech.rule("Cnt.e") - tech.rule("Cnt.d"),
-                               top_of_columns + GATE_STRAP_SPACE + STRAP / 2 - PAD / 2))
+                                  top_of_columns + GATE_STRAP_SPACE + STRAP / 2 - PAD / 2))
     gate_contact_y = pad_bottom + PAD / 2
     source_top = drain_bottom - METAL1_SPACE
     poly_bottom = activ_bottom - END_CAP
