@@ -5,7 +5,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff pending clean
+.PHONY: all views test pytest signoff estimates pending clean
 
 all: views
 
@@ -26,7 +26,10 @@ test: views
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	  if [ -f $$table ]; then cat $$table; fi; \
 	done; \
+	$(MAKE) --no-print-directory estimates || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -35,6 +38,10 @@ pytest: $(VENV)/installed
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# hand estimates against the figures of the last signoff run
+estimates: $(VENV)/installed
+	$(VPY) -m keisense.verify.estimates build/signoff/primitives/spec/values.csv
 
 pending:
 	@echo "Open items (signoff/pending):"

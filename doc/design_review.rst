@@ -30,8 +30,12 @@ a later part names that part and stays open, and the pending list carries it.
        sources at both ends and shorted dummies. The rule check compares drain area,
        perimeter and gate-edge count of the two halves. The reference pair has four fingers
        a side.
-     - Open. Rule-check tests with an asymmetric pair (ABBA pair and rule check parts), and
-       offset_3sigma after extraction (sense amplifier).
+     - Partly. ``abba_pair`` draws A A B B B B A A with sources at both ends and shorted
+       dummies (tests/test_matched.py). In the extracted reference pair every drain finger
+       has ad = 0.095 um2 and pd = 0.88 um, and the systematic offset is under 1e-5 mV at
+       tt, ss_hot and ff_cold (``signoff run signoff/primitives.toml``, 2026-12-22). Still
+       open: rule-check tests with an asymmetric pair (rule check part) and offset_3sigma
+       after extraction (sense amplifier).
    * - R2
      - The offset budget left out the latch NMOS. A 10 mV shift of it referred as 21 mV at
        the input, because the input pair integrates with a gain near 0.5 at VDD. Monte Carlo

@@ -2,7 +2,8 @@
 
 from keisense import tech
 from keisense.cell import Cell
-from keisense.primitives import mos_array, nwell_ring, ring_clearance, tap_ring, via_stack
+from keisense.primitives import (abba_pair, cross_pair, mos_array, nwell_ring, ratioed_mirror, ring_clearance,
+                                 tap_ring, via_stack)
 
 STACK_PLATE = 0.8
 
@@ -14,7 +15,7 @@ def ringed_mos(kind, w, l, nf=1, m=1, stack=None, kit=tech.KIT):
     starts on the Metal2 drain strap, the gate stack on the Metal1 gate strap.
     """
     array = mos_array(kind, w, l, nf, m, kit=kit)
-    bulk = "VSS" if kind == "nmos" else "VDD"
+    bulk = _bulk(kind)
     name = "ringed_" + array.name.removeprefix("mos_array_")
     if stack is not None:
         terminal, top_metal = stack
@@ -36,19 +37,40 @@ def ringed_mos(kind, w, l, nf=1, m=1, stack=None, kit=tech.KIT):
         cell.place(plate, *origin)
         ports[terminal] = (top_metal, (origin[0], origin[1], origin[0] + STACK_PLATE, origin[1] + STACK_PLATE))
 
+    for port in ("D", "G", "S"):
+        layer, box = ports[port]
+        cell.add_port(port, layer, box, direction="input" if port == "G" else "inout")
+    _enclose(cell, kind)
+    return cell
+
+
+def ringed(primitive, kind):
+    """A matched primitive inside its guard ring, with every port of its own."""
+    bulk = _bulk(kind)
+    cell = Cell(f"ringed_{primitive.name}")
+    nets = {port.name: port.name for port in primitive.ports}
+    nets["B"] = bulk
+    cell.place(primitive, nets=nets)
+    for port in primitive.ports:
+        if port.layer is not None:
+            cell.add_port(port.name, port.layer, port.box, direction=port.direction)
+    _enclose(cell, kind)
+    return cell
+
+
+def _bulk(kind):
+    return "VSS" if kind == "nmos" else "VDD"
+
+
+def _enclose(cell, kind):
+    """Draw the ring of kind around everything in cell and label its tie as the last port."""
     x0, y0, x1, y1 = cell.bbox()
     gap = ring_clearance()
     ring = (tap_ring if kind == "nmos" else nwell_ring)(
         tech.snap_up(x1 - x0 + 2 * gap), tech.snap_up(y1 - y0 + 2 * gap))
     cell.place(ring, x0 - gap, y0 - gap)
-
-    for port in ("D", "G", "S"):
-        layer, box = ports[port]
-        cell.add_port(port, layer, box, direction="input" if port == "G" else "inout")
-    ring_port = ring.port(bulk)
-    rx0, ry0, rx1, ry1 = ring_port.box
-    cell.add_port(bulk, "Metal1", (rx0 + x0 - gap, ry0 + y0 - gap, rx1 + x0 - gap, ry1 + y0 - gap))
-    return cell
+    rx0, ry0, rx1, ry1 = ring.port(_bulk(kind)).box
+    cell.add_port(_bulk(kind), "Metal1", (rx0 + x0 - gap, ry0 + y0 - gap, rx1 + x0 - gap, ry1 + y0 - gap))
 
 
 # kind, w, l, nf, m, stack
@@ -65,5 +87,23 @@ GRID = [
 ]
 
 
+# primitive, kind, w, l, and nf or ratio
+MATCHED = [
+    (abba_pair, "nmos", 2.0, 0.5, 4),
+    (abba_pair, "nmos", 1.2, 0.13, 8),
+    (abba_pair, "nmos", 0.6, 0.13, 4),
+    (abba_pair, "pmos", 4.0, 0.25, 4),
+    (cross_pair, "nmos", 1.0, 0.13, 2),
+    (cross_pair, "nmos", 0.3, 0.13, 2),
+    (cross_pair, "pmos", 0.6, 0.13, 1),
+    (ratioed_mirror, "nmos", 1.0, 1.0, 4),
+    (ratioed_mirror, "nmos", 0.6, 0.5, 3),
+    (ratioed_mirror, "pmos", 2.0, 0.5, 1),
+    (ratioed_mirror, "pmos", 0.6, 0.13, 5),
+]
+
+
 def grid_cells():
-    return [ringed_mos(kind, w, l, nf, m, stack) for kind, w, l, nf, m, stack in GRID]
+    cells = [ringed_mos(kind, w, l, nf, m, stack) for kind, w, l, nf, m, stack in GRID]
+    cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in MATCHED]
+    return cells

@@ -34,7 +34,7 @@ def drawn_devices(gates):
     return Counter(drawn)
 
 
-@pytest.mark.parametrize("index", range(len(GRID)), ids=[cell.name for cell in CELLS])
+@pytest.mark.parametrize("index", range(len(GRID)), ids=[cell.name for cell in CELLS[:len(GRID)]])
 def test_spice_and_gds_agree(built, index):
     cell = CELLS[index]
     kind, w, l, nf, m, _ = GRID[index]

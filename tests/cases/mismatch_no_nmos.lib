@@ -1,0 +1,2 @@
+* The nmos constant is missing.
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022

@@ -31,16 +31,33 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | function | module |
 |---|---|
 | `mos_array(kind, w, l, nf, m)` | keisense/primitives/mos_array.py |
+| `abba_pair(kind, w, l, nf)`, `cross_pair(kind, w, l, nf)`, `ratioed_mirror(kind, w, l, ratio)` | keisense/primitives/matched.py |
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
-| `ringed_mos(kind, w, l, nf, m, stack)` and the primitive grid | keisense/grid.py |
+| `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
 
 `w` is the total width over all `nf` fingers, as in the kit's models, and `m` places that many
 copies side by side. The finger width is rounded to the 5 nm grid before either view is
 written, and a finger under 0.3 um must be a multiple of 10 nm. `kind` is `nmos` or `pmos`.
 
+doc/primitives.md is the datasheet: parameters, ranges, ports, the area of each grid cell and
+the figures of the specification's rows.
+
 `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
+
+## Benches
+
+The benches under benches/ are plain ngspice decks. signoff runs them on the extracted
+netlists at every corner of the specification, and `signoff sim signoff/primitives.toml pair`
+runs one while designing. After the sign-off runs, `make test` compares the pair's offset sigma
+with the Pelgrom estimate from the kit's mismatch constants and the mirror's ratio with its
+unit count (`make estimates`).
+
+| bench | prints |
+|---|---|
+| benches/primitives/pair.sp | vos_mv, the input offset of the reference ABBA pair at a 20 uA tail |
+| benches/primitives/mirror.sp | ratio_error_pct, iout_ua and vgs_mv of the reference 1:4 mirror at 10 uA |
 
 ## Layout of the repository
 

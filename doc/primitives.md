@@ -1,0 +1,152 @@
+# Primitive library datasheet
+
+keisense draws every transistor of a block from a handful of primitives. Each one returns a
+cell holding its GDS and its device records, and the SPICE subcircuit is written from those
+records, so both views carry the same sizes. Sizes are in um. `w` is always the total width of
+one device over its fingers, as in the kit's models, and the finger (`w / nf`) is rounded to
+the 5 nm grid before anything is drawn.
+
+## Matched primitives
+
+The three matched primitives put all fingers of both devices on one diffusion, with a dummy
+gate at each end. A dummy's gate and its outer diffusion sit on the source, so it carries no
+current and gives the last real finger the same neighbourhood as the inner ones. Sources are
+strapped on Metal1 both above and below the diffusion, and drains leave through one Via1 each
+onto Metal2. Every drain strap spans all drains of the row and every gate track spans all
+gates, so the two nets of a pair carry equal wiring no matter which fingers they own.
+
+| function | parameters | fingers, left to right |
+|---|---|---|
+| `abba_pair(kind, w, l, nf)` | w and nf per device, nf a multiple of 4 | dummy, A A B B B B A A (repeated for nf = 8, 12, ...), dummy |
+| `cross_pair(kind, w, l, nf)` | w and nf per device, any nf of 1 or more | dummy, nf of A, nf of B mirrored, dummy |
+| `ratioed_mirror(kind, w, l, ratio)` | w and l of one unit, whole ratio of 1 or more | dummy, units in the order below, dummy |
+
+In the ABBA pair and the mirror each letter is a source-drain-source pair of fingers. Every
+drain is then an inner region with the same area and perimeter, and both ends of the row are
+sources. The reference pair (nmos, w = 2, l = 0.5, nf = 4) thus has fingers of 0.5 um, and each
+of its eight drain fingers extracts with ad = 0.095 um2 and pd = 0.88 um.
+
+A mirror unit is two fingers of w / 2, so w must be at least 0.3 um. An even ratio puts one
+reference unit in the middle (1:4 is O O R O O). An odd ratio cannot centre one unit among an
+odd number of outputs, so it takes two reference units and twice the outputs (1:1 is O R R O,
+1:3 is O O R O O R O O). The ratio Iout / Iref is the same.
+
+The cross-coupled pair keeps A on the left and B mirrored on the right, with the source region
+in the middle shared. A's gates go down to a Metal1 track that B's drains reach through
+Metal2, and B's gates go up to a track that A's drains reach, so the drawing maps onto itself
+under a half turn. A true mirror image would need the two cross wires to cross each other on
+two metals, and so would load them unequally. With an odd nf the end regions are drains, and
+the dummies then hang off the drains, switched off.
+
+| function | ports |
+|---|---|
+| `abba_pair` | DA, DB (Metal2 straps above and below), GA (Metal1 track above), GB (Metal1 track below), S (lower Metal1 strap), B (body, no shape) |
+| `cross_pair` | DA (Metal1 track above, also B's gate), DB (Metal1 track below, also A's gate), S, B |
+| `ratioed_mirror` | IREF (Metal1 gate track, tied to the reference drains), IOUT (Metal2 strap below), S, B |
+
+## Other primitives
+
+| function | parameters | layout |
+|---|---|---|
+| `mos_array(kind, w, l, nf, m)` | nf fingers, m copies on separate diffusions | sources strapped on Metal1 below, gates on Metal1 above, drains on Metal2 |
+| `tap_ring(width, height)`, `nwell_ring(width, height)` | opening size, ring width | closed ring of p+ (VSS) or n+ in an n-well (VDD), contacts on all four sides |
+| `via_stack(bottom, top, width, height)` | Metal1 to Metal5 | via arrays with the rule enclosures |
+
+## Ranges
+
+| parameter | range |
+|---|---|
+| kind | nmos (sg13_lv_nmos) or pmos (sg13_lv_pmos) |
+| l | 0.13 to 10, on the 5 nm grid |
+| finger, w / nf | 0.15 to 10; under 0.3 it must be a multiple of 10 nm, since the kit's PCells contact no other |
+| nf | 1 or more; a multiple of 4 for `abba_pair` |
+| ratio | a whole number of 1 or more |
+
+Fingers under 0.3 um get a contact pad of diffusion at each contact (a dog bone), which widens
+the gate pitch from 0.51 um to 0.57 um at l = 0.13.
+
+## Grid cells
+
+signoff checks every primitive inside its guard ring: a p+ tap ring for NMOS and an n-well ring
+for PMOS. The areas include the ring. Both columns come from `signoff run
+signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS, every cell clean in DRC, LVS and
+extraction); wiring is the total extracted wire capacitance of the cell.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| ringed_nmos_w2u_l130n_nf2_m1 | 8.72 | 1.12 |
+| ringed_nmos_w150n_l130n_nf1_m1 | 6.47 | 0.53 |
+| ringed_nmos_w6u_l1u_nf3_m2 | 44.85 | 7.00 |
+| ringed_nmos_w600n_l130n_nf4_m1 | 10.86 | 1.65 |
+| ringed_nmos_w4u_l130n_nf2_m2_d_metal3 | 19.24 | 3.06 |
+| ringed_pmos_w2u_l130n_nf4_m1 | 14.99 | 1.96 |
+| ringed_pmos_w150n_l130n_nf1_m2 | 13.75 | 1.55 |
+| ringed_pmos_w6u_l1u_nf3_m1 | 32.10 | 3.90 |
+| ringed_pmos_w1u_l500n_nf1_m1_g_metal5 | 15.30 | 1.75 |
+| ringed_abba_pair_nmos_w2u_l500n_nf4 (reference pair) | 38.11 | 9.34 |
+| ringed_abba_pair_nmos_w1200n_l130n_nf8 | 43.44 | 12.86 |
+| ringed_abba_pair_nmos_w600n_l130n_nf4 | 26.79 | 6.70 |
+| ringed_abba_pair_pmos_w4u_l250n_nf4 | 41.04 | 8.59 |
+| ringed_cross_pair_nmos_w1u_l130n_nf2 | 17.16 | 3.13 |
+| ringed_cross_pair_nmos_w300n_l130n_nf2 | 18.47 | 3.37 |
+| ringed_cross_pair_pmos_w600n_l130n_nf1 | 19.13 | 2.93 |
+| ringed_ratioed_mirror_nmos_w1u_l1u_r4 (reference mirror) | 58.42 | 13.11 |
+| ringed_ratioed_mirror_nmos_w600n_l500n_r3 | 56.11 | 13.50 |
+| ringed_ratioed_mirror_pmos_w2u_l500n_r1 | 47.44 | 8.89 |
+| ringed_ratioed_mirror_pmos_w600n_l130n_r5 | 57.79 | 14.17 |
+
+In the extracted reference pair the wiring on DA is 1.288 fF against 1.268 fF on DB, and
+3.317 fF on GA against 3.272 fF on GB. The two drains of the cross-coupled pair
+(w = 1, nf = 2) carry 1.255 fF each.
+
+## Figures
+
+The specification's three rows for the primitives are held after extraction at tt, ss_hot
+(ss, 125 C) and ff_cold (ff, -40 C), all at 1.2 V. The figures below come from the same run.
+
+| row | bench | limit | result |
+|---|---|---|---|
+| pair_offset_systematic | pair | -0.5 to 0.5 mV | -4.5e-6 mV at worst (ff_cold) |
+| pair_offset_sigma | pair, 40 fixed-seed samples at tt | at most 7.0 mV | 5.97 mV |
+| mirror_ratio_error | mirror | -2 to 2 % | -0.00025 % at worst (ff_cold) |
+
+The pair bench (benches/primitives/pair.sp) holds both drains at VDD through current probes,
+sinks 20 uA from the source node, sets GB at 0.8 V and sweeps GA - GB from -60 to 60 mV in
+0.5 mV steps. vos_mv is the difference at which the two drain currents are equal, found by
+linear interpolation between sweep points. The mirror bench (benches/primitives/mirror.sp)
+drives 10 uA into IREF and holds IOUT at the voltage of IREF with a controlled source, then
+prints Iout / (4 Iref) - 1 as ratio_error_pct, with iout_ua and vgs_mv beside it. At tt the
+reference sits at 501 mV, at ss_hot at 557 mV and at ff_cold at 450 mV.
+
+Since the pair is drawn symmetric, its systematic offset is zero to within the solver. The
+mirror's error is zero for the same reason, because the bench holds both drains at one
+voltage. Both rows therefore guard the drawing and the benches rather than measure a design
+margin.
+
+## Checks against hand estimates
+
+`make test` compares two figures of each sign-off run with a hand estimate
+(keisense/verify/estimates.py, tests in tests/test_estimates.py):
+
+- The pair's sigma must lie within 25 % of the Pelgrom estimate. The kit gives each device a
+  Vth sigma of 3.9 mV um / sqrt(W L), so the pair's offset sigma is sqrt(2) x 3.9 mV / sqrt(2 x
+  0.5) = 5.52 mV. The run above gave 5.97 mV, 8.2 % above it.
+- The mirror's ratio at tt must lie within 1 % of four, the count of output units to reference
+  units. The run gave 3.99999.
+
+tests/test_benches.py runs both decks with ngspice on the schematic netlists of the library.
+The balanced pair gives |vos| under 0.01 mV and the mirror 40 uA out for 10 uA in, as worked by
+hand. For a sense check of the pair bench, a netlist in which A is 10 % wider than B gives
+-7.55 mV, and the same netlist with A and B swapped gives +7.55 mV. A wider A conducts more at
+equal gates, so its gate must sit lower, and the sign agrees. The swap is made in hand-written
+netlists (tests/cases/pair_wide_a.spice and pair_wide_b.spice), not in a drawn and extracted
+layout.
+
+## Not covered yet
+
+- The project's own rule check (dummies on both sides of every pair, no gap in a ring, equal
+  drain area, perimeter and gate-edge count in the two halves) and the comparison against the
+  kit's PCells come with the next part, and stand in signoff/pending.
+- No bench measures the PMOS pairs, the cross-coupled pairs or mirrors other than the
+  reference. They are checked in DRC, LVS and extraction only.
+- Wire resistance is not extracted (signoff's default parasitics are capacitance only).
