@@ -5,7 +5,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff estimates pending clean
+.PHONY: all views test pytest signoff check-rules pcell-compare estimates pending clean
 
 all: views
 
@@ -22,6 +22,10 @@ test: views
 	$(MAKE) --no-print-directory pytest || exit 1; \
 	echo "pytest took $$(( $$(date +%s) - start )) s"; \
 	status=0; \
+	$(MAKE) --no-print-directory check-rules || status=1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory pcell-compare || status=1; \
+	echo "pcell-compare took $$(( $$(date +%s) - start )) s"; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
@@ -34,10 +38,18 @@ test: views
 	exit $$status
 
 pytest: $(VENV)/installed
-	$(VPY) -m pytest -q
+	$(VPY) -m pytest -q -rx
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the project's own layout rules on every built GDS
+check-rules: views
+	$(VPY) -m keisense.verify.rules build/gds/*.gds
+
+# W, L and nf of every grid device against the kit's own PCells
+pcell-compare: $(VENV)/installed
+	$(VPY) -m keisense.verify.pcell --out build/pcell
 
 # hand estimates against the figures of the last signoff run
 estimates: $(VENV)/installed

@@ -33,9 +33,11 @@ a later part names that part and stays open, and the pending list carries it.
      - Partly. ``abba_pair`` draws A A B B B B A A with sources at both ends and shorted
        dummies (tests/test_matched.py). In the extracted reference pair every drain finger
        has ad = 0.095 um2 and pd = 0.88 um, and the systematic offset is under 1e-5 mV at
-       tt, ss_hot and ff_cold (``signoff run signoff/primitives.toml``, 2026-12-22). Still
-       open: rule-check tests with an asymmetric pair (rule check part) and offset_3sigma
-       after extraction (sense amplifier).
+       tt, ss_hot and ff_cold (``signoff run signoff/primitives.toml``, 2026-12-22). The
+       rule check (``make check-rules``) compares drain area, perimeter and gate edges of
+       the two halves; tests/test_rules.py draws the refused one-finger A B B A and gets
+       0.38 against 0.19 um2 and 4 against 2 gate edges, in both orders. Still open:
+       offset_3sigma after extraction (sense amplifier).
    * - R2
      - The offset budget left out the latch NMOS. A 10 mV shift of it referred as 21 mV at
        the input, because the input pair integrates with a gain near 0.5 at VDD. Monte Carlo
@@ -77,8 +79,11 @@ a later part names that part and stays open, and the pending list carries it.
        views. A finger under 0.3 um must be a multiple of 10 nm, and any other is refused.
      - tests/test_views.py (an off-grid width read back from the drawn gates and from the
        SPICE), tests/test_parameters.py (w 0.652 in four fingers and w 0.33 in two are
-       refused), and LVS of the primitive grid in ``signoff run signoff/primitives.toml``.
-       The comparison with the kit's PCells is still open.
+       refused), LVS of the primitive grid in ``signoff run signoff/primitives.toml``, and
+       ``make pcell-compare`` (keisense/verify/pcell.py, tests/test_pcell.py), which draws
+       every device of the grid with the kit's SG13_dev PCells, extracts both drawings with
+       the kit's KLayout LVS deck and finds all 43 devices of the 20 cells equal in W, L and
+       nf (run of 2026-12-22).
    * - R7
      - Sixteen cycles cannot hold 64 accesses, and reading each bit right after its write
        misses the disturb of a half-selected neighbour by a later write.

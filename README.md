@@ -46,6 +46,16 @@ the figures of the specification's rows.
 `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
+## Own checks
+
+| command | does |
+|---|---|
+| `make check-rules` | the layout rule check on every built GDS: dummies at both ends of a matched row, equal pair halves, closed rings |
+| `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
+| `make estimates` | the hand estimates against the last sign-off run of the primitives |
+
+`make test` runs all three.
+
 ## Benches
 
 The benches under benches/ are plain ngspice decks. signoff runs them on the extracted

@@ -142,11 +142,62 @@ equal gates, so its gate must sit lower, and the sign agrees. The swap is made i
 netlists (tests/cases/pair_wide_a.spice and pair_wide_b.spice), not in a drawn and extracted
 layout.
 
+## Layout rule check
+
+Matched rows and guard rings have rules of their own that the kit's DRC deck does not know.
+`make check-rules` runs keisense/verify/rules.py on every GDS under build/gds. It flattens the
+layout, extracts nets from diffusion, poly, contacts and the metal stack with KLayout, and
+prints one line for each finding, naming the cell and the place in um.
+
+| rule | finding printed |
+|---|---|
+| a diffusion holding two or more devices has a dummy at both ends | missing dummy at the left (right) end of the row |
+| the two devices of a pair (equal finger counts) have equal drain area, drain perimeter and count of gate edges on the drain | pair halves differ in drain area (perimeter, gate edges) |
+| every diffusion with a gate lies inside the opening of a closed ring | ring gap, or no ring around the diffusion |
+
+A dummy is a finger whose gate sits on one of its own diffusion nets, where that net is the
+gate of no other finger. The mirror's diode-connected reference fingers share their gate with
+the output fingers and are no dummies. Two devices count as a pair when they have equal finger
+counts and share the net that the dummies sit on, so a series stack (an input device under its
+latch device) is checked for dummies but not compared as a pair. A ring is closed when its diffusion is one shape with a hole. A gap
+of a single 5 nm grid step already breaks the hole, and the gap is located by closing the ring
+shape over 1 um.
+
+On the reference pair the check finds 0.38 um2 of drain diffusion, 3.52 um of drain perimeter
+and four gate edges on each drain. The layout that the plan's review refused (A B B A with one
+finger a letter, device A owning both drains next to the dummies) reports 0.38 against
+0.19 um2, 3.52 against 1.76 um and 4 against 2 gate edges (tests/test_rules.py).
+
+Two faults of signoff/primitives.toml guard the check. ring_gap cuts 0.5 um out of one side
+of every ring and must make `make check-rules` print "ring gap", and missing_dummy leaves out
+the left dummy gate of every matched row and must make it print "missing dummy". Both are
+patches under tests/faults/.
+
+## Comparison with the kit's PCells
+
+`make pcell-compare` (keisense/verify/pcell.py) draws every bare primitive of the grid in one
+layout, and every device record of those cells as the kit's SG13_dev PCell (w, l and ng given
+as strings) in another. Both are extracted with the kit's KLayout LVS deck in net-only mode,
+with the deck's merging of parallel devices switched off so that each finger stays a device.
+Our fingers are grouped by their gate net and their two diffusion nets, the kit's by the region
+of the PCell they belong to, and W, L and the finger count must agree for every device. The
+run of 2026-12-22 found all 43 devices of the 20 cells equal, including the dummies.
+
+A few things about the kit matter here. The PCell accepts m but draws one copy, so m copies
+are placed side by side. The deck finds no PMOS outside NWell, so each bare PMOS cell is given
+a well on our side. The PCell rounds w / ng down to the grid while our records round to the
+nearest step, so the records' own total width is passed to it; given w = 1 and ng = 3 the PCell
+would draw 0.99 um where our record says 1.005 um. No grid point has such a width.
+
 ## Not covered yet
 
-- The project's own rule check (dummies on both sides of every pair, no gap in a ring, equal
-  drain area, perimeter and gate-edge count in the two halves) and the comparison against the
-  kit's PCells come with the next part, and stand in signoff/pending.
+- A row whose devices are all diode-connected reads as dummies only, so missing end dummies
+  there go unreported. tests/test_rules.py keeps this as an expected failure.
+- The rule check reads one diffusion at a time. A pair drawn on two separate diffusions is not
+  recognised as a pair, and gets neither the dummy nor the halves rule.
+
+- The PCell comparison matches nets by connectivity alone, so in a symmetric cell it cannot
+  tell A from B. Bulk nets, rings, via stacks and junction areas are not compared.
 - No bench measures the PMOS pairs, the cross-coupled pairs or mirrors other than the
-  reference. They are checked in DRC, LVS and extraction only.
+  reference. They are checked in DRC, LVS, extraction and the rule check only.
 - Wire resistance is not extracted (signoff's default parasitics are capacitance only).
