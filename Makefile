@@ -5,7 +5,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff check-rules pcell-compare estimates pending clean
+.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral pending clean
 
 all: views
 
@@ -30,8 +30,9 @@ test: views
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
-	  if [ -f $$table ]; then cat $$table; fi; \
+	  spec=build/signoff/$$(basename $$config .toml)/spec; \
+	  if [ -f $$spec/table.md ]; then cat $$spec/table.md; fi; \
+	  if [ -f $$spec/values.csv ]; then grep -v ' sample ' $$spec/values.csv; fi; \
 	done; \
 	$(MAKE) --no-print-directory estimates || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -54,6 +55,11 @@ pcell-compare: $(VENV)/installed
 # hand estimates against the figures of the last signoff run
 estimates: $(VENV)/installed
 	$(VPY) -m keisense.verify.estimates build/signoff/primitives/spec/values.csv
+
+# offset referred from a 10 mV shift on each device group, at tt and ss_cold
+referral: views
+	$(VPY) -m keisense.studies.referral --corner tt --temp 27 --halved --out build/studies/referral_tt
+	$(VPY) -m keisense.studies.referral --corner ss --temp -40 --halved --out build/studies/referral_ss_cold
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,18 +1,34 @@
-"""python -m keisense TARGET --out DIR writes the GDS and SPICE views of a target."""
+"""python -m keisense TARGET --out DIR writes the views of a target."""
 
 import argparse
+import os
 import sys
 
+from keisense.blocks.sense_amp import bench_parameters, sense_amp
 from keisense.grid import grid_cells
 
-TARGETS = {"grid": grid_cells}
+
+def grid_views():
+    return [(cell, True) for cell in grid_cells()]
 
 
-def write_views(cells, out):
-    for cell in cells:
-        cell.write_gds(f"{out}/gds/{cell.name}.gds")
+def sense_amp_views():
+    # netlist only until the block has a layout
+    return [(sense_amp(), False)]
+
+
+TARGETS = {"grid": grid_views, "sense_amp": sense_amp_views}
+
+
+def write_views(views, out):
+    for cell, layout in views:
+        written = []
+        if layout:
+            cell.write_gds(f"{out}/gds/{cell.name}.gds")
+            written.append(f"{out}/gds/{cell.name}.gds")
         cell.write_spice(f"{out}/spice/{cell.name}.spice")
-        print(f"{cell.name}: {out}/gds/{cell.name}.gds {out}/spice/{cell.name}.spice")
+        written.append(f"{out}/spice/{cell.name}.spice")
+        print(f"{cell.name}: {' '.join(written)}")
 
 
 def main(argv=None):
@@ -22,8 +38,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     targets = sorted(TARGETS) if args.target == "all" else [args.target]
     # every cell is drawn before any file is written, so a bad parameter writes nothing
-    cells = [cell for target in targets for cell in TARGETS[target]()]
-    write_views(cells, args.out)
+    views = [view for target in targets for view in TARGETS[target]()]
+    write_views(views, args.out)
+    if "sense_amp" in targets:
+        os.makedirs(f"{args.out}/spice", exist_ok=True)
+        with open(f"{args.out}/spice/sense_amp_params.inc", "w") as handle:
+            handle.write(bench_parameters())
+        print(f"sense_amp bench parameters: {args.out}/spice/sense_amp_params.inc")
     return 0
 
 

@@ -87,6 +87,10 @@ GRID = [
 ]
 
 
+def split_cross_pair(kind, w, l, nf):
+    return cross_pair(kind, w, l, nf, shared_source=False)
+
+
 # primitive, kind, w, l, and nf or ratio
 MATCHED = [
     (abba_pair, "nmos", 2.0, 0.5, 4),
@@ -96,6 +100,8 @@ MATCHED = [
     (cross_pair, "nmos", 1.0, 0.13, 2),
     (cross_pair, "nmos", 0.3, 0.13, 2),
     (cross_pair, "pmos", 0.6, 0.13, 1),
+    (split_cross_pair, "nmos", 1.0, 0.3, 2),
+    (split_cross_pair, "pmos", 0.6, 0.13, 1),
     (ratioed_mirror, "nmos", 1.0, 1.0, 4),
     (ratioed_mirror, "nmos", 0.6, 0.5, 3),
     (ratioed_mirror, "pmos", 2.0, 0.5, 1),

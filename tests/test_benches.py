@@ -67,3 +67,17 @@ def test_a_failing_deck_fails(tmp_path):
     deck.write_text("broken deck\nxdut a b nocell\n.control\nop\necho \"vos_mv = 1\"\n.endc\n.end\n")
     with pytest.raises(BenchError):
         run(deck, [], tmp_path / "run", ["vos_mv"])
+
+
+def test_a_figure_named_errors_is_no_ngspice_error(tmp_path):
+    deck = tmp_path / "errors.sp"
+    deck.write_text("errors figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"errors = 0\"\n.endc\n.end\n")
+    assert run(deck, [], tmp_path / "run", ["errors"]) == {"errors": 0.0}
+
+
+def test_an_ngspice_error_line_fails(tmp_path):
+    deck = tmp_path / "error.sp"
+    deck.write_text("error line\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"Error: on purpose\"\n"
+                    "echo \"errors = 0\"\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        run(deck, [], tmp_path / "run", ["errors"])

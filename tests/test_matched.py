@@ -56,6 +56,15 @@ def test_cross_pair_gates_cross():
     assert (second.d, second.g) == ("DB", "DA")
 
 
+def test_split_cross_pair_keeps_the_sources_apart():
+    cell = cross_pair("nmos", 1.0, 0.3, 2, shared_source=False)
+    first, second = cell.devices[:2]
+    assert (first.d, first.g, first.s) == ("DA", "DB", "SA")
+    assert (second.d, second.g, second.s) == ("DB", "DA", "SB")
+    assert [port.name for port in cell.ports] == ["DA", "DB", "SA", "SB", "B"]
+    assert {(d.g, d.s) for d in cell.devices[2:]} == {("SA", "SA"), ("SB", "SB")}
+
+
 def test_odd_cross_pair_dummies_sit_on_the_drains():
     cell = cross_pair("pmos", 0.6, 0.13, 1)
     assert [(d.d, d.g, d.s) for d in cell.devices[2:]] == [("DA", "S", "S"), ("DB", "S", "S")]
@@ -75,7 +84,7 @@ def test_mirror_unit_off_the_grid_is_snapped_in_every_device():
 
 
 @pytest.mark.parametrize("cell", MATCHED_CELLS, ids=[cell.name for cell in MATCHED_CELLS])
-def test_every_finger_is_drawn_on_one_diffusion(tmp_path, cell):
+def test_every_finger_is_drawn_on_its_diffusion(tmp_path, cell):
     cell.write_gds(tmp_path / "a.gds")
     cell.write_spice(tmp_path / "a.spice")
     devices = spice_devices(tmp_path / "a.spice", cell.name)
@@ -89,4 +98,5 @@ def test_every_finger_is_drawn_on_one_diffusion(tmp_path, cell):
     drawn = Counter((width, length) for _, length, width, _ in gates)
     assert drawn == fingers
     assert {gate[0] for gate in gates} == {kind}
-    assert len({gate[3] for gate in gates}) == 1
+    # a split-source cross pair has a diffusion for each device
+    assert len({gate[3] for gate in gates}) == (2 if cell.name.endswith("_split") else 1)

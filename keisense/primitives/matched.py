@@ -59,34 +59,70 @@ def abba_pair(kind, w, l, nf, kit=tech.KIT):
     return cell
 
 
-def cross_pair(kind, w, l, nf=1, kit=tech.KIT):
-    """Two devices whose gates cross to each other's drain, sharing the middle source.
+def cross_pair(kind, w, l, nf=1, shared_source=True, kit=tech.KIT):
+    """Two devices whose gates cross to each other's drain, laid out symmetric.
 
     Device A takes the left nf fingers and B their mirror image on the right. A's gates
     go down to a Metal1 track that B's drains reach through Metal2, and B's gates go up
     to one that A's drains reach, so the drawing maps onto itself under a half turn.
+    With shared_source the middle source region is common (port S). Without it, as for
+    the NMOS latch of a StrongARM whose sources are the input pair's drains, each device
+    gets its own diffusion with its own dummies and source strap (ports SA and SB).
     """
-    first = make_device(kind, w, l, nf, 1, ("DA", "DB", SOURCE, "B"), kit=kit)
-    second = make_device(kind, w, l, nf, 1, ("DB", "DA", SOURCE, "B"), kit=kit)
-    cell = Cell(f"cross_pair_{kind}_w{name_um(first.w)}_l{name_um(first.l)}_nf{nf}")
+    sources = (SOURCE, SOURCE) if shared_source else ("SA", "SB")
+    first = make_device(kind, w, l, nf, 1, ("DA", "DB", sources[0], "B"), kit=kit)
+    second = make_device(kind, w, l, nf, 1, ("DB", "DA", sources[1], "B"), kit=kit)
+    suffix = "" if shared_source else "_split"
+    cell = Cell(f"cross_pair_{kind}_w{name_um(first.w)}_l{name_um(first.l)}_nf{nf}{suffix}")
     cell.devices += [first, second]
 
-    # regions counted outwards from the shared middle source
-    half = [SOURCE if index % 2 == 0 else "D" for index in range(nf + 1)]
-    left = [net.replace("D", "DA") for net in reversed(half)]
-    right = [net.replace("D", "DB") for net in half[1:]]
-    regions = [SOURCE] + left + right + [SOURCE]
-    gates = [DUMMY] + [("DB", False)] * nf + [("DA", False)] * nf + [DUMMY]
-    _dummies(cell, kind, first.finger, first.l, regions, kit)
-    boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
-                     tracks={"DA": ("above", 0), "DB": ("below", 0)},
-                     drains={"DA": "above", "DB": "below"})
+    # regions counted outwards from the middle of the pair
+    half = [None if index % 2 == 0 else "D" for index in range(nf + 1)]
+    left = [sources[0] if net is None else "DA" for net in reversed(half)]
+    right = [sources[1] if net is None else "DB" for net in half]
+    if shared_source:
+        regions = [SOURCE] + left + right[1:] + [SOURCE]
+        gates = [DUMMY] + [("DB", False)] * nf + [("DA", False)] * nf + [DUMMY]
+        _dummies(cell, kind, first.finger, first.l, regions, kit)
+        boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
+                         tracks={"DA": ("above", 0), "DB": ("below", 0)},
+                         drains={"DA": "above", "DB": "below"})
+        cell.add_port("DA", "Metal1", boxes[("track", "DA")])
+        cell.add_port("DB", "Metal1", boxes[("track", "DB")])
+        cell.add_port(SOURCE, "Metal1", boxes["source"])
+        cell.add_port("B", None, None)
+        cell.anchors.update(activ=boxes["activ"])
+        return cell
 
-    cell.add_port("DA", "Metal1", boxes[("track", "DA")])
-    cell.add_port("DB", "Metal1", boxes[("track", "DB")])
-    cell.add_port(SOURCE, "Metal1", boxes["source"])
+    rows = []
+    for source, regions, gate, drain, gate_side, drain_side in (
+            ("SA", [sources[0]] + left + [sources[0]], "DB", "DA", "below", "above"),
+            ("SB", [sources[1]] + right + [sources[1]], "DA", "DB", "above", "below")):
+        part = Cell(f"{cell.name}_{source}")
+        gates = [(source, True)] + [(gate, False)] * nf + [(source, True)]
+        for inner in (regions[1], regions[-2]):
+            cell.devices.append(make_device(kind, first.finger, first.l, 1, 1, (inner, source, source, "B"), kit=kit))
+        boxes = draw_row(part, kind, first.finger, first.l, gates, regions, source,
+                         tracks={gate: (gate_side, 0), drain: (drain_side, 0)}, drains={drain: drain_side})
+        rows.append((part, boxes))
+
+    shift = tech.snap(rows[0][1]["activ"][2] + tech.rule("Act.b"))
+    for index, (part, _) in enumerate(rows):
+        for polygon in part.gds.polygons:
+            cell.gds.add(polygon.copy().translate(index * shift, 0))
+
+    # each track runs across both diffusions
+    (first_boxes, second_boxes) = (boxes for _, boxes in rows)
+    for net in ("DA", "DB"):
+        x0, y0, _, y1 = first_boxes[("track", net)]
+        _, _, x1, _ = second_boxes[("track", net)]
+        cell.add_port(net, "Metal1", cell.rect("Metal1", x0, y0, x1 + shift, y1))
+    cell.add_port("SA", "Metal1", first_boxes["source"])
+    x0, y0, x1, y1 = second_boxes["source"]
+    cell.add_port("SB", "Metal1", (x0 + shift, y0, x1 + shift, y1))
     cell.add_port("B", None, None)
-    cell.anchors.update(activ=boxes["activ"])
+    _, y0, _, y1 = first_boxes["activ"]
+    cell.anchors.update(activ=(0.0, y0, second_boxes["activ"][2] + shift, y1))
     return cell
 
 

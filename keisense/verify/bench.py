@@ -82,6 +82,8 @@ def run(deck, netlists, folder, wanted, corner="tt", vdd=1.2, temp=27):
     output = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+    # ngspice reports its own errors on lines that begin with "error"; a bench's own
+    # figure named errors is not one of them
+    if result.returncode != 0 or re.search(r"^\s*error(?!s\s*=)", output, re.I | re.M):
         raise BenchError(f"ngspice failed on {deck}; see {folder}/run.log")
     return parse_figures(output, wanted)
