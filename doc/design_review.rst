@@ -46,7 +46,11 @@ a later part names that part and stays open, and the pending list carries it.
      - The budget carries every device group times its measured referral gain. The study
        raises the integration gain and sizes the latch NMOS, with per-group runs at tt and a
        cold corner. A lower bitline level is one lever (5.5 mV instead of 21.2 mV at 0.8 V).
-     - Open. Per-group table of the topology study, and offset_sigma.
+     - Partly. ``make referral`` measures the referral gains of the baseline on the
+       schematic: 1.0, 2.19 and 0.46 for the input pair, latch NMOS and latch PMOS at tt,
+       and their root sum square (23.5 mV) matches the 40-sample Monte Carlo (23.6 mV,
+       doc/studies/baseline.md). Still open: the topology study's per-group table and
+       offset_sigma.
    * - R3
      - The isolated candidate misses 400 ps. Measured to Q as the row defines it, it took
        329 to 392 ps at tt and 418 to 500 ps at ss_cold, a corner the study had left out.
@@ -82,7 +86,7 @@ a later part names that part and stays open, and the pending list carries it.
        refused), LVS of the primitive grid in ``signoff run signoff/primitives.toml``, and
        ``make pcell-compare`` (keisense/verify/pcell.py, tests/test_pcell.py), which draws
        every device of the grid with the kit's SG13_dev PCells, extracts both drawings with
-       the kit's KLayout LVS deck and finds all 43 devices of the 20 cells equal in W, L and
+       the kit's KLayout LVS deck and finds all 53 devices of the 22 cells equal in W, L and
        nf (run of 2026-12-22).
    * - R7
      - Sixteen cycles cannot hold 64 accesses, and reading each bit right after its write
@@ -97,7 +101,10 @@ a later part names that part and stays open, and the pending list carries it.
      - minor
      - The bisection spans plus and minus 300 mV, and a flag figure fails its row at the
        bracket's edge.
-     - Open. Offset bench test with the fault patch.
+     - Partly. With one input device at half width the baseline's offset is 193.9 mV at
+       tt and 181.2 mV at ss, -40 C, inside the bracket (``make referral``), and
+       tests/test_offset_bench.py checks the flag just inside and just past 300 mV. The
+       fault patch waits until offset_3sigma passes.
    * - R9
      - Energy is over budget before wiring. The direct circuit with a two-inverter SAE
        buffer, output inverters on 5 fF and the bench's SAE inverter took 84 fJ at tt and
@@ -119,7 +126,10 @@ a later part names that part and stays open, and the pending list carries it.
      - serious
      - Decisions start from precharged initial conditions with 0.6 ns windows, 13 decisions
        reach 0.1 mV, and the stage budget comes from a timed run with every fault on 2 cores.
-     - Open. The timed CI run of each sense amplifier part.
+     - Partly. With the baseline's offset and decision benches, ``signoff run
+       signoff/sense_amp.toml`` took 150 s in a clean-clone CI run under ``taskset -c
+       0,1`` (2026-12-22), and the whole CI run 3.5 minutes. No sense amplifier fault is
+       entered yet.
    * - N1
      - A locked lock folder without a pending file was said to force an empty pending list.
      - not a fault

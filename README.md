@@ -35,6 +35,7 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
+| `sense_amp(sizes)`, the StrongARM sense amplifier (netlist only so far) | keisense/blocks/sense_amp.py |
 
 `w` is the total width over all `nf` fingers, as in the kit's models, and `m` places that many
 copies side by side. The finger width is rounded to the 5 nm grid before either view is
@@ -43,7 +44,8 @@ written, and a finger under 0.3 um must be a multiple of 10 nm. `kind` is `nmos`
 doc/primitives.md is the datasheet: parameters, ranges, ports, the area of each grid cell and
 the figures of the specification's rows.
 
-`python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
+`python -m keisense sense_amp --out build` writes build/spice/sense_amp.spice and the bench
+parameters in build/spice/sense_amp_params.inc. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
 ## Own checks
@@ -68,6 +70,13 @@ unit count (`make estimates`).
 |---|---|
 | benches/primitives/pair.sp | vos_mv, the input offset of the reference ABBA pair at a 20 uA tail |
 | benches/primitives/mirror.sp | ratio_error_pct, iout_ua and vgs_mv of the reference 1:4 mirror at 10 uA |
+| benches/sense_amp/offset.sp | vos_mv by bisection over +-300 mV to 0.073 mV, and bracket_edge |
+| benches/sense_amp/decision.sp | resolve_ps, latch_ps, kickback_mv and energy_fj for each sign of a 50 mV input, and errors |
+| benches/sense_amp/swing.sp | resolve time at bitline differences of 5 to 100 mV |
+
+`make referral` prints the input-referred offset of a 10 mV shift on each device group of the
+sense amplifier at tt and ss, -40 C, and the offset with one input device at half width.
+doc/studies/baseline.md gives the baseline's figures.
 
 ## Layout of the repository
 

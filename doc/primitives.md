@@ -18,7 +18,7 @@ gates, so the two nets of a pair carry equal wiring no matter which fingers they
 | function | parameters | fingers, left to right |
 |---|---|---|
 | `abba_pair(kind, w, l, nf)` | w and nf per device, nf a multiple of 4 | dummy, A A B B B B A A (repeated for nf = 8, 12, ...), dummy |
-| `cross_pair(kind, w, l, nf)` | w and nf per device, any nf of 1 or more | dummy, nf of A, nf of B mirrored, dummy |
+| `cross_pair(kind, w, l, nf, shared_source)` | w and nf per device, any nf of 1 or more | dummy, nf of A, nf of B mirrored, dummy; without a shared source, dummy, A, dummy and dummy, B, dummy on two diffusions |
 | `ratioed_mirror(kind, w, l, ratio)` | w and l of one unit, whole ratio of 1 or more | dummy, units in the order below, dummy |
 
 In the ABBA pair and the mirror each letter is a source-drain-source pair of fingers. Every
@@ -36,12 +36,15 @@ in the middle shared. A's gates go down to a Metal1 track that B's drains reach 
 Metal2, and B's gates go up to a track that A's drains reach, so the drawing maps onto itself
 under a half turn. A true mirror image would need the two cross wires to cross each other on
 two metals, and so would load them unequally. With an odd nf the end regions are drains, and
-the dummies then hang off the drains, switched off.
+the dummies then hang off the drains, switched off. The NMOS latch of a StrongARM has its two
+sources on the input pair's drains, so `shared_source=False` draws each device on its own
+diffusion with its own dummies and source strap (ports SA and SB), and runs both gate tracks
+across the two diffusions.
 
 | function | ports |
 |---|---|
 | `abba_pair` | DA, DB (Metal2 straps above and below), GA (Metal1 track above), GB (Metal1 track below), S (lower Metal1 strap), B (body, no shape) |
-| `cross_pair` | DA (Metal1 track above, also B's gate), DB (Metal1 track below, also A's gate), S, B |
+| `cross_pair` | DA (Metal1 track above, also B's gate), DB (Metal1 track below, also A's gate), S (or SA and SB), B |
 | `ratioed_mirror` | IREF (Metal1 gate track, tied to the reference drains), IOUT (Metal2 strap below), S, B |
 
 ## Other primitives
@@ -90,6 +93,8 @@ extraction); wiring is the total extracted wire capacitance of the cell.
 | ringed_cross_pair_nmos_w1u_l130n_nf2 | 17.16 | 3.13 |
 | ringed_cross_pair_nmos_w300n_l130n_nf2 | 18.47 | 3.37 |
 | ringed_cross_pair_pmos_w600n_l130n_nf1 | 19.13 | 2.93 |
+| ringed_cross_pair_nmos_w1u_l300n_nf2_split | 27.70 | 5.16 |
+| ringed_cross_pair_pmos_w600n_l130n_nf1_split | 25.36 | 4.28 |
 | ringed_ratioed_mirror_nmos_w1u_l1u_r4 (reference mirror) | 58.42 | 13.11 |
 | ringed_ratioed_mirror_nmos_w600n_l500n_r3 | 56.11 | 13.50 |
 | ringed_ratioed_mirror_pmos_w2u_l500n_r1 | 47.44 | 8.89 |
@@ -181,7 +186,7 @@ as strings) in another. Both are extracted with the kit's KLayout LVS deck in ne
 with the deck's merging of parallel devices switched off so that each finger stays a device.
 Our fingers are grouped by their gate net and their two diffusion nets, the kit's by the region
 of the PCell they belong to, and W, L and the finger count must agree for every device. The
-run of 2026-12-22 found all 43 devices of the 20 cells equal, including the dummies.
+run of 2026-12-22 found all 53 devices of the 22 cells equal, including the dummies.
 
 A few things about the kit matter here. The PCell accepts m but draws one copy, so m copies
 are placed side by side. The deck finds no PMOS outside NWell, so each bare PMOS cell is given
