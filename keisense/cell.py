@@ -92,6 +92,8 @@ class Placement:
     cell: "Cell"
     origin: tuple
     nets: dict
+    # the part of a block the instance belongs to, for studies that split figures by part
+    group: str = ""
 
 
 @dataclass
@@ -125,7 +127,7 @@ class Cell:
         points = [(tech.snap(x), tech.snap(y)) for x, y in polygon.points]
         self.gds.add(gdstk.Polygon(points, layer=number, datatype=datatype))
 
-    def place(self, cell, x=0.0, y=0.0, nets=None):
+    def place(self, cell, x=0.0, y=0.0, nets=None, group=""):
         """Place a subcell. nets maps its port names to nets of this cell."""
         nets = dict(nets or {})
         names = {port.name for port in cell.ports}
@@ -134,7 +136,7 @@ class Cell:
             raise ValueError(f"{self.name}: {cell.name} has no port {sorted(unknown)}")
         origin = (tech.snap(x), tech.snap(y))
         self.gds.add(gdstk.Reference(cell.gds, origin))
-        self.placements.append(Placement(cell, origin, nets))
+        self.placements.append(Placement(cell, origin, nets, group))
         return origin
 
     def add_port(self, name, layer, box, direction="inout"):

@@ -61,20 +61,20 @@ def sense_amp(sizes=BASELINE, name="sense_amp"):
     inverter_p = once(mos_array("pmos", sizes.inverter_p_w, sizes.inverter_l))
 
     # core
-    cell.place(tail, nets={"D": "T", "G": "SAE", "S": "VSS", "B": "VSS"})
-    cell.place(inputs, nets={"DA": "DP", "DB": "DN", "GA": "BL", "GB": "BLB", "S": "T", "B": "VSS"})
-    cell.place(latch_n, nets={"DA": "LN", "DB": "LP", "SA": "DP", "SB": "DN", "B": "VSS"})
-    cell.place(latch_p, nets={"DA": "LN", "DB": "LP", "S": "VDD", "B": "VDD"})
+    cell.place(tail, nets={"D": "T", "G": "SAE", "S": "VSS", "B": "VSS"}, group="core")
+    cell.place(inputs, nets={"DA": "DP", "DB": "DN", "GA": "BL", "GB": "BLB", "S": "T", "B": "VSS"}, group="core")
+    cell.place(latch_n, nets={"DA": "LN", "DB": "LP", "SA": "DP", "SB": "DN", "B": "VSS"}, group="core")
+    cell.place(latch_p, nets={"DA": "LN", "DB": "LP", "S": "VDD", "B": "VDD"}, group="core")
 
     # precharge and equalise
     for node in ("LN", "LP", "DP", "DN"):
-        cell.place(precharge, nets={"D": node, "G": "SAE", "S": "VDD", "B": "VDD"})
-    cell.place(equalise, nets={"D": "LP", "G": "SAE", "S": "LN", "B": "VDD"})
+        cell.place(precharge, nets={"D": node, "G": "SAE", "S": "VDD", "B": "VDD"}, group="precharge")
+    cell.place(equalise, nets={"D": "LP", "G": "SAE", "S": "LN", "B": "VDD"}, group="precharge")
 
     # output inverters
     for output, node in (("Q", "LN"), ("QB", "LP")):
-        cell.place(inverter_p, nets={"D": output, "G": node, "S": "VDD", "B": "VDD"})
-        cell.place(inverter_n, nets={"D": output, "G": node, "S": "VSS", "B": "VSS"})
+        cell.place(inverter_p, nets={"D": output, "G": node, "S": "VDD", "B": "VDD"}, group="outputs")
+        cell.place(inverter_n, nets={"D": output, "G": node, "S": "VSS", "B": "VSS"}, group="outputs")
 
     for port, direction in PORTS:
         cell.add_port(port, None, None, direction=direction)
