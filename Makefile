@@ -5,7 +5,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral pending clean
+.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral topology pending clean
 
 all: views
 
@@ -58,8 +58,12 @@ estimates: $(VENV)/installed
 
 # offset referred from a 10 mV shift on each device group, at tt and ss_cold
 referral: views
-	$(VPY) -m keisense.studies.referral --corner tt --temp 27 --halved --out build/studies/referral_tt
-	$(VPY) -m keisense.studies.referral --corner ss --temp -40 --halved --out build/studies/referral_ss_cold
+	$(VPY) -m keisense.studies.referral --design baseline --corner tt --temp 27 --halved --out build/studies/referral_tt
+	$(VPY) -m keisense.studies.referral --design baseline --corner ss --temp -40 --halved --out build/studies/referral_ss_cold
+
+# every sense amplifier design with the same benches, outside CI (about a minute on 3 cores)
+topology: views
+	$(VPY) -m keisense.studies.topology --jobs 3 --out build/studies/topology
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -46,17 +46,20 @@ a later part names that part and stays open, and the pending list carries it.
      - The budget carries every device group times its measured referral gain. The study
        raises the integration gain and sizes the latch NMOS, with per-group runs at tt and a
        cold corner. A lower bitline level is one lever (5.5 mV instead of 21.2 mV at 0.8 V).
-     - Partly. ``make referral`` measures the referral gains of the baseline on the
-       schematic: 1.0, 2.19 and 0.46 for the input pair, latch NMOS and latch PMOS at tt,
-       and their root sum square (23.5 mV) matches the 40-sample Monte Carlo (23.6 mV,
-       doc/studies/baseline.md). Still open: the topology study's per-group table and
-       offset_sigma.
+     - Partly. ``make referral`` measures the referral gains of the baseline (1.0, 2.19 and
+       0.46 at tt), whose root sum square matches its Monte Carlo (doc/studies/baseline.md).
+       ``make topology`` gives every design's gains at tt (-40, 27, 125 C) and ss, -40 C;
+       in the chosen double-tail the latch pairs refer with 0.01 to 0.38 and offset_sigma
+       holds on the schematic (8.4 to 9.4 mV, doc/studies/topology.md). Still open:
+       offset_sigma after extraction.
    * - R3
      - The isolated candidate misses 400 ps. Measured to Q as the row defines it, it took
        329 to 392 ps at tt and 418 to 500 ps at ss_cold, a corner the study had left out.
      - serious
      - Every candidate runs at all nine locked corners and is ranked by its worst.
-     - Open. Topology study table at nine corners.
+     - Partly. ``make topology`` runs every design of the generator at all nine corners and
+       ranks by the worst (doc/studies/topology.md). The chosen double-tail resolves in
+       319 ps at worst (ss_hot) on the schematic. Still open: resolve_time after extraction.
    * - R4
      - On the SAE falling edge the isolation switches closed while the gates sat at 0.51 to
        0.56 V, and the bitlines fell 38 to 41 mV, twice the kickback limit. A restore device
@@ -65,7 +68,11 @@ a later part names that part and stays open, and the pending list carries it.
      - A restore pulse from the SAE falling edge ends before the switches close. The
        switches run on the OR of SAE and a signal delayed past the pulse, and a bench checks
        the order of the edges.
-     - Open. Edge-order bench at every corner, and the kickback row. See also S2.
+     - Partly. benches/sense_amp/edge.sp checks the isolated candidate at every corner
+       (switches closed 87 to 161 ps and bitlines within 1 mV 200 ps after SAE falls,
+       tests/test_edge_bench.py). The chosen double-tail has no isolation switches; its
+       kickback row, whose window runs to 200 ps after SAE falls, holds at 14.6 mV on the
+       schematic. Still open: kickback after extraction.
    * - R5
      - Eight rows make about 5 fF of bitline. A sense amplifier that meets 20 mV at 100 fF
        kicks a 5 fF line by about 0.3 V, and 6 sigma develops in about 10 ps, so the margin
@@ -112,14 +119,20 @@ a later part names that part and stays open, and the pending list carries it.
      - serious
      - Each part of the block gets an energy budget at ff_hot with a wiring allowance, and
        the SAE buffer is a study result.
-     - Open. Energy table of the topology study, and the energy row.
+     - Partly. ``make topology`` splits every design's energy by part at ff_hot
+       (keisense/studies/energy_split.py). The chosen double-tail takes 79.7 fJ on the
+       schematic, with no room left for wiring, which the layout must keep small. Still
+       open: energy after extraction.
    * - R10
      - The rings and their clearances leave about 29 um2 of a 60 um2 square for devices and
        wiring, and the feasibility devices alone take about 31 um2.
      - serious
      - One p+ ring around the block with an n-well tap strip, each input device stacked with
        its latch NMOS on the shared drain, and the floorplan drawn in the study.
-     - Open. Floorplan of the topology study, and the area row.
+     - Partly. keisense/blocks/floorplan.py packs each design's primitives inside one p+
+       ring with an n-well tap strip: 150, 185 and 231 um2 for the baseline, isolated and
+       double-tail designs, far over 60 um2 with the primitives as drawn. Still open: a
+       layout that merges devices into shared diffusions, and the area row.
    * - R11
      - The offset Monte Carlo fills the CI stage: 120 runs, again for the W-halved fault, of
        14 full 2 ns decisions each, take about 18 minutes on 2 cores.
@@ -147,7 +160,10 @@ a later part names that part and stays open, and the pending list carries it.
      - The offset, decision and column benches run at the lowest and the highest bitline
        level that the real precharge circuit reaches at each corner, long idle included, or
        the level is held by a circuit with a defined DC level.
-     - Open. Offset and decision benches (sense amplifier), column benches.
+     - Partly. Every sense amplifier design of the study keeps the bitlines at VDD from a
+       PMOS precharge, which holds a DC level, and the benches precharge to VDD
+       (doc/studies/topology.md). Still open: the column must precharge the same way or run
+       its benches at both ends of its level.
    * - S2
      - If the isolation switches close only after the kickback window (200 ps after SAE
        falls), gates restored to 1.2 V and reconnected to 0.8 V bitlines lift them by about
@@ -158,7 +174,10 @@ a later part names that part and stays open, and the pending list carries it.
      - The gates are restored to the bitline precharge level, not to VDD. The edge-order
        bench fails unless the switches have closed and the floating bitlines have settled
        within 200 ps of SAE falling, at every corner.
-     - Open. Edge-order bench and kickback row (sense amplifier).
+     - Done for the isolated candidate, which needs no restore: its gates come back below
+       the bitline level (gate_above_mv of -24 mV at ss_hot), and benches/sense_amp/edge.sp
+       finds the switches closed and the bitlines settled within 200 ps at every corner
+       (tests/test_edge_bench.py). The chosen double-tail has no isolation switches.
    * - S3
      - The pattern test writes each row in address order in both passes, so a control fault
        that also writes column 1 whenever column 0 is written is repaired by the next write

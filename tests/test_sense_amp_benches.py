@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from keisense.blocks.sense_amp import bench_parameters, sense_amp
+from keisense.blocks.sense_amp import BASELINE, bench_parameters, sense_amp
 from keisense.verify import sense_amp_estimates as estimates
 from keisense.verify.bench import BenchError, run
 from keisense.verify.figures import FigureError
@@ -25,8 +25,9 @@ ENERGY_FJ = 67.32
 def netlists(tmp_path_factory):
     out = tmp_path_factory.mktemp("sense_amp")
     netlist, parameters = out / "sense_amp.spice", out / "sense_amp_params.inc"
-    sense_amp().write_spice(netlist)
-    parameters.write_text(bench_parameters())
+    # the hand estimates are worked for the baseline StrongARM
+    sense_amp(BASELINE).write_spice(netlist)
+    parameters.write_text(bench_parameters(BASELINE))
     return [str(netlist), str(parameters)]
 
 

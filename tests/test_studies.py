@@ -61,3 +61,47 @@ def test_floorplan_draws_every_instance_inside_one_ring(block):
     assert height == pytest.approx(planned_height, abs=0.02)
     assert len(cell.placements) == len(cells) + 1
     assert cell.placements[-1].cell.name.startswith("tap_ring_")
+
+
+def _figures(resolve, kickback, energy, errors=0.0):
+    return {"resolve_ps": list(resolve), "kickback_mv": list(kickback), "energy_fj": list(energy),
+            "errors": [errors]}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_topology_report_takes_the_worst_corner_and_sign(order):
+    from keisense.studies.topology import report
+    points = [("tt", "tt", 27), ("ss_hot", "ss", 125)]
+    slow, fast = _figures((300, 390), (4, 6), (70, 71)), _figures((250, 240), (9, 3), (79, 60), 1.0)
+    pair = [slow, fast] if order == 0 else [fast, slow]
+    decisions = [("d", "tt", pair[0]), ("d", "ss_hot", pair[1])]
+    offsets = [("d", ("tt", 27), [], 8.0), ("d", ("tt", 125), [], 9.5)]
+    energies = [("d", ({"core": 1.0}, 1.0))]
+    text = report({"d": None}, points, decisions, offsets, energies, {"d": (5.0, 6.0)})
+    assert "| d | 390.0 | 9.0 | 79.0 | 1 | 9.5 | 30.0 |" in text
+
+
+def test_matched_groups_of_the_baseline(block):
+    from keisense.studies.referral import matched_groups, pair_sigma_mv
+    groups = matched_groups(block)
+    assert [name for name, *_ in groups] == ["abba_pair_nmos_w2u_l400n_nf4", "cross_pair_nmos_w1u_l300n_nf2_split",
+                                             "cross_pair_pmos_w600n_l130n_nf1"]
+    # sqrt(2) x 3.9 mV um / sqrt(2 um x 0.4 um), by hand
+    assert pair_sigma_mv(*groups[0][1:]) == pytest.approx(6.166, abs=0.01)
+
+
+def test_each_design_is_built_from_library_cells_only():
+    from keisense.blocks.sense_amp import DOUBLE_TAIL, ISOLATED, sense_amp
+    for sizes in (DOUBLE_TAIL, ISOLATED):
+        cell = sense_amp(sizes)
+        assert not cell.devices
+        assert all(placement.cell.name.startswith(("mos_array_", "abba_pair_", "cross_pair_"))
+                   for placement in cell.placements)
+        assert all(placement.group for placement in cell.placements)
+        assert [port.name for port in cell.ports] == ["BL", "BLB", "SAE", "Q", "QB", "VDD", "VSS"]
+
+
+def test_unknown_sizes_are_refused():
+    from keisense.blocks.sense_amp import sense_amp
+    with pytest.raises(TypeError):
+        sense_amp(object())

@@ -12,7 +12,7 @@ import os
 import re
 import sys
 
-from keisense.blocks.sense_amp import BASELINE, bench_parameters, sense_amp
+from keisense.blocks.sense_amp import DESIGNS, bench_parameters, sense_amp
 from keisense.verify.bench import BenchError, parse_figures
 from keisense.verify.bench import run as run_deck
 
@@ -98,16 +98,17 @@ def energy_split(block, folder, corner="ff", temp=125):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense.studies.energy_split")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="isolated")
     parser.add_argument("--corner", default="ff")
     parser.add_argument("--temp", type=float, default=125)
     parser.add_argument("--out", default="build/studies/energy_split")
     args = parser.parse_args(argv)
     try:
-        energies, total = energy_split(sense_amp(BASELINE), args.out, args.corner, args.temp)
+        energies, total = energy_split(sense_amp(DESIGNS[args.design]), args.out, args.corner, args.temp)
     except (BenchError, SplitError, OSError) as error:
         print(f"energy_split: cannot run: {error}")
         return 1
-    print(f"energy of the BL-high cycle at {args.corner}, {args.temp:g} C")
+    print(f"energy of the {args.design} design's BL-high cycle at {args.corner}, {args.temp:g} C")
     print("| part | energy (fJ) |")
     print("|---|---|")
     for part, energy in energies.items():

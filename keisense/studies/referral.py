@@ -4,11 +4,12 @@ python -m keisense.studies.referral [--corner tt] [--temp 27] [--halved]
 """
 
 import argparse
+import math
 import os
 import re
 import sys
 
-from keisense.blocks.sense_amp import BASELINE, bench_parameters, sense_amp
+from keisense.blocks.sense_amp import DESIGNS, bench_parameters, sense_amp
 from keisense.verify.bench import BenchError, run
 
 OFFSET_BENCH = "benches/sense_amp/offset.sp"
@@ -21,6 +22,35 @@ GROUPS = {
     "latch NMOS": ("cross_pair_nmos_", 1, "nmos"),
     "latch PMOS": ("cross_pair_pmos_", 1, "pmos"),
 }
+# the kit's threshold mismatch constants, mV um
+AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+MATCHED = ("abba_pair_", "cross_pair_")
+
+
+def matched_groups(block):
+    """(subcircuit, kind, w, l) of every matched pair the block places, each once, where w and l
+    are those of one device of the pair."""
+    found = {}
+    for placement in block.placements:
+        cell = placement.cell
+        if cell.name.startswith(MATCHED) and cell.name not in found:
+            device = cell.devices[0]
+            kind = "nmos" if device.model.endswith("nmos") else "pmos"
+            found[cell.name] = (cell.name, kind, device.w, device.l)
+    return list(found.values())
+
+
+def input_pair(block):
+    """Name of the matched pair whose gates take the bitlines, directly or behind switches."""
+    found = {placement.cell.name for placement in block.placements
+             if placement.cell.name.startswith("abba_pair_") and placement.nets.get("GA") in ("BL", "G")}
+    if len(found) != 1:
+        raise EditError(f"{len(found)} input pairs in {block.name}, not one")
+    return found.pop()
+
+
+def pair_sigma_mv(kind, w, l):
+    return math.sqrt(2) * AVT_MV_UM[kind] / math.sqrt(w * l)
 
 
 class EditError(ValueError):
@@ -106,26 +136,41 @@ def referral(netlist, out, corner="tt", temp=27):
     return nominal, rows
 
 
+def estimate(block, out, corner="tt", temp=27):
+    """Referral gain and input share of every matched pair, and their root sum square, in mV."""
+    netlist = block.spice()
+    nominal = offset_mv(netlist, os.path.join(out, "nominal"), corner, temp)
+    rows = []
+    for name, kind, w, l in matched_groups(block):
+        edited = edit_device(netlist, name, 1, SHIFT_MV, kind)
+        shifted = offset_mv(edited, os.path.join(out, name), corner, temp)
+        gain = (shifted - nominal) / SHIFT_MV
+        rows.append((name, gain, abs(gain) * pair_sigma_mv(kind, w, l)))
+    return rows, math.sqrt(sum(share ** 2 for _, _, share in rows))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense.studies.referral")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="baseline")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--out", default="build/studies/referral")
     parser.add_argument("--halved", action="store_true", help="also the offset with one input device at half width")
     args = parser.parse_args(argv)
-    netlist = sense_amp(BASELINE).spice()
+    block = sense_amp(DESIGNS[args.design])
     try:
-        nominal, rows = referral(netlist, args.out, args.corner, args.temp)
-        print(f"referral at {args.corner}, {args.temp:g} C: nominal offset {nominal:.2f} mV, "
-              f"shift of {SHIFT_MV:g} mV on the BL-side device of each group")
-        print("| group | offset with the shift (mV) | referred (mV per 10 mV) |")
+        rows, total = estimate(block, args.out, args.corner, args.temp)
+        print(f"referral of the {args.design} design at {args.corner}, {args.temp:g} C, a {SHIFT_MV:g} mV shift "
+              f"on device A of each matched pair")
+        print("| pair | referred (mV per 10 mV) | share of the offset (mV) |")
         print("|---|---|---|")
-        for group, shifted, referred in rows:
-            print(f"| {group} | {shifted:.2f} | {referred:+.2f} |")
+        for name, gain, share in rows:
+            print(f"| {name} | {gain * SHIFT_MV:+.2f} | {share:.2f} |")
+        print(f"| root sum square | | {total:.2f} |")
         if args.halved:
-            halved = edit_device(netlist, GROUPS["input pair"][0], 1, width_scale=0.5)
+            halved = edit_device(block.spice(), input_pair(block), 1, width_scale=0.5)
             value = offset_mv(halved, os.path.join(args.out, "halved"), args.corner, args.temp)
-            print(f"input device on the BL side at half width: offset {value:.2f} mV")
+            print(f"input device A at half width: offset {value:.2f} mV")
     except (BenchError, EditError, OSError) as error:
         print(f"referral: cannot run: {error}")
         return 1

@@ -35,7 +35,8 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
-| `sense_amp(sizes)`, the StrongARM sense amplifier (netlist only so far) | keisense/blocks/sense_amp.py |
+| `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study (netlist only so far) | keisense/blocks/sense_amp.py |
+| `floorplan(block)`, an unrouted floorplan inside one ring | keisense/blocks/floorplan.py |
 
 `w` is the total width over all `nf` fingers, as in the kit's models, and `m` places that many
 copies side by side. The finger width is rounded to the 5 nm grid before either view is
@@ -74,9 +75,13 @@ unit count (`make estimates`).
 | benches/sense_amp/decision.sp | resolve_ps, latch_ps, kickback_mv and energy_fj for each sign of a 50 mV input, and errors |
 | benches/sense_amp/swing.sp | resolve time at bitline differences of 5 to 100 mV |
 
+| benches/sense_amp/edge.sp | reclose_ps, settle_mv and gate_above_mv of the isolated StrongARM after SAE falls |
+
 `make referral` prints the input-referred offset of a 10 mV shift on each device group of the
-sense amplifier at tt and ss, -40 C, and the offset with one input device at half width.
-doc/studies/baseline.md gives the baseline's figures.
+baseline at tt and ss, -40 C, and the offset with one input device at half width.
+`make topology` runs every design of the generator with the decision bench at the nine
+corners, estimates their offsets, splits their energy at ff_hot and sizes their floorplans.
+doc/studies/baseline.md and doc/studies/topology.md give the figures.
 
 ## Layout of the repository
 

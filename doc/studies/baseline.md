@@ -1,7 +1,7 @@
 # Baseline sense amplifier
 
 The baseline is the plain StrongARM latch of the plan with output inverters, drawn only from
-library primitives by keisense/blocks/sense_amp.py (`sense_amp()` with `BASELINE` sizes). It
+library primitives by keisense/blocks/sense_amp.py (`sense_amp(BASELINE)`). It
 is the reference that every candidate of the topology study is measured against, with the same
 benches. SAE low precharges the latch nodes LN and LP and the input drains DP and DN to VDD and
 equalises LN with LP. The rising SAE edge turns the tail on, the input pair integrates the

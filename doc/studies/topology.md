@@ -1,0 +1,220 @@
+# Topology study of the sense amplifier
+
+The plain StrongARM of doc/studies/baseline.md meets the decision and resolve rows but misses
+kickback by a factor of 4 and offset by a factor of 2.5. Kickback wants a small input pair and
+offset a large one, so the study tried circuits that either keep the input pair's channel charge
+off the bitlines or return it, and measured every one with the same benches. The double-tail
+latch with charge cancellation won. On the schematic it meets offset_sigma, decision_errors,
+resolve_time, kickback and energy at every locked corner, and misses offset_3sigma by 0.4 mV at
+tt, 125 C. It is now the default of keisense/blocks/sense_amp.py.
+
+## Candidates
+
+| design | how it keeps kickback down | in the generator |
+|---|---|---|
+| baseline StrongARM | it does not | `strongarm(BASELINE)` |
+| StrongARM with charge cancellation | a device on each bitline whose channel empties as the input channel forms | no, sized in scratch netlists |
+| isolated StrongARM with a gate restore | PMOS switches between the bitlines and the input gates, a restore pulse to VDD before they close | no, sized in scratch netlists |
+| isolated StrongARM without a restore | the same switches, and the floating gates come back by charge conservation once T, DP and DN are precharged | `isolated(ISOLATED)` |
+| double-tail with charge cancellation | a preamplifier integrates onto FN and FP, a second tail fires the latch, and a cancelling device on each bitline returns the input pair's charge | `double_tail(DOUBLE_TAIL)`, the default |
+
+Every design keeps the bitlines at VDD, precharged by PMOS devices that hold a DC operating
+point. A lower level would cut the latch's share of the offset, but an NMOS precharge to
+VDD - Vth drifts from 0.69 V to 0.99 V over 1 us of idle (second review, case S1), and the
+candidates that leaned on 0.8 V failed at the top of that range (see below).
+
+The double-tail works as follows. SAE turns on the preamplifier's tail and the input pair pulls
+FN (BL side) and FP down from VDD. SAEB turns on the latch's PMOS tail and lifts OA and OB, each
+held low by a coupling device whose gate is FN or FP until that node falls. With BL high, FN
+falls first, OA rises first, and LN = not OA falls, so Q = not LN rises. X is SAEB inverted by
+a weak inverter, so it rises about as fast as the input channels form. A 0.6 um / 0.6 um NMOS
+with its gate on each bitline and its source and drain on X gives back the charge those
+channels take.
+
+| group | primitive | w / l (um) | fingers |
+|---|---|---|---|
+| preamplifier tail | `mos_array` nmos | 0.3 / 0.13 | 1 |
+| input pair | `abba_pair` nmos | 3.6 / 0.13 each | 12 each |
+| FN, FP precharge | `mos_array` pmos | 0.15 / 0.13 | 1 |
+| latch tail | `mos_array` pmos | 1.5 / 0.13 | 1 |
+| latch PMOS | `cross_pair` pmos | 0.6 / 0.13 each | 4 each |
+| latch NMOS | `cross_pair` nmos | 0.15 / 0.13 each | 1 each |
+| coupling pair | `abba_pair` nmos | 1.2 / 0.13 each | 4 each |
+| cancelling devices | `mos_array` nmos | 0.6 / 0.6 | 1 |
+| SAEB, LN and LP inverters | `mos_array` nmos and pmos | 0.15 and 0.15 / 0.13 | 1 |
+| X inverter | `mos_array` nmos and pmos | 0.15 and 0.3 / 0.13 | 1 |
+| output inverters | `mos_array` nmos and pmos | 0.15 and 0.4 / 0.13 | 1 |
+
+## How the candidates were measured
+
+`make topology` (keisense/studies/topology.py) runs the three designs of the generator through
+the decision bench at all nine locked corners on the schematic, estimates their offset from the
+referral gains of every matched pair at tt (-40, 27 and 125 C) and at ss, -40 C, splits their
+energy by part at ff_hot (keisense/studies/energy_split.py) and sizes their floorplans
+(keisense/blocks/floorplan.py). The referral estimate puts a 10 mV source on the gate of one
+device of a pair, reads the offset bench without mismatch and adds the pairs' Pelgrom sigmas
+times their gains in root sum square. On the baseline it gave 23.5 mV against 23.6 mV from 40
+samples, but on the isolated StrongARM it read low by about 3 mV, and on the double-tail high by
+about 1 mV, so the final word on offset is the 40-sample Monte Carlo of `signoff run`.
+
+The two candidates that are not in the generator were sized in scratch netlists built from the
+library's primitives and run with the same decision and offset benches through
+keisense/verify/bench.py. Their scripts were not kept, and their figures below come from those
+runs, on 2026-12-22.
+
+## Results
+
+Worst corner of each design over both signs (`make topology`, 2026-12-22, and the scratch runs
+for the two designs marked so). The offset column is the referral estimate at its worst point,
+and for the two finalists the Monte Carlo sigma from `signoff run` at tt, 125 C.
+
+| design | resolve (ps) | kickback (mV) | energy (fJ) | errors | offset (mV) | floorplan (um2) |
+|---|---|---|---|---|---|---|
+| baseline StrongARM | 326.0 | 81.7 | 86.0 | 0 | 24.9 estimate, 25.6 sampled | 150.0 |
+| StrongARM with cancellation (scratch) | 389.3 | 14.8 | 78.9 | 0 | 18.5 estimate at tt 27 C | not drawn |
+| isolated with a restore (scratch) | 391.6 | 10.5 | 84.9 | 0 | 11.1 estimate | not drawn |
+| isolated without a restore | 390.3 | 4.9 | 78.0 | 0 | 10.8 estimate, 14.7 sampled | 185.2 |
+| double-tail with cancellation | 319.2 | 14.6 | 79.7 | 0 | 10.2 estimate, 9.4 sampled | 231.1 |
+| limit | 400 | 20 | 80 | 0 | 10 | 60 |
+
+The double-tail has the largest worst-case margin. It is 20 % under the resolve limit and 27 %
+under the kickback limit, meets offset sigma, and sits 0.3 fJ under the energy limit. The
+isolated StrongARM is the only other design that meets kickback and energy, but its resolve
+time is 2.5 % under the limit at ss_hot and its sampled offset is 11.6 to 14.7 mV.
+
+### The double-tail at every corner
+
+`signoff run signoff/sense_amp.toml`, 2026-12-22, schematic, each cell BL high / BLB high.
+
+| corner | resolve (ps) | kickback (mV) | energy (fJ) | errors |
+|---|---|---|---|---|
+| tt | 240.4 / 226.6 | 13.8 / 11.0 | 71.7 / 69.6 | 0 |
+| ss_hot | 319.2 / 300.0 | 12.4 / 10.1 | 70.8 / 68.7 | 0 |
+| ss_cold | 277.2 / 258.4 | 13.6 / 11.7 | 67.3 / 65.0 | 0 |
+| ff_hot | 216.3 / 209.3 | 12.6 / 9.9 | 79.7 / 78.3 | 0 |
+| ff_cold | 183.8 / 173.9 | 14.6 / 10.6 | 74.5 / 72.4 | 0 |
+| sf_hot | 252.7 / 237.8 | 12.4 / 12.6 | 74.9 / 72.3 | 0 |
+| sf_cold | 220.9 / 204.3 | 13.9 / 13.7 | 70.8 / 67.8 | 0 |
+| fs_hot | 274.7 / 265.3 | 12.6 / 10.7 | 74.7 / 73.5 | 0 |
+| fs_cold | 234.2 / 221.9 | 14.5 / 11.4 | 70.8 / 69.1 | 0 |
+
+| temperature (tt) | offset sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
+|---|---|---|---|
+| -40 C | 8.37 | -23.07 | 27.12 |
+| 27 C | 8.54 | -23.53 | 27.70 |
+| 125 C | 9.44 | -26.19 | 30.43 |
+
+Resolve time against the bitline difference, BL high, in ps (swing bench, same run):
+
+| corner | 5 mV | 10 mV | 20 mV | 100 mV |
+|---|---|---|---|---|
+| tt | 273 | 261 | 251 | 233 |
+| ss_hot | 367 | 350 | 335 | 309 |
+| ss_cold | 319 | 302 | 289 | 269 |
+| ff_hot | 244 | 236 | 227 | 208 |
+| ff_cold | 207 | 199 | 192 | 178 |
+| sf_hot | 285 | 274 | 264 | 244 |
+| sf_cold | 249 | 239 | 230 | 214 |
+| fs_hot | 314 | 301 | 289 | 265 |
+| fs_cold | 269 | 256 | 245 | 227 |
+
+### Offset by matched pair
+
+Referral gains of the double-tail (`make topology`). A gain is mV of input offset per mV of
+threshold shift on device A of the pair, and the share is that gain times the pair's Pelgrom
+sigma.
+
+| pair | tt -40 C | tt 27 C | tt 125 C | ss -40 C |
+|---|---|---|---|---|
+| input pair (3.6 / 0.13) | +0.996, 8.03 mV | +0.996, 8.03 mV | +0.996, 8.03 mV | +0.996, 8.03 mV |
+| latch PMOS (0.6 / 0.13) | +0.293, 3.26 mV | +0.308, 3.43 mV | +0.381, 4.24 mV | +0.286, 3.18 mV |
+| latch NMOS (0.15 / 0.13) | -0.007, 0.29 mV | -0.007, 0.29 mV | -0.015, 0.58 mV | -0.007, 0.29 mV |
+| coupling pair (1.2 / 0.13) | -0.234, 3.27 mV | -0.249, 3.48 mV | -0.337, 4.70 mV | -0.220, 3.07 mV |
+| root sum square | 9.27 mV | 9.40 mV | 10.25 mV | 9.17 mV |
+
+The preamplifier divides every later stage's share, so the latch's pairs matter little and the
+input pair sets the floor. The baseline's latch NMOS had a gain of 2.2, the isolated design's
+0.75 to 0.84.
+
+With input device A at half width and no mismatch, the offset is -20.8 mV at tt and -6.9 mV at
+ss, -40 C (`python -m keisense.studies.referral --design double_tail --halved`), well inside
+the ±300 mV bracket (R8). The sign and size differ from the baseline's 194 mV because a halved
+device also halves its drain's capacitance on FN, so FN falls almost as fast as before.
+
+### Energy by part at ff_hot
+
+BL-high cycle, `make topology`, fJ:
+
+| part | baseline | isolated | double-tail |
+|---|---|---|---|
+| core, preamplifier and latch | 14.3 | 8.4 | 24.9 preamplifier, 17.2 latch |
+| precharge | 41.3 | 35.2 | in the preamplifier |
+| control and cancellation | none | 4.3 | 6.1 control, 13.3 cancellation |
+| outputs | 15.2 | 10.7 | 10.6 |
+| SAE driver of the bench | 15.2 | 19.3 | 7.7 |
+| total | 86.0 | 78.0 | 79.7 |
+
+The double-tail's 0.3 fJ of margin holds no wiring allowance. The extracted wiring of the
+layout will add to every part, and the layout must be drawn for the least capacitance on FN,
+FP, X and SAE, or the energy row will fail after extraction. This is the largest risk that the
+study leaves to the layout.
+
+### Floorplans
+
+`floorplan()` packs each design's primitive cells, as drawn, in an NMOS and a PMOS region with
+0.5 um between cells, an n-well with an n+ tap strip and one p+ ring around all, without
+routing. The baseline needs 150 um2, the isolated design 185 um2 and the double-tail 231 um2,
+against the area row's 60 um2. The cells' own bounding boxes already add up to more than the
+row, because each `mos_array` of one small device carries its own straps and end regions and
+the double-tail has 22 instances. The layout must merge devices that share a net into common
+diffusions (the precharge devices, the inverters, the input pair with the devices on FN and FP),
+so the area row stays open with this figure.
+
+## Why offset_3sigma is still open
+
+The double-tail's 40 samples give a sigma of 9.44 mV at tt, 125 C, and their mean is +2.1 mV,
+which is sampling noise (the nominal offset is 0.04 mV, and the standard error of a 40-sample
+mean is 1.5 mV). Mean + 3 sigma is 30.43 mV against 30 mV. Closing it needs about 2 % less
+sigma. The input pair gives 8.0 of the 10.25 mV of the estimate, so the lever is a larger input
+pair, and each 0.1 um2 more of it costs 1.5 to 2 fJ at ff_hot through its channel charge and
+the larger cancelling devices it needs. The attempts, all on the schematic with the decision
+bench at nine corners:
+
+| attempt | worst resolve (ps) | worst kickback (mV) | energy at ff_hot (fJ) |
+|---|---|---|---|
+| input 3.6 / 0.14 | 320.0 | 17.4 | 81.1 |
+| input 3.84 / 0.13 | 322.9 | 17.7 | 81.4 |
+| input 3.6 / 0.14, output PMOS 0.35 | 334.6 | 17.4 | 80.8 |
+| coupling pair 1.36, output PMOS 0.35 | 340.4 | 14.6 | 81.6 |
+| input 3.6 / 0.14, cancelling devices 0.5 / 0.6 | 320.0 | 23.0 | 79.0 |
+| input 3.6 / 0.14, cancelling devices 0.6 / 0.5 | 320.0 | 22.7 | 79.2 |
+| cancelling devices 0.5 / 0.6 | 319.2 | 20.2 | 77.7 |
+
+Each of them fails energy or kickback, so their offsets were not sampled. The sizing runs
+behind the rest of this document (about 75 of the double-tail and about 145 of the two isolated
+designs, in scratch netlists that were not kept) all traded one of these rows against another.
+Their main trends follow.
+
+## Attempts on the other candidates
+
+- StrongARM with cancellation: the cancelling node X as SAE itself, as the inverted tail node,
+  as SAE through two inverters and as SAEB through a weak inverter. Only the last kept the
+  spike on the SAE edge under 20 mV. Its offset stays at 15.9 to 18.5 mV, because the latch
+  NMOS refers with a gain of 1.2 to 2.35 whenever the input gates sit at VDD.
+- Isolated StrongARM with a restore: NAND-driven switches opened after the tail had turned on,
+  and series switches with a restore pulse left the gates 0.1 to 0.3 V below the level when
+  they closed, so the bitlines had not settled 200 ps after SAE fell (207 to 227 ps at six
+  corners). Energy 84.9 fJ at ff_hot.
+- Isolated StrongARM without a restore: meets every decision row and the edge order (switches
+  closed 87 to 161 ps and bitlines within 1 mV 200 ps after SAE falls, benches/sense_amp/edge.sp),
+  but a larger latch NMOS that would bring its sampled offset under 10 mV (1.5 / 0.4 gave
+  10.9 mV at 27 C) costs 9 fJ and 55 ps, which it does not have.
+- Double-tail and StrongARM with cancellation at a 0.8 V bitline level: both reach 8 to 9 mV,
+  but at 0.99 V, the top of the NMOS precharge's drift, the double-tail needs 83 fJ and the
+  cancelling StrongARM 22 to 27 mV of kickback.
+
+## What the layout must keep
+
+- Bitlines at VDD from a PMOS precharge; the column must use the same (second review, case S1).
+- Least capacitance on FN, FP, X and SAE, because the energy margin is 0.3 fJ before wiring.
+- The input pair and the coupling pair as ABBA pairs with their dummies, the rule check's pairs.
