@@ -49,9 +49,9 @@ a later part names that part and stays open, and the pending list carries it.
      - Partly. ``make referral`` measures the referral gains of the baseline (1.0, 2.19 and
        0.46 at tt), whose root sum square matches its Monte Carlo (doc/studies/baseline.md).
        ``make topology`` gives every design's gains at tt (-40, 27, 125 C) and ss, -40 C;
-       in the chosen double-tail the latch pairs refer with 0.01 to 0.38 and offset_sigma
-       holds on the schematic (8.4 to 9.4 mV, doc/studies/topology.md). Still open:
-       offset_sigma after extraction.
+       in the chosen double-tail the latch pairs refer with 0.01 to 0.38, and offset_sigma
+       and offset_3sigma hold on the schematic (sigma 8.0 to 9.0 mV,
+       doc/studies/topology.md). Still open: both rows after extraction.
    * - R3
      - The isolated candidate misses 400 ps. Measured to Q as the row defines it, it took
        329 to 392 ps at tt and 418 to 500 ps at ss_cold, a corner the study had left out.
@@ -59,7 +59,7 @@ a later part names that part and stays open, and the pending list carries it.
      - Every candidate runs at all nine locked corners and is ranked by its worst.
      - Partly. ``make topology`` runs every design of the generator at all nine corners and
        ranks by the worst (doc/studies/topology.md). The chosen double-tail resolves in
-       319 ps at worst (ss_hot) on the schematic. Still open: resolve_time after extraction.
+       328 ps at worst (ss_hot) on the schematic. Still open: resolve_time after extraction.
    * - R4
      - On the SAE falling edge the isolation switches closed while the gates sat at 0.51 to
        0.56 V, and the bitlines fell 38 to 41 mV, twice the kickback limit. A restore device
@@ -120,7 +120,7 @@ a later part names that part and stays open, and the pending list carries it.
      - Each part of the block gets an energy budget at ff_hot with a wiring allowance, and
        the SAE buffer is a study result.
      - Partly. ``make topology`` splits every design's energy by part at ff_hot
-       (keisense/studies/energy_split.py). The chosen double-tail takes 79.7 fJ on the
+       (keisense/studies/energy_split.py). The chosen double-tail takes 79.4 fJ on the
        schematic, with no room left for wiring, which the layout must keep small. Still
        open: energy after extraction.
    * - R10
@@ -130,7 +130,7 @@ a later part names that part and stays open, and the pending list carries it.
      - One p+ ring around the block with an n-well tap strip, each input device stacked with
        its latch NMOS on the shared drain, and the floorplan drawn in the study.
      - Partly. keisense/blocks/floorplan.py packs each design's primitives inside one p+
-       ring with an n-well tap strip: 150, 185 and 231 um2 for the baseline, isolated and
+       ring with an n-well tap strip: 150, 185 and 234 um2 for the baseline, isolated and
        double-tail designs, far over 60 um2 with the primitives as drawn. Still open: a
        layout that merges devices into shared diffusions, and the area row.
    * - R11

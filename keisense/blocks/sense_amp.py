@@ -47,7 +47,7 @@ class DoubleTailSizes:
     node_precharge_w: float = 0.15
     latch_tail_w: float = 1.5
     latch_p_w: float = 0.6
-    latch_p_l: float = 0.13
+    latch_p_l: float = 0.15
     latch_p_nf: int = 4
     latch_n_w: float = 0.15
     latch_n_l: float = 0.13

@@ -4,9 +4,9 @@ The plain StrongARM of doc/studies/baseline.md meets the decision and resolve ro
 kickback by a factor of 4 and offset by a factor of 2.5. Kickback wants a small input pair and
 offset a large one, so the study tried circuits that either keep the input pair's channel charge
 off the bitlines or return it, and measured every one with the same benches. The double-tail
-latch with charge cancellation won. On the schematic it meets offset_sigma, decision_errors,
-resolve_time, kickback and energy at every locked corner, and misses offset_3sigma by 0.4 mV at
-tt, 125 C. It is now the default of keisense/blocks/sense_amp.py.
+latch with charge cancellation won. On the schematic it meets offset_sigma, offset_3sigma,
+decision_errors, resolve_time, kickback and energy at every locked corner, with thin margins on
+energy and offset_3sigma. It is now the default of keisense/blocks/sense_amp.py.
 
 ## Candidates
 
@@ -37,7 +37,7 @@ channels take.
 | input pair | `abba_pair` nmos | 3.6 / 0.13 each | 12 each |
 | FN, FP precharge | `mos_array` pmos | 0.15 / 0.13 | 1 |
 | latch tail | `mos_array` pmos | 1.5 / 0.13 | 1 |
-| latch PMOS | `cross_pair` pmos | 0.6 / 0.13 each | 4 each |
+| latch PMOS | `cross_pair` pmos | 0.6 / 0.15 each | 4 each |
 | latch NMOS | `cross_pair` nmos | 0.15 / 0.13 each | 1 each |
 | coupling pair | `abba_pair` nmos | 1.2 / 0.13 each | 4 each |
 | cancelling devices | `mos_array` nmos | 0.6 / 0.6 | 1 |
@@ -74,11 +74,11 @@ and for the two finalists the Monte Carlo sigma from `signoff run` at tt, 125 C.
 | StrongARM with cancellation (scratch) | 389.3 | 14.8 | 78.9 | 0 | 18.5 estimate at tt 27 C | not drawn |
 | isolated with a restore (scratch) | 391.6 | 10.5 | 84.9 | 0 | 11.1 estimate | not drawn |
 | isolated without a restore | 390.3 | 4.9 | 78.0 | 0 | 10.8 estimate, 14.7 sampled | 185.2 |
-| double-tail with cancellation | 319.2 | 14.6 | 79.7 | 0 | 10.2 estimate, 9.4 sampled | 231.1 |
+| double-tail with cancellation | 327.7 | 14.6 | 79.4 | 0 | 10.2 estimate, 9.0 sampled | 233.9 |
 | limit | 400 | 20 | 80 | 0 | 10 | 60 |
 
-The double-tail has the largest worst-case margin. It is 20 % under the resolve limit and 27 %
-under the kickback limit, meets offset sigma, and sits 0.3 fJ under the energy limit. The
+The double-tail has the largest worst-case margin. It is 18 % under the resolve limit and 27 %
+under the kickback limit, meets both offset rows, and sits 0.6 fJ under the energy limit. The
 isolated StrongARM is the only other design that meets kickback and energy, but its resolve
 time is 2.5 % under the limit at ss_hot and its sampled offset is 11.6 to 14.7 mV.
 
@@ -88,35 +88,35 @@ time is 2.5 % under the limit at ss_hot and its sampled offset is 11.6 to 14.7 m
 
 | corner | resolve (ps) | kickback (mV) | energy (fJ) | errors |
 |---|---|---|---|---|
-| tt | 240.4 / 226.6 | 13.8 / 11.0 | 71.7 / 69.6 | 0 |
-| ss_hot | 319.2 / 300.0 | 12.4 / 10.1 | 70.8 / 68.7 | 0 |
-| ss_cold | 277.2 / 258.4 | 13.6 / 11.7 | 67.3 / 65.0 | 0 |
-| ff_hot | 216.3 / 209.3 | 12.6 / 9.9 | 79.7 / 78.3 | 0 |
-| ff_cold | 183.8 / 173.9 | 14.6 / 10.6 | 74.5 / 72.4 | 0 |
-| sf_hot | 252.7 / 237.8 | 12.4 / 12.6 | 74.9 / 72.3 | 0 |
-| sf_cold | 220.9 / 204.3 | 13.9 / 13.7 | 70.8 / 67.8 | 0 |
-| fs_hot | 274.7 / 265.3 | 12.6 / 10.7 | 74.7 / 73.5 | 0 |
-| fs_cold | 234.2 / 221.9 | 14.5 / 11.4 | 70.8 / 69.1 | 0 |
+| tt | 246.9 / 232.9 | 13.8 / 11.0 | 71.5 / 69.6 | 0 |
+| ss_hot | 327.7 / 308.4 | 12.4 / 10.1 | 70.7 / 68.8 | 0 |
+| ss_cold | 282.6 / 263.7 | 13.6 / 11.7 | 67.3 / 65.2 | 0 |
+| ff_hot | 226.3 / 219.2 | 12.6 / 9.9 | 79.4 / 78.1 | 0 |
+| ff_cold | 189.5 / 179.5 | 14.6 / 10.6 | 74.3 / 72.4 | 0 |
+| sf_hot | 261.1 / 246.0 | 12.4 / 12.6 | 74.5 / 72.2 | 0 |
+| sf_cold | 226.5 / 209.7 | 13.9 / 13.7 | 70.6 / 67.8 | 0 |
+| fs_hot | 284.8 / 275.4 | 12.6 / 10.8 | 74.6 / 73.5 | 0 |
+| fs_cold | 239.6 / 227.3 | 14.5 / 11.4 | 70.8 / 69.1 | 0 |
 
 | temperature (tt) | offset sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
 |---|---|---|---|
-| -40 C | 8.37 | -23.07 | 27.12 |
-| 27 C | 8.54 | -23.53 | 27.70 |
-| 125 C | 9.44 | -26.19 | 30.43 |
+| -40 C | 7.97 | -21.57 | 26.23 |
+| 27 C | 8.15 | -22.06 | 26.86 |
+| 125 C | 8.96 | -24.33 | 29.41 |
 
 Resolve time against the bitline difference, BL high, in ps (swing bench, same run):
 
 | corner | 5 mV | 10 mV | 20 mV | 100 mV |
 |---|---|---|---|---|
-| tt | 273 | 261 | 251 | 233 |
-| ss_hot | 367 | 350 | 335 | 309 |
-| ss_cold | 319 | 302 | 289 | 269 |
-| ff_hot | 244 | 236 | 227 | 208 |
-| ff_cold | 207 | 199 | 192 | 178 |
-| sf_hot | 285 | 274 | 264 | 244 |
-| sf_cold | 249 | 239 | 230 | 214 |
-| fs_hot | 314 | 301 | 289 | 265 |
-| fs_cold | 269 | 256 | 245 | 227 |
+| tt | 288 | 273 | 260 | 239 |
+| ss_hot | 387 | 365 | 347 | 316 |
+| ss_cold | 333 | 312 | 296 | 275 |
+| ff_hot | 261 | 250 | 240 | 216 |
+| ff_cold | 219 | 209 | 200 | 183 |
+| sf_hot | 301 | 288 | 275 | 251 |
+| sf_cold | 262 | 248 | 238 | 219 |
+| fs_hot | 333 | 317 | 303 | 273 |
+| fs_cold | 282 | 266 | 253 | 232 |
 
 ### Offset by matched pair
 
@@ -127,17 +127,17 @@ sigma.
 | pair | tt -40 C | tt 27 C | tt 125 C | ss -40 C |
 |---|---|---|---|---|
 | input pair (3.6 / 0.13) | +0.996, 8.03 mV | +0.996, 8.03 mV | +0.996, 8.03 mV | +0.996, 8.03 mV |
-| latch PMOS (0.6 / 0.13) | +0.293, 3.26 mV | +0.308, 3.43 mV | +0.381, 4.24 mV | +0.286, 3.18 mV |
-| latch NMOS (0.15 / 0.13) | -0.007, 0.29 mV | -0.007, 0.29 mV | -0.015, 0.58 mV | -0.007, 0.29 mV |
-| coupling pair (1.2 / 0.13) | -0.234, 3.27 mV | -0.249, 3.48 mV | -0.337, 4.70 mV | -0.220, 3.07 mV |
-| root sum square | 9.27 mV | 9.40 mV | 10.25 mV | 9.17 mV |
+| latch PMOS (0.6 / 0.15) | +0.278, 2.89 mV | +0.300, 3.11 mV | +0.381, 3.95 mV | +0.271, 2.81 mV |
+| latch NMOS (0.15 / 0.13) | -0.007, 0.29 mV | -0.015, 0.58 mV | -0.015, 0.58 mV | -0.007, 0.29 mV |
+| coupling pair (1.2 / 0.13) | -0.227, 3.17 mV | -0.249, 3.48 mV | -0.352, 4.91 mV | -0.212, 2.97 mV |
+| root sum square | 9.11 mV | 9.31 mV | 10.22 mV | 9.02 mV |
 
 The preamplifier divides every later stage's share, so the latch's pairs matter little and the
 input pair sets the floor. The baseline's latch NMOS had a gain of 2.2, the isolated design's
 0.75 to 0.84.
 
-With input device A at half width and no mismatch, the offset is -20.8 mV at tt and -6.9 mV at
-ss, -40 C (`python -m keisense.studies.referral --design double_tail --halved`), well inside
+With input device A at half width and no mismatch, the offset is -21.1 mV at tt, 27 C,
+-19.5 mV at tt, 125 C and -6.9 mV at ss, -40 C (`python -m keisense.studies.referral --design double_tail --halved`), well inside
 the ±300 mV bracket (R8). The sign and size differ from the baseline's 194 mV because a halved
 device also halves its drain's capacitance on FN, so FN falls almost as fast as before.
 
@@ -147,14 +147,14 @@ BL-high cycle, `make topology`, fJ:
 
 | part | baseline | isolated | double-tail |
 |---|---|---|---|
-| core, preamplifier and latch | 14.3 | 8.4 | 24.9 preamplifier, 17.2 latch |
+| core, preamplifier and latch | 14.3 | 8.4 | 24.9 preamplifier, 16.8 latch |
 | precharge | 41.3 | 35.2 | in the preamplifier |
-| control and cancellation | none | 4.3 | 6.1 control, 13.3 cancellation |
-| outputs | 15.2 | 10.7 | 10.6 |
+| control and cancellation | none | 4.3 | 6.0 control, 13.3 cancellation |
+| outputs | 15.2 | 10.7 | 10.7 |
 | SAE driver of the bench | 15.2 | 19.3 | 7.7 |
-| total | 86.0 | 78.0 | 79.7 |
+| total | 86.0 | 78.0 | 79.4 |
 
-The double-tail's 0.3 fJ of margin holds no wiring allowance. The extracted wiring of the
+The double-tail's 0.6 fJ of margin holds no wiring allowance. The extracted wiring of the
 layout will add to every part, and the layout must be drawn for the least capacitance on FN,
 FP, X and SAE, or the energy row will fail after extraction. This is the largest risk that the
 study leaves to the layout.
@@ -163,22 +163,21 @@ study leaves to the layout.
 
 `floorplan()` packs each design's primitive cells, as drawn, in an NMOS and a PMOS region with
 0.5 um between cells, an n-well with an n+ tap strip and one p+ ring around all, without
-routing. The baseline needs 150 um2, the isolated design 185 um2 and the double-tail 231 um2,
+routing. The baseline needs 150 um2, the isolated design 185 um2 and the double-tail 234 um2,
 against the area row's 60 um2. The cells' own bounding boxes already add up to more than the
 row, because each `mos_array` of one small device carries its own straps and end regions and
 the double-tail has 22 instances. The layout must merge devices that share a net into common
 diffusions (the precharge devices, the inverters, the input pair with the devices on FN and FP),
 so the area row stays open with this figure.
 
-## Why offset_3sigma is still open
+## How offset_3sigma was closed
 
-The double-tail's 40 samples give a sigma of 9.44 mV at tt, 125 C, and their mean is +2.1 mV,
-which is sampling noise (the nominal offset is 0.04 mV, and the standard error of a 40-sample
-mean is 1.5 mV). Mean + 3 sigma is 30.43 mV against 30 mV. Closing it needs about 2 % less
-sigma. The input pair gives 8.0 of the 10.25 mV of the estimate, so the lever is a larger input
-pair, and each 0.1 um2 more of it costs 1.5 to 2 fJ at ff_hot through its channel charge and
-the larger cancelling devices it needs. The attempts, all on the schematic with the decision
-bench at nine corners:
+The first double-tail sizing (latch PMOS 0.6 / 0.13) gave a sigma of 9.44 mV at tt, 125 C with a
+sample mean of +2.1 mV, which is sampling noise (the nominal offset is 0.04 mV, and the standard
+error of a 40-sample mean is 1.5 mV). Mean + 3 sigma was 30.43 mV against 30 mV. The input pair
+gives 8.0 of the 10.2 mV of the estimate, but each 0.1 um2 more of it costs 1.5 to 2 fJ at
+ff_hot through its channel charge and the larger cancelling devices it needs, so the attempts
+on the input pair and the cancelling devices failed energy or kickback:
 
 | attempt | worst resolve (ps) | worst kickback (mV) | energy at ff_hot (fJ) |
 |---|---|---|---|
@@ -190,7 +189,12 @@ bench at nine corners:
 | input 3.6 / 0.14, cancelling devices 0.6 / 0.5 | 320.0 | 22.7 | 79.2 |
 | cancelling devices 0.5 / 0.6 | 319.2 | 20.2 | 77.7 |
 
-Each of them fails energy or kickback, so their offsets were not sampled. The sizing runs
+Each of them fails energy or kickback, so their offsets were not sampled. A latch tail of 1.3
+with the input at 3.6 / 0.135 kept every decision row but gave 30.56 mV. What closed the row
+was a longer latch PMOS, 0.6 / 0.15: it cut that pair's share at tt, 125 C from 4.24 to
+3.95 mV, and its smaller gate drive lowered the energy at ff_hot from 79.7 to 79.4 fJ, at a
+cost of 8 ps of resolve time. The 40 samples then gave 8.96 mV and mean + 3 sigma of
+29.41 mV. The sizing runs
 behind the rest of this document (about 75 of the double-tail and about 145 of the two isolated
 designs, in scratch netlists that were not kept) all traded one of these rows against another.
 Their main trends follow.
@@ -216,5 +220,5 @@ Their main trends follow.
 ## What the layout must keep
 
 - Bitlines at VDD from a PMOS precharge; the column must use the same (second review, case S1).
-- Least capacitance on FN, FP, X and SAE, because the energy margin is 0.3 fJ before wiring.
+- Least capacitance on FN, FP, X and SAE, because the energy margin is 0.6 fJ before wiring.
 - The input pair and the coupling pair as ABBA pairs with their dummies, the rule check's pairs.
