@@ -108,10 +108,11 @@ a later part names that part and stays open, and the pending list carries it.
      - minor
      - The bisection spans plus and minus 300 mV, and a flag figure fails its row at the
        bracket's edge.
-     - Partly. With one input device at half width the baseline's offset is 193.9 mV at
-       tt and 181.2 mV at ss, -40 C, inside the bracket (``make referral``), and
-       tests/test_offset_bench.py checks the flag just inside and just past 300 mV. The
-       fault patch waits until offset_3sigma passes.
+     - Done on the schematic. With one input device at half width the offset is 193.9 mV
+       for the baseline and -21.1 mV for the double-tail at tt, inside the bracket
+       (``make referral``, doc/studies/topology.md); tests/test_offset_bench.py checks the
+       flag just inside and just past 300 mV; the input_w_halved fault is caught by
+       offset_3sigma at -52.7 mV.
    * - R9
      - Energy is over budget before wiring. The direct circuit with a two-inverter SAE
        buffer, output inverters on 5 fF and the bench's SAE inverter took 84 fJ at tt and
