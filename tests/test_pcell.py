@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from keisense.cell import Device
-from keisense.primitives import cross_pair, mos_array
+from keisense.primitives import mos_array
 from keisense.verify import pcell
 from keisense.verify.pcell import Finger, Group, PcellError, device_key
 from tests.views import gds_gates

@@ -79,8 +79,9 @@ and for the two finalists the Monte Carlo sigma from `signoff run` at tt, 125 C.
 
 The double-tail has the largest worst-case margin. It is 18 % under the resolve limit and 27 %
 under the kickback limit, meets both offset rows, and sits 0.6 fJ under the energy limit. The
-isolated StrongARM is the only other design that meets kickback and energy, but its resolve
-time is 2.5 % under the limit at ss_hot and its sampled offset is 11.6 to 14.7 mV.
+isolated StrongARM and the StrongARM with cancellation also meet kickback and energy, but the
+first resolves only 2.5 % under the limit at ss_hot and samples an offset of 11.6 to 14.7 mV,
+and the second has an offset estimate of 15.9 to 18.5 mV.
 
 ### The double-tail at every corner
 
