@@ -1,11 +1,8 @@
 """One diffusion whose fingers belong to several devices, with end dummies and routing by net."""
 
 from keisense import tech
-from keisense.cell import cut_row
-from keisense.primitives.mos_array import (CONTACT, CONTACT_ENCLOSURE, CONTACT_SPACE, CONTACT_TO_GATE,
-                                           DRAIN_COLUMN, DRAIN_STRAP, END_CAP, METAL1_CAP,
-                                           METAL1_SPACE, PAD, POLY_TO_ACTIV, SOURCE_COLUMN, STRAP, VIA1,
-                                           VIA1_CAP, _min_length, _strap)
+from keisense.primitives.mos_array import (CONTACT, DRAIN_COLUMN, DRAIN_STRAP, END_CAP, METAL1_SPACE, PAD,
+                                           POLY_TO_ACTIV, SOURCE_COLUMN, STRAP, VIA1, VIA1_CAP, _strap, fingers)
 
 SIDES = ("above", "below")
 TRACK_PITCH = STRAP + tech.rule("M1.b")
@@ -42,34 +39,11 @@ def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains)
             raise ValueError(f"{cell.name}: region net {net} is neither the source nor a drain")
 
     count = len(gates)
-    narrow = finger < PAD - 1e-9
-    if narrow:
-        inner = max(2 * CONTACT_TO_GATE + CONTACT, PAD + 2 * POLY_TO_ACTIV)
-        outer = max(CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE, PAD + POLY_TO_ACTIV)
-    else:
-        inner = 2 * CONTACT_TO_GATE + CONTACT
-        outer = CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
-    edge_contact = CONTACT_ENCLOSURE + CONTACT / 2
-    width = 2 * outer + count * length + (count - 1) * inner
-
-    middle = tech.snap(finger / 2)
-    if narrow:
-        contacts_y = [middle]
-        activ_bottom = min(0.0, middle - PAD / 2)
-        activ_top = max(finger, middle + PAD / 2)
-    else:
-        contacts_y = cut_row(0.0, finger, CONTACT, CONTACT_SPACE, CONTACT_ENCLOSURE)
-        activ_bottom, activ_top = 0.0, finger
-    column_bottom = contacts_y[0] - CONTACT / 2 - METAL1_CAP
-    column_top = contacts_y[-1] + CONTACT / 2 + METAL1_CAP
-
-    # drain columns hold a Via1 and must meet the M1 area rule
+    geometry = fingers(finger, length, count)
+    width, middle = geometry.width, geometry.middle
+    activ_bottom, activ_top = geometry.activ_bottom, geometry.activ_top
+    drain_bottom, drain_top = geometry.drain_bottom, geometry.drain_top
     via_y = middle
-    drain_bottom = min(column_bottom, via_y - VIA1_HALF)
-    drain_top = max(column_top, via_y + VIA1_HALF)
-    drain_height = _min_length(drain_top - drain_bottom, DRAIN_COLUMN, tech.rule("M1.d"))
-    grow = tech.snap_up((drain_height - (drain_top - drain_bottom)) / 2)
-    drain_bottom, drain_top = drain_bottom - grow, drain_top + grow
 
     # Sources are strapped on both sides so that the nets above and below see the same
     # neighbours. The lower strap also holds the dummy gates' contacts, clear of the diffusion.
@@ -87,21 +61,12 @@ def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains)
         raise ValueError(f"{cell.name}: track side {side!r} is not one of {SIDES}")
 
     cell.rect("Activ", 0.0, 0.0, width, finger)
-    centres = [edge_contact]
-    for index in range(1, count):
-        centres.append(outer + index * length + (index - 1) * inner + inner / 2)
-    centres.append(width - edge_contact)
-    gate_x = [outer + index * (length + inner) + length / 2 for index in range(count)]
+    centres = geometry.draw_contacts(cell)
+    gate_x = geometry.gate_x
 
     # diffusion regions
     source_x, drain_x = [], {net: [] for net in drains}
-    for index, (centre, net) in enumerate(zip(centres, regions)):
-        if narrow:
-            pad_x0 = 0.0 if index == 0 else width - PAD if index == count else centre - PAD / 2
-            cell.rect("Activ", pad_x0, middle - PAD / 2, pad_x0 + PAD, middle + PAD / 2)
-        for contact_y in contacts_y:
-            cell.rect("Cont", centre - CONTACT / 2, contact_y - CONTACT / 2,
-                      centre + CONTACT / 2, contact_y + CONTACT / 2)
+    for centre, net in zip(centres, regions):
         if net == source:
             source_x.append(centre)
             cell.rect("Metal1", centre - SOURCE_COLUMN / 2, source_y, centre + SOURCE_COLUMN / 2, source_above)

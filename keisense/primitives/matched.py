@@ -8,10 +8,10 @@ SOURCE = "S"
 DUMMY = (SOURCE, True)
 
 
-def _dummies(cell, kind, finger, length, regions, kit):
+def _dummies(cell, kind, finger, length, regions, kit, source=SOURCE):
     """Device records of the two end dummies, whose gate and outer side sit on the source."""
     for inner in (regions[1], regions[-2]):
-        cell.devices.append(make_device(kind, finger, length, 1, 1, (inner, SOURCE, SOURCE, "B"), kit=kit))
+        cell.devices.append(make_device(kind, finger, length, 1, 1, (inner, source, source, "B"), kit=kit))
 
 
 def _letters(sequence, drains):
@@ -100,8 +100,7 @@ def cross_pair(kind, w, l, nf=1, shared_source=True, kit=tech.KIT):
             ("SB", [sources[1]] + right + [sources[1]], "DA", "DB", "above", "below")):
         part = Cell(f"{cell.name}_{source}")
         gates = [(source, True)] + [(gate, False)] * nf + [(source, True)]
-        for inner in (regions[1], regions[-2]):
-            cell.devices.append(make_device(kind, first.finger, first.l, 1, 1, (inner, source, source, "B"), kit=kit))
+        _dummies(cell, kind, first.finger, first.l, regions, kit, source)
         boxes = draw_row(part, kind, first.finger, first.l, gates, regions, source,
                          tracks={gate: (gate_side, 0), drain: (drain_side, 0)}, drains={drain: drain_side})
         rows.append((part, boxes))

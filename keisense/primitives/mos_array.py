@@ -1,5 +1,7 @@
 """Multi-finger MOS array with source, drain and gate straps."""
 
+from dataclasses import dataclass
+
 from keisense import tech
 from keisense.cell import Cell, cut_row, make_device, name_um
 
@@ -30,6 +32,85 @@ def _min_length(length, width, area):
     return max(length, area / width)
 
 
+@dataclass(frozen=True)
+class Fingers:
+    """Geometry of count gates on one diffusion from x = 0, which every finger drawer shares.
+
+    centres holds the count + 1 contact columns of the diffusion regions, gate_x the gate
+    centres. A finger narrower than a contact pad gets a pad at each contact (dog bone).
+    """
+
+    finger: float
+    count: int
+    narrow: bool
+    width: float
+    middle: float
+    contacts_y: list
+    activ_bottom: float
+    activ_top: float
+    column_bottom: float
+    column_top: float
+    drain_bottom: float
+    drain_top: float
+    centres: list
+    gate_x: list
+
+    def draw_contacts(self, cell, x=0.0):
+        """The region contacts, and the dog-bone pads, of one copy at x. Returns the centres."""
+        centres = [x + centre for centre in self.centres]
+        for index, centre in enumerate(centres):
+            if self.narrow:
+                if index == 0:
+                    pad_x0 = x
+                elif index == self.count:
+                    pad_x0 = x + self.width - PAD
+                else:
+                    pad_x0 = centre - PAD / 2
+                cell.rect("Activ", pad_x0, self.middle - PAD / 2, pad_x0 + PAD, self.middle + PAD / 2)
+            for contact_y in self.contacts_y:
+                cell.rect("Cont", centre - CONTACT / 2, contact_y - CONTACT / 2,
+                          centre + CONTACT / 2, contact_y + CONTACT / 2)
+        return centres
+
+
+def fingers(finger, length, count):
+    """The shared geometry of count fingers of one width and length."""
+    narrow = finger < PAD - 1e-9
+    if narrow:
+        inner = max(2 * CONTACT_TO_GATE + CONTACT, PAD + 2 * POLY_TO_ACTIV)
+        outer = max(CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE, PAD + POLY_TO_ACTIV)
+    else:
+        inner = 2 * CONTACT_TO_GATE + CONTACT
+        outer = CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
+    edge_contact = CONTACT_ENCLOSURE + CONTACT / 2
+    width = 2 * outer + count * length + (count - 1) * inner
+
+    middle = tech.snap(finger / 2)
+    if narrow:
+        contacts_y = [middle]
+        activ_bottom = min(0.0, middle - PAD / 2)
+        activ_top = max(finger, middle + PAD / 2)
+    else:
+        contacts_y = cut_row(0.0, finger, CONTACT, CONTACT_SPACE, CONTACT_ENCLOSURE)
+        activ_bottom, activ_top = 0.0, finger
+    column_bottom = contacts_y[0] - CONTACT / 2 - METAL1_CAP
+    column_top = contacts_y[-1] + CONTACT / 2 + METAL1_CAP
+
+    # drain columns also hold a Via1 at the middle and must meet the M1 area rule
+    drain_bottom = min(column_bottom, middle - VIA1 / 2 - VIA1_CAP)
+    drain_top = max(column_top, middle + VIA1 / 2 + VIA1_CAP)
+    drain_height = _min_length(drain_top - drain_bottom, DRAIN_COLUMN, tech.rule("M1.d"))
+    grow = tech.snap_up((drain_height - (drain_top - drain_bottom)) / 2)
+
+    centres = [edge_contact]
+    for index in range(1, count):
+        centres.append(outer + index * length + (index - 1) * inner + inner / 2)
+    centres.append(width - edge_contact)
+    gate_x = [outer + index * (length + inner) + length / 2 for index in range(count)]
+    return Fingers(finger, count, narrow, width, middle, contacts_y, activ_bottom, activ_top, column_bottom,
+                   column_top, drain_bottom - grow, drain_top + grow, centres, gate_x)
+
+
 def mos_array(kind, w, l, nf=1, m=1, kit=tech.KIT):
     """nf fingers of total width w on one diffusion, m copies side by side.
 
@@ -43,36 +124,12 @@ def mos_array(kind, w, l, nf=1, m=1, kit=tech.KIT):
     cell = Cell(name)
     cell.devices.append(device)
 
-    # a finger narrower than a contact pad gets a pad at each contact (dog bone)
-    narrow = finger < PAD - 1e-9
-    if narrow:
-        inner = max(2 * CONTACT_TO_GATE + CONTACT, PAD + 2 * POLY_TO_ACTIV)
-        outer = max(CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE, PAD + POLY_TO_ACTIV)
-    else:
-        inner = 2 * CONTACT_TO_GATE + CONTACT
-        outer = CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
-    edge_contact = CONTACT_ENCLOSURE + CONTACT / 2
-    copy_width = 2 * outer + nf * length + (nf - 1) * inner
+    geometry = fingers(finger, length, nf)
+    copy_width = geometry.width
     pitch = tech.snap(copy_width + tech.rule("Act.b"))
-
-    middle = tech.snap(finger / 2)
-    if narrow:
-        contacts_y = [middle]
-        activ_bottom = min(0.0, middle - PAD / 2)
-        activ_top = max(finger, middle + PAD / 2)
-    else:
-        contacts_y = cut_row(0.0, finger, CONTACT, CONTACT_SPACE, CONTACT_ENCLOSURE)
-        activ_bottom, activ_top = 0.0, finger
-    column_bottom = contacts_y[0] - CONTACT / 2 - METAL1_CAP
-    column_top = contacts_y[-1] + CONTACT / 2 + METAL1_CAP
-
-    # drain columns also hold a Via1 and must meet the M1 area rule
+    middle, activ_bottom, activ_top = geometry.middle, geometry.activ_bottom, geometry.activ_top
+    column_top, drain_bottom, drain_top = geometry.column_top, geometry.drain_bottom, geometry.drain_top
     via_y = middle
-    drain_bottom = min(column_bottom, via_y - VIA1 / 2 - VIA1_CAP)
-    drain_top = max(column_top, via_y + VIA1 / 2 + VIA1_CAP)
-    drain_height = _min_length(drain_top - drain_bottom, DRAIN_COLUMN, tech.rule("M1.d"))
-    grow = tech.snap_up((drain_height - (drain_top - drain_bottom)) / 2)
-    drain_bottom, drain_top = drain_bottom - grow, drain_top + grow
 
     top_of_columns = max(column_top, drain_top)
     pad_bottom = tech.snap_up(max(activ_top + tech.rule("Cnt.e") - tech.rule("Cnt.d"),
@@ -85,25 +142,10 @@ def mos_array(kind, w, l, nf=1, m=1, kit=tech.KIT):
     for copy in range(m):
         x = copy * pitch
         cell.rect("Activ", x, 0.0, x + copy_width, finger)
-        centres = [x + edge_contact]
-        for index in range(1, nf):
-            centres.append(x + outer + index * length + (index - 1) * inner + inner / 2)
-        centres.append(x + copy_width - edge_contact)
-        for index in range(nf):
-            gates.append(x + outer + index * (length + inner) + length / 2)
+        centres = geometry.draw_contacts(cell, x)
+        gates += [x + gate for gate in geometry.gate_x]
 
         for index, centre in enumerate(centres):
-            if narrow:
-                if index == 0:
-                    pad_x0 = x
-                elif index == nf:
-                    pad_x0 = x + copy_width - PAD
-                else:
-                    pad_x0 = centre - PAD / 2
-                cell.rect("Activ", pad_x0, middle - PAD / 2, pad_x0 + PAD, middle + PAD / 2)
-            for contact_y in contacts_y:
-                cell.rect("Cont", centre - CONTACT / 2, contact_y - CONTACT / 2,
-                          centre + CONTACT / 2, contact_y + CONTACT / 2)
             if index % 2 == 0:
                 sources.append(centre)
                 cell.rect("Metal1", centre - SOURCE_COLUMN / 2, source_top - STRAP / 2,
