@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from keisense import tech
+from keisense.verify.bench import BenchError, models_dir
 from keisense.verify.figures import FigureError, figure, read_values
 
 # the reference pair and mirror of the locked rows
@@ -20,10 +20,7 @@ RATIO_TOLERANCE = 0.01
 
 
 def mismatch_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FigureError("PDK_ROOT is not set")
-    return os.path.join(root, tech.KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib")
+    return os.path.join(models_dir(), "models", "sg13g2_moslv_mismatch.lib")
 
 
 def threshold_constant(path, kind):
@@ -82,7 +79,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines, good = check(args.values, args.kit_mismatch or mismatch_path())
-    except (OSError, FigureError) as error:
+    except (OSError, FigureError, BenchError) as error:
         print(f"estimates: cannot compare: {error}")
         return 1
     for line in lines:

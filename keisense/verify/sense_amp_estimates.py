@@ -5,7 +5,7 @@ import os
 import re
 
 from keisense import tech
-from keisense.verify.bench import run
+from keisense.verify.bench import models_dir, run
 from keisense.verify.estimates import within
 from keisense.verify.figures import FigureError
 
@@ -36,10 +36,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def kit_parameters_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FigureError("PDK_ROOT is not set")
-    return os.path.join(root, tech.KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_parm.lib")
+    return os.path.join(models_dir(), "models", "sg13g2_moslv_parm.lib")
 
 
 def oxide_thickness(path, kind):
