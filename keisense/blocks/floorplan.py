@@ -84,7 +84,12 @@ def best_width(cells, steps=40):
     widest = max(_size(cell)[0] for cell in cells)
     total = sum(_size(cell)[0] + CELL_SPACE for cell in cells)
     candidates = [widest + (total - widest) * index / steps for index in range(steps + 1)]
-    return min(candidates, key=lambda width: (plan(cells, width)[0] * plan(cells, width)[1], width))
+
+    def area(width):
+        outer_width, outer_height, _, _ = plan(cells, width)
+        return outer_width * outer_height, width
+
+    return min(candidates, key=area)
 
 
 def placed_cells(block):
