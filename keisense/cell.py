@@ -10,12 +10,20 @@ import gdstk
 from keisense import tech
 
 GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
+# one kit instance with ng fingers, or one instance a finger as Magic extracts them
+FORMS = ("ng", "finger")
 
 
 def format_um(value):
     """A length in um as a SPICE value, for example 0.13 -> 0.13u."""
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return f"{text}u"
+
+
+def format_area(value):
+    """An area in um2 as a SPICE value, for example 0.095 -> 0.095p."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return f"{text}p"
 
 
 def name_um(value):
@@ -44,9 +52,65 @@ class Device:
     def w(self):
         return round(self.nf * self.finger, 4)
 
-    def spice(self, name):
-        return (f"X{name} {self.d} {self.g} {self.s} {self.b} {self.model} "
-                f"w={format_um(self.w)} l={format_um(self.l)} ng={self.nf} m={self.m}")
+    def spice(self, name, form="ng", ends=(True, True)):
+        """The instance line, or in the finger form one line for every finger of every copy.
+
+        ends says whether the first region of each copy (a source) and the last one lie at
+        an end of the diffusion. Only the finger form reads it.
+        """
+        if form == "ng":
+            return (f"X{name} {self.d} {self.g} {self.s} {self.b} {self.model} "
+                    f"w={format_um(self.w)} l={format_um(self.l)} ng={self.nf} m={self.m}")
+        if form != "finger":
+            raise ValueError(f"unknown netlist form {form!r}: use one of {FORMS}")
+        lines = []
+        regions = self.finger_regions(ends)
+        for copy in range(self.m):
+            for index, (drain, source) in enumerate(regions):
+                number = copy * self.nf + index + 1
+                lines.append(f"X{name}_{number} {self.d} {self.g} {self.s} {self.b} {self.model} "
+                             f"w={format_um(self.finger)} l={format_um(self.l)} ng=1 m=1 "
+                             f"ad={format_area(drain[0])} as={format_area(source[0])} "
+                             f"pd={format_um(drain[1])} ps={format_um(source[1])}")
+        return "\n".join(lines)
+
+    def finger_regions(self, ends=(True, True)):
+        """((area, perimeter) of the drain, and of the source) of each finger of one copy.
+
+        Regions alternate from a source at the left. A region at an end of the diffusion
+        belongs wholly to its finger, and an inner one is split in half between the two
+        fingers beside it, as Magic extracts them. Perimeters run all the way round,
+        gate edges included, which is Magic's count too.
+        """
+        first_end, last_end = ends
+        end, inner = self._region_shapes()
+        shares = []
+        for index in range(self.nf + 1):
+            at_end = (index == 0 and first_end) or (index == self.nf and last_end)
+            area, perimeter = end if at_end else inner
+            scale = 1.0 if at_end else 0.5
+            shares.append((round(area * scale, 6), round(perimeter * scale, 6)))
+        regions = []
+        for index in range(self.nf):
+            left, right = shares[index], shares[index + 1]
+            regions.append((right, left) if index % 2 == 0 else (left, right))
+        return regions
+
+    def _region_shapes(self):
+        """(area, perimeter) of a whole end region and a whole inner region, as mos_array draws them."""
+        # mos_array imports this module, so its geometry is fetched here
+        from keisense.primitives.mos_array import PAD, fingers
+
+        row = fingers(self.finger, self.l, 2)
+        end_width = row.gate_x[0] - self.l / 2
+        inner_width = row.gate_x[1] - row.gate_x[0] - self.l
+        height = row.activ_top - row.activ_bottom
+        pad = 0.0
+        if row.narrow:
+            # a dog-bone pad over the contact, taller than the finger
+            overlap = min(row.middle + PAD / 2, self.finger) - max(row.middle - PAD / 2, 0.0)
+            pad = PAD * (PAD - overlap)
+        return tuple((width * self.finger + pad, 2 * (width + height)) for width in (end_width, inner_width))
 
 
 def make_device(kind, w, l, nf, m, nets, kit=tech.KIT):
@@ -168,23 +232,38 @@ class Cell:
     def has_devices(self):
         return bool(self.devices) or any(p.cell.has_devices() for p in self.placements)
 
-    def subcircuits(self):
+    def subcircuits(self, form="ng"):
         """This cell's subcircuit and those it instantiates, each once, callees first."""
+        if form not in FORMS:
+            raise ValueError(f"unknown netlist form {form!r}: use one of {FORMS}")
         seen = {}
-        self._collect(seen)
+        self._collect(seen, form)
         return list(seen.values())
 
-    def _collect(self, seen):
+    def _collect(self, seen, form):
         for placement in self.placements:
             if placement.cell.has_devices():
-                placement.cell._collect(seen)
+                placement.cell._collect(seen, form)
         if self.name not in seen:
-            seen[self.name] = self._subckt()
+            seen[self.name] = self._subckt(form)
 
-    def _subckt(self):
+    def diffusion_ends(self, device):
+        """Whether the first and the last region of device lie at an end of its diffusion.
+
+        This follows how the primitives draw. A cell's only device (mos_array) owns both
+        ends of every copy. In a matched row the end dummies (one finger, gate on the
+        source) own the ends with their sources, and every other device sits inside.
+        """
+        if len(self.devices) == 1:
+            return (True, True)
+        if device.nf == 1 and device.g == device.s:
+            return (True, False)
+        return (False, False)
+
+    def _subckt(self, form="ng"):
         lines = [f".subckt {self.name} {' '.join(port.name for port in self.ports)}"]
         for index, device in enumerate(self.devices, start=1):
-            lines.append(device.spice(f"M{index}"))
+            lines.append(device.spice(f"M{index}", form, self.diffusion_ends(device)))
         count = 0
         for placement in self.placements:
             sub = placement.cell
@@ -199,9 +278,11 @@ class Cell:
         lines.append(".ends")
         return "\n".join(lines)
 
-    def spice(self):
+    def spice(self, form="ng"):
         head = f"* {self.name}: written by keisense from its device records\n"
-        return head + "\n\n".join(self.subcircuits()) + "\n"
+        if form != "ng":
+            head += f"* netlist form: {form}\n"
+        return head + "\n\n".join(self.subcircuits(form)) + "\n"
 
     # files
 
@@ -234,10 +315,11 @@ class Cell:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         library.write_gds(path, timestamp=GDS_TIMESTAMP)
 
-    def write_spice(self, path):
+    def write_spice(self, path, form="ng"):
+        text = self.spice(form)
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         with open(path, "w") as handle:
-            handle.write(self.spice())
+            handle.write(text)
 
 
 def _subcells(cell):
