@@ -76,6 +76,24 @@ RULES = {
     "Vn.c1": 0.05,   # Metal end cap over Via2 to Via4
 }
 
+# Wiring capacitance to the substrate, nominal, as (area in aF/um2, fringe in aF/um of edge).
+# From the kit's Magic extraction rules (extract section, nominal variant, parasitic
+# capacitance values). The SG13G2 Process Specification, section 2.17 Parasitic Capacitances,
+# gives Metal1 to substrate as 37 aF/um2 (31 to 43) and no fringe or Metal2 figure.
+WIRE_CAPACITANCE = {
+    "Metal1": (35.015, 39.585),
+    "Metal2": (18.180, 34.798),
+}
+# Neither document gives a figure per cut, so we take one side of the cut facing a neighbour
+# at minimum space as a plate capacitor in oxide (relative permittivity 4.1), with the oxide
+# under Metal1 (640 nm) and between Metal1 and Metal2 (540 nm) from section 2.16 Layer
+# Thickness Values of the process specification. That is about 21 aF a contact, 17 aF a via.
+INTERMETAL_PERMITTIVITY = 4.1 * 8.854  # aF/um
+CUT_CAPACITANCE = {
+    "Cont": INTERMETAL_PERMITTIVITY * 0.64 * RULES["Cnt.a"] / RULES["Cnt.b"],
+    "Via1": INTERMETAL_PERMITTIVITY * 0.54 * RULES["V1.a"] / RULES["V1.b"],
+}
+
 # Device limits of the kit's low-voltage models
 MIN_LENGTH = RULES["Gat.a1"]
 MAX_LENGTH = 10.0

@@ -99,10 +99,18 @@ def placed_cells(block):
 
 def floorplan(block, width=None):
     """A drawn floorplan of block and its outer width and height in um."""
-    cells = placed_cells(block)
+    return pack(placed_cells(block), f"{block.name}_floorplan", width)
+
+
+def pack(cells, name, width=None):
+    """A drawn floorplan of cells, one placement each, and its outer width and height in um.
+
+    The n-well tap strip and the ring are recorded as anchors tap (a box) and ring (opening
+    box and width) of the returned cell.
+    """
     width = best_width(cells) if width is None else width
     _, _, n_rows, p_rows = plan(cells, width)
-    plan_cell = Cell(f"{block.name}_floorplan")
+    plan_cell = Cell(name)
     names = {}
 
     def place_rows(rows, y):
@@ -129,7 +137,7 @@ def floorplan(block, width=None):
         well_top = tap_top + tech.rule("NW.e")
         plan_cell.rect("NWell", -enclosure, well_bottom, p_width + enclosure, well_top)
         plan_cell.rect("Activ", 0.0, tap_bottom, p_width, tap_top)
-        plan_cell.rect("Metal1", 0.0, tap_bottom, p_width, tap_top)
+        plan_cell.anchors["tap"] = plan_cell.rect("Metal1", 0.0, tap_bottom, p_width, tap_top)
         contact = tech.rule("Cnt.a")
         pitch = contact + tech.rule("Cnt.b")
         middle = (tap_bottom + tap_top) / 2
@@ -141,7 +149,9 @@ def floorplan(block, width=None):
     x0, y0, x1, y1 = plan_cell.bbox()
     gap = ring_clearance()
     ring = tap_ring(tech.snap_up(x1 - x0 + 2 * gap), tech.snap_up(y1 - y0 + 2 * gap))
-    plan_cell.place(ring, x0 - gap, y0 - gap)
+    origin = plan_cell.place(ring, x0 - gap, y0 - gap)
+    opening = ring.anchors["opening"]
+    plan_cell.anchors["ring"] = (tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH)
     x0, y0, x1, y1 = plan_cell.bbox()
     return plan_cell, (round(x1 - x0, 3), round(y1 - y0, 3))
 
