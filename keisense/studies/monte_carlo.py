@@ -8,9 +8,10 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
+
+from keisense.studies.sim import read_log, run_sim
 
 CONFIG = "signoff/sense_amp.toml"
 LIMITS = "signoff/sense_amp.limits.toml"
@@ -146,35 +147,11 @@ def worst(results):
 
 # run folder
 
-def _figure(text, name, log):
-    found = re.findall(rf"^[ \t]*{name}[ \t]*=(.*)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise McError(f"{log}: {name} printed {len(found)} times, not once")
-    try:
-        value = float(found[0].strip())
-    except ValueError:
-        raise McError(f"{log}: {name} is not a number: {found[0].strip()!r}") from None
-    if not math.isfinite(value):
-        raise McError(f"{log}: {name} is {value}")
-    return value
-
-
 def read_sample(folder):
     """vos_mv of one sample's run.log, refusing a run that ngspice voided or that hit the bracket."""
     log = os.path.join(folder, "run.log")
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise McError(f"cannot read {log}: {error}") from error
-
-    # signoff voids a run with an ngspice error, and the deck may still have echoed its figures
-    error = re.search(r"^[ \t]*error\b.*$", text, re.MULTILINE | re.IGNORECASE)
-    if error:
-        raise McError(f"{log}: ngspice reported {error.group(0).strip()!r}")
-
-    vos_mv = _figure(text, "vos_mv", log)
-    edge = _figure(text, "bracket_edge", log)
+    figures = read_log(log, ("vos_mv", "bracket_edge"), McError)
+    vos_mv, edge = figures["vos_mv"], figures["bracket_edge"]
     if edge not in (0, 1):
         raise McError(f"{log}: bracket_edge is {edge:g}, not 0 or 1")
     if edge:
@@ -253,20 +230,7 @@ def run_signoff(out, temps, samples, seed, netlist, jobs=None):
         command.append("--schematic")
     if jobs:
         command += ["-j", str(jobs)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise McError(f"cannot run signoff: {error}") from error
-    text = result.stdout + result.stderr
-    if os.path.isdir(out):
-        with open(os.path.join(out, "signoff.log"), "w") as handle:
-            handle.write(" ".join(command) + "\n" + text)
-
-    # exit 1 also means a row was missed, which 300 samples against a 40-sample limit can do,
-    # so the run is judged by reading every sample below
-    if result.returncode not in (0, 1):
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise McError(f"{' '.join(command)} exited with {result.returncode}:\n{tail}")
+    run_sim(command, out, McError)
     return command
 
 

@@ -9,13 +9,13 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
 from keisense.cell import FORMS
 from keisense.grid import grid_cells
 from keisense.studies.monte_carlo import sample_numbers, sigma_interval
+from keisense.studies.sim import read_log, run_sim
 from keisense.verify.bench import BenchError, run
 
 CONFIG = "doc/studies/netlist_form.toml"
@@ -87,44 +87,14 @@ def sim_command(name, out, samples, seed, views, jobs=None):
 
 def run_set(name, out, samples, seed, views, jobs=None):
     command = sim_command(name, out, samples, seed, views, jobs)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise FormError(f"cannot run signoff: {error}") from error
-    text = result.stdout + result.stderr
-    if os.path.isdir(out):
-        with open(os.path.join(out, "signoff.log"), "w") as handle:
-            handle.write(" ".join(command) + "\n" + text)
-
-    # exit 1 is a missed row, which 1000 samples against a 40-sample bound can give, so every
-    # sample is read and counted below instead
-    if result.returncode not in (0, 1):
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise FormError(f"{' '.join(command)} exited with {result.returncode}:\n{tail}")
+    run_sim(command, out, FormError)
     return command
 
 
 # reading a set
 
 def read_sample(log):
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise FormError(f"cannot read {log}: {error}") from error
-    error = re.search(r"^[ \t]*error\b.*$", text, re.MULTILINE | re.IGNORECASE)
-    if error:
-        raise FormError(f"{log}: ngspice reported {error.group(0).strip()!r}")
-    found = re.findall(rf"^[ \t]*{FIGURE}[ \t]*=(.*)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise FormError(f"{log}: {FIGURE} printed {len(found)} times, not once")
-    try:
-        value = float(found[0].strip())
-    except ValueError:
-        raise FormError(f"{log}: {FIGURE} is not a number: {found[0].strip()!r}") from None
-    if not math.isfinite(value):
-        raise FormError(f"{log}: {FIGURE} is {value}")
-    return value
+    return read_log(log, (FIGURE,), FormError)[FIGURE]
 
 
 def read_samples(folder, bench, samples, seed=0):

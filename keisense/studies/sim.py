@@ -1,0 +1,53 @@
+"""Running signoff sim for a study and reading the figures of one run's log."""
+
+import math
+import os
+import re
+import subprocess
+
+
+def run_sim(command, out, error):
+    """Run a signoff sim command, keep its output in out/signoff.log, and raise error if it broke."""
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as failure:
+        raise error(f"cannot run signoff: {failure}") from failure
+    text = result.stdout + result.stderr
+    if os.path.isdir(out):
+        with open(os.path.join(out, "signoff.log"), "w") as handle:
+            handle.write(" ".join(command) + "\n" + text)
+
+    # Exit 1 also means a missed row, which many samples against a 40-sample bound can give,
+    # so the caller judges the run by reading every sample.
+    if result.returncode not in (0, 1):
+        tail = "\n".join(text.strip().splitlines()[-5:])
+        raise error(f"{' '.join(command)} exited with {result.returncode}:\n{tail}")
+    return command
+
+
+def read_log(log, names, error):
+    """{name: value} of figures printed once each in a run's log, refusing a run ngspice voided."""
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as failure:
+        raise error(f"cannot read {log}: {failure}") from failure
+
+    # signoff voids a run with an ngspice error, and the deck may still have echoed its figures
+    voided = re.search(r"^[ \t]*error\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    if voided:
+        raise error(f"{log}: ngspice reported {voided.group(0).strip()!r}")
+
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^[ \t]*{name}[ \t]*=(.*)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise error(f"{log}: {name} printed {len(found)} times, not once")
+        try:
+            value = float(found[0].strip())
+        except ValueError:
+            raise error(f"{log}: {name} is not a number: {found[0].strip()!r}") from None
+        if not math.isfinite(value):
+            raise error(f"{log}: {name} is {value}")
+        figures[name] = value
+    return figures
