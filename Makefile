@@ -3,9 +3,14 @@
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The column's margin row reads the sense amplifier's report of the same run, so the
+# configurations run in this order, and one missing from the list stops make.
+ORDER := primitives sense_amp column
+CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
+UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
+$(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral topology pending clean
+.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral topology floorplan mc sizing netlist-form pending clean
 
 all: views
 
@@ -56,14 +61,37 @@ pcell-compare: $(VENV)/installed
 estimates: $(VENV)/installed
 	$(VPY) -m keisense.verify.estimates build/signoff/primitives/spec/values.csv
 
-# offset referred from a 10 mV shift on each device group, at tt and ss_cold
+# offset referred from every mismatch parameter of every device of the default design at tt;
+# MC_SIGMA=-40=10.12,27=10.43,125=11.66 compares the totals with a Monte Carlo run
 referral: views
-	$(VPY) -m keisense.studies.referral --design baseline --corner tt --temp 27 --halved --out build/studies/referral_tt
-	$(VPY) -m keisense.studies.referral --design baseline --corner ss --temp -40 --halved --out build/studies/referral_ss_cold
+	$(VPY) -m keisense.studies.referral --temps -40 27 125 --jobs 2 --out build/studies/referral $(if $(MC_SIGMA),--mc-sigma=$(MC_SIGMA))
 
 # every sense amplifier design with the same benches, outside CI (about a minute on 3 cores)
 topology: views
 	$(VPY) -m keisense.studies.topology --jobs 3 --out build/studies/topology
+
+# shared-diffusion floorplan of the default design, its wiring allowance and the decision bench
+# with it at every corner, outside CI (about two minutes on one core)
+floorplan: $(VENV)/installed
+	$(VPY) -m keisense.studies.wiring --out build/studies/wiring --floorplan build/studies/floorplan
+
+# the offset bench over SAMPLES mismatch samples at tt, each sigma with its 95 % interval, outside CI
+SAMPLES ?= 300
+SEED ?= 0
+NETLIST ?= schematic
+mc: views
+	$(VPY) -m keisense.studies.monte_carlo --samples $(SAMPLES) --seed $(SEED) --netlist $(NETLIST) --out build/mc
+
+# sizing attempts on the double-tail with the decision bench at every corner and the offset
+# over 100 samples at tt, 125 C, and each device group's offset alone, outside CI (about an
+# hour on 3 cores)
+sizing: views
+	$(VPY) -m keisense.studies.sizing --samples 100 --groups --jobs 3 --out build/studies/sizing
+
+# pair offset over 1000 samples, extracted against the schematic in both netlist forms, outside
+# CI (about half an hour on one core)
+netlist-form: $(VENV)/installed
+	$(VPY) -m keisense.studies.netlist_form --samples 1000 --out build/studies/netlist_form
 
 pending:
 	@echo "Open items (signoff/pending):"

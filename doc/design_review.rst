@@ -189,3 +189,98 @@ a later part names that part and stays open, and the pending list carries it.
      - The inverse pass runs in reverse address order, so that each column is once the
        neighbour written earlier. The test keeps 64 cycles and the row's definition.
      - Open. Column pattern bench.
+
+Third review
+------------
+
+After the topology study chose the double-tail, a 300-sample run of its offset bench missed
+both offset rows, and the plan gained the sections on the chosen circuit's offset over many
+samples and on the layout. One reviewer read them against the drafted work, with small
+ngspice and numpy runs, and a probe at the same time added P1. The figures in the last column
+come from the runs named in doc/studies/sizing.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - change to the design
+     - covered by
+   * - T1
+     - The input_w_halved patch changes the device record after the ABBA pair is drawn, so the
+       GDS is unchanged and only the SPICE halves. Once the layout exists the extracted
+       netlist keeps the full pair and the offset does not move.
+     - serious
+     - The patch halves the drawn fingers of input device A, so both views and the extraction
+       change and LVS passes. Its catch is measured again on the extracted netlist.
+     - Open. The layout of the sense amplifier rewrites the patch and enters it with the
+       layout faults. Until then the patch halves the netlisted width, and offset_3sigma
+       catches it on the schematic.
+   * - T2
+     - A longer, narrower input pair buys no offset, because the current terms of the kit's
+       mismatch (factuo, dw, dl) refer through the pair's gm/I and not through its area alone.
+     - serious
+     - The L lever is dropped, the referral covers every mismatch parameter at the real
+       operating point, and energy is found first in the parts that do not set the offset.
+     - ``make referral`` refers delvto, factuo, dw and dl of all 34 transistors at tt, and
+       its totals (10.12, 10.39 and 11.54 mV at -40, 27 and 125 C) lie within 1 % of the
+       300-sample sigmas. The input pair's dl share is 3.4 mV and its factuo share 0.9 mV.
+       The attempt with the input pair at l 0.18 um gave 11.07 mV against 10.89 mV on the
+       same 100 samples. The energy split at ff_hot with a budget for each part is in
+       doc/studies/sizing.md.
+   * - T3
+     - Sizing to 9 mV over 300 samples leaves the 40-sample rows to luck. At a true sigma of
+       9 mV a fresh set of 40 misses offset_sigma 15 % and offset_3sigma 26 % of the time.
+     - serious
+     - The design target is a 300-sample sigma of at most 8.5 mV at every temperature of the
+       rows. The limit stays 10 mV.
+     - ``make mc`` (keisense/studies/monte_carlo.py, tests/test_monte_carlo.py) prints each
+       sigma with its 95 % interval against the target. Open: the double-tail gives 10.12,
+       10.43 and 11.66 mV, and the three attempts of doc/studies/sizing.md did not reach the
+       target within the energy row. signoff/pending carries the miss.
+   * - T4
+     - The input pair as drawn does not fit the area row: 31.3 um2 at nf 12 against about
+       29 um2 inside the ring for every device.
+     - serious
+     - The finger count is chosen for area and offset together, and the floorplan of the
+       drawn primitives must be under 60 um2 before the layout starts.
+     - ``make floorplan`` draws the block in shared-diffusion rows (keisense/blocks/
+       sense_amp_plan.py, tests/test_floorplan.py): 216.7 um2 at input nf 12, 199.9 at nf 8
+       and 190.7 at nf 4, and the rows alone take 110 um2. Open: the area row.
+   * - T5
+     - The Makefile's sorted wildcard runs column before sense_amp, so the column's margin
+       row would read a missing or stale sense amplifier report.
+     - serious
+     - Configurations run in a fixed order (primitives, sense_amp, column), and make mc
+       writes under its own folder.
+     - The Makefile lists the order and stops on a configuration missing from it; make mc
+       writes build/mc. The column's CI run will show the margin row reading the report of
+       the same run.
+   * - T6
+     - A per-finger result of 11.03 mV against 11.66 mV compared two independent 300-sample
+       draws, whose difference has a standard error of about 0.66 mV.
+     - minor
+     - The netlist form is chosen by a comparison on 1000 samples against an extracted
+       primitive.
+     - ``make netlist-form`` (keisense/studies/netlist_form.py, tests/test_netlist_form.py)
+       compares both forms with the extracted pair over samples 1 to 1000. Both forms lie
+       within one standard error of the extraction on both pairs, so the ng form stays.
+       The finger form, which lists the instances that Magic extracts, is written by
+       keisense/cell.py and passes LVS on the grid.
+   * - T7
+     - The margin row divides by the 40-sample sigma (8.96 mV at 125 C) while 300 samples
+       give 11.66 mV, so a reported margin of 6 is 4.6 of the larger sigma.
+     - minor
+     - The column's SAE timing and the swing study are set against the 300-sample sigma.
+       The locked row is printed unchanged.
+     - Open. The swing study and the column read bench.
+   * - P1
+     - The offset rows drive the bitlines from sources, but a read fires on floating lines.
+       On floating 100 fF lines the same 300 samples gave 11.09 and 12.18 mV at tt, 27 and
+       125 C, against 10.43 and 11.66 mV driven.
+     - serious
+     - The swing study and the column's SAE timing use the floating-line offset, and the
+       rows keep their definition.
+     - Open. The swing study's floating-line bench and the column read bench.

@@ -25,6 +25,7 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | numpy | gdstk's geometry arrays |
 | klayout | the comparison against the kit's PCells |
 | pytest | the tests |
+| matplotlib | the offset histogram of `make mc` |
 
 ## Cells
 
@@ -36,7 +37,8 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
 | `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study (netlist only so far) | keisense/blocks/sense_amp.py |
-| `floorplan(block)`, an unrouted floorplan inside one ring | keisense/blocks/floorplan.py |
+| `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
+| `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
 
 `w` is the total width over all `nf` fingers, as in the kit's models, and `m` places that many
 copies side by side. The finger width is rounded to the 5 nm grid before either view is
@@ -56,6 +58,7 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make check-rules` | the layout rule check on every built GDS: dummies at both ends of a matched row, equal pair halves, closed rings |
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
+| `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
 
 `make test` runs all three.
 
@@ -77,11 +80,20 @@ unit count (`make estimates`).
 
 | benches/sense_amp/edge.sp | reclose_ps, settle_mv and gate_above_mv of the isolated StrongARM after SAE falls |
 
-`make referral` prints the input-referred offset of a 10 mV shift on each device group of the
-baseline at tt and ss, -40 C, and the offset with one input device at half width.
+`make referral` refers the offset of the default design to every mismatch parameter of the kit
+(delvto, factuo, dw and dl) of every transistor, at tt and -40, 27 and 125 C. Each run shifts one
+parameter of one device by 3 sigma, through a copy of the kit's MOS subcircuits written under
+build/studies/referral, and the offset bench, here with 20 bisection steps, measures the change.
+It prints the root sum square of each device group and parameter, and compares the total with a
+Monte Carlo sigma given as `make referral MC_SIGMA=-40=10.12,27=10.43,125=11.66`.
 `make topology` runs every design of the generator with the decision bench at the nine
 corners, estimates their offsets, splits their energy at ff_hot and sizes their floorplans.
-doc/studies/baseline.md and doc/studies/topology.md give the figures.
+`make floorplan` draws the default design in shared-diffusion rows inside one ring, prints
+every net's length and capacitance, and runs the decision bench at the nine corners on a study
+netlist that carries that wiring allowance. `make sizing` runs the sizing attempts on the
+double-tail, and `make netlist-form` compares the pair offset of the extracted grid pair with
+both schematic netlist forms over 1000 samples. doc/studies/baseline.md,
+doc/studies/topology.md and doc/studies/sizing.md give the figures.
 
 ## Layout of the repository
 
