@@ -56,7 +56,11 @@ and they are the topology study's starting point. No bisection ended on its brac
 
 ## Offset referred from each device group
 
-`make referral` (keisense/studies/referral.py) puts a 10 mV source in series with the gate of
+These figures shift only the threshold. `make referral` now refers every mismatch parameter
+of the default design (doc/studies/sizing.md).
+
+The threshold referral of keisense/studies/referral.py (`estimate()`, which `make topology`
+also uses) puts a 10 mV source in series with the gate of
 the BL-side device of one group, which raises that device's threshold magnitude by 10 mV, and
 runs the offset bench without mismatch. The nominal offset is 0.04 mV, within the
 bisection's resolution of 0.073 mV.
@@ -84,7 +88,7 @@ with A_VT = 3.9 mV um (nmos) and 2.2 mV um (pmos) from the kit's mismatch librar
 The estimate of 23.5 mV matches the 23.6 mV of the 40 samples at tt, 27 C.
 
 With the BL-side input device at half width and no mismatch, the offset is 193.9 mV at tt and
-181.2 mV at ss, -40 C (`make referral`). The ±300 mV bracket holds it, so a W-halved fault
+181.2 mV at ss, -40 C (`python -m keisense.studies.referral --design baseline --halved`). The ±300 mV bracket holds it, so a W-halved fault
 reads as a large offset and not as a void run (R8).
 
 ## Cross-checks of the benches

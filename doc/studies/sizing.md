@@ -30,6 +30,14 @@ Samples 1 to 40 of the same run give 7.97, 8.15 and 8.96 mV, the figures of `sig
 Every sigma misses the 8.5 mV target and the 10 mV limit, and mean + 3 sigma misses 30 mV at
 every temperature. No sample ended on the edge of the bisection's bracket.
 
+The histogram that `make mc` writes (build/mc/offset_histogram.png) holds fewer samples within
++-2 mV than a normal distribution of the same sigma would (30, 34 and 29 against 47, 46 and 41
+at -40, 27 and 125 C, the same samples at each temperature). A threshold shift of 0.1, 0.3, 0.5,
+1 and 2 mV of either sign on the BL input device of the nominal circuit read back within the
+bisection's 0.073 mV step (`edit_device` and `offset_mv` of keisense/studies/referral.py), so
+the bench does not push small offsets away from zero, and we take the dip as a property of
+this draw. It was not looked into further.
+
 ## Where the offset comes from
 
 `make referral` (keisense/studies/referral.py) shifts one mismatch parameter of one transistor
