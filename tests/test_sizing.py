@@ -3,7 +3,7 @@ import os
 import pytest
 
 from keisense.blocks.sense_amp import DOUBLE_TAIL, sense_amp
-from keisense.studies.sizing import (SizingError, cross_coupled_load, gated_latch_tail, mismatch_only,
+from keisense.studies.sizing import (SizingError, cascoded_inputs, cross_coupled_load, gated_latch_tail, mismatch_only,
                                      read_decision, tail_cut, worst)
 
 
@@ -93,3 +93,11 @@ def test_a_missed_decision_counts_as_an_error_and_an_endless_resolve(tmp_path):
     found = worst(read_decision(tmp_path, ["tt", "ss"]))
     assert found["errors"] == (1.0, "ss")
     assert found["resolve_ps"] == (300.0, "tt")
+
+
+def test_cascodes_sit_between_the_input_pair_and_fn_fp(netlist):
+    text = cascoded_inputs(netlist)
+    assert " DN DP BL BLB T VSS abba_pair" in text
+    assert "XCASCODE1 FN VDD DN VSS" in text and "XCASCODE2 FP VDD DP VSS" in text
+    with pytest.raises(SizingError):
+        cascoded_inputs(text)

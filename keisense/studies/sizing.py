@@ -100,6 +100,18 @@ def gated_latch_tail(text, width=0.5):
         f"XGATED2 TL FP VDD VDD sg13_lv_pmos w={width}u l=0.13u ng=1 m=1"])
 
 
+def cascoded_inputs(text, width=1.2, fingers=2):
+    """An NMOS cascode with its gate at VDD between each input device and FN or FP."""
+    lines, start, end = _block_lines(text)
+    rows = [index for index in range(start, end) if lines[index].split()[1:7] == ["FN", "FP", "BL", "BLB", "T", "VSS"]]
+    if len(rows) != 1:
+        raise SizingError("no single input pair from FN and FP to T")
+    lines[rows[0]] = lines[rows[0]].replace(" FN FP BL BLB T VSS ", " DN DP BL BLB T VSS ", 1)
+    lines[end:end] = [f"XCASCODE1 FN VDD DN VSS sg13_lv_nmos w={width}u l=0.13u ng={fingers} m=1",
+                      f"XCASCODE2 FP VDD DP VSS sg13_lv_nmos w={width}u l=0.13u ng={fingers} m=1"]
+    return "\n".join(lines) + "\n"
+
+
 def mismatch_only(text, prefixes):
     """The netlist with mismatch switched off (mm_ok=0) on every device outside the subcircuits named."""
     lines, current = [], None
@@ -139,10 +151,13 @@ VARIANTS = {
     "latch tail on FN and FP": _edited(gated_latch_tail),
     "cross-coupled PMOS load": _edited(cross_coupled_load),
     "cross-coupled load, tail stopped": _edited(lambda text: cross_coupled_load(tail_cut(text))),
+    "cascoded input pair": _edited(cascoded_inputs),
+    "cascoded input pair, cancelling 0.3 um": _edited(cascoded_inputs, cancel_w=0.3),
 }
 # variants that fail a binding row by far at every corner get no offset run
 DECISION_ONLY = ("tail stopped by LN and LP", "latch tail on FN and FP", "cross-coupled PMOS load",
-                 "cross-coupled load, tail stopped")
+                 "cross-coupled load, tail stopped", "cascoded input pair",
+                 "cascoded input pair, cancelling 0.3 um")
 GROUPS = {
     "input pair alone": ("abba_pair_nmos_w3600n",),
     "coupling pair alone": ("abba_pair_nmos_w1200n",),

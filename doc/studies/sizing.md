@@ -215,9 +215,11 @@ signs, on the schematic without the wiring allowance.
 | latch tail on FN and FP | no decision at ss_cold | 14.5 | 73.2 | not run |
 | cross-coupled PMOS load on FN and FP | 330.4 | 24.1 | 147.3 | not run |
 | cross-coupled load, tail stopped by LN and LP | 420.7 | 33.5 | 186.0 | not run |
+| NMOS cascode (1.2 um, gate at VDD) between input pair and FN, FP | 386.8 | 15.5 | 90.6 | not run |
+| the same cascode, cancelling devices 0.3 um | 386.7 | 29.5 | 84.3 | not run |
 | limit | 400 | 20 | 80 | 8.5 target over 300 |
 
-The variants fall into three attempts. The last four fail a binding row by far, so their
+The variants fall into three attempts. The last six fail a binding row by far, so their
 offset was not sampled.
 
 1. Resizing the groups that set the offset. A larger input pair, coupling pair or longer latch
@@ -233,7 +235,11 @@ offset was not sampled.
 3. A change of circuit that raises the preamplifier's gain. Cross-coupled PMOS on FN and FP
    regenerate the difference before the latch fires and keep the resolve time, but the losing
    node is then held at VDD through its input device for the rest of the cycle (147 fJ), and
-   stopping the tail on the latch's decision to cut that current makes it 186 fJ and 421 ps.
+   stopping the tail on the latch's decision to cut that current makes it 186 fJ and 421 ps. A
+   cascode between the input pair and FN and FP was meant to hold the common source lower in
+   precharge and so shrink the input channels' charge and the cancellation it needs, but the
+   kickback hardly changed (15.5 mV), its cancelling devices could not shrink (29.5 mV at
+   0.3 um), and its own capacitance cost 11 fJ and 59 ps.
 
 ## Why the three rows are out of reach together
 
