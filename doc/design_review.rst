@@ -141,10 +141,10 @@ a later part names that part and stays open, and the pending list carries it.
      - Decisions start from precharged initial conditions with 0.6 ns windows, 13 decisions
        reach 0.1 mV, and the stage budget comes from a timed run with every fault on 2 cores.
      - Partly. With the double-tail's offset, decision and swing benches and the
-       input_w_halved fault, ``signoff run signoff/sense_amp.toml`` took 352 s (189 s of
-       rows, 163 s of the fault) in a clean-clone CI run under ``taskset -c 0,1``
-       (2026-12-22), within the stage's 20 minutes, and the whole CI run 7 minutes. The
-       layout's faults and extraction are not in it yet.
+       input_w_halved fault, ``signoff run signoff/sense_amp.toml`` took 412 s (225 s of
+       rows, 186 s of the fault) in a clean-clone CI run under ``taskset -c 0,1``
+       (2026-12-22), within the stage's 20 minutes, and the whole CI run 8 min 54 s with
+       66 s of pytest. The layout's faults and extraction are not in it yet.
    * - N1
      - A locked lock folder without a pending file was said to force an empty pending list.
      - not a fault
