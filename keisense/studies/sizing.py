@@ -142,6 +142,7 @@ VARIANTS = {
     "coupling pair l 0.2 um": _sized(coupling_l=0.2),
     "latch PMOS l 0.25 um": _sized(latch_p_l=0.25),
     "preamplifier tail 0.2 um": _sized(preamp_tail_w=0.2),
+    "input pair nf 4": _sized(input_nf=4),
     "input pair l 0.18 um": _sized(input_l=0.18),
     "input pair l 0.18, cancelling 0.8 um": _sized(input_l=0.18, cancel_w=0.8),
     "latch tail 0.8 um": _sized(latch_tail_w=0.8),

@@ -167,7 +167,10 @@ region, one n-well with an n+ tap strip and one p+ ring around all. `make floorp
 | 12 (the design's) | 18.96 x 11.43 | 216.7 |
 
 The rows' own bounding boxes already take 110.2 um2, nearly twice the area row's 60 um2, so
-no finger count fits. The library's rows are about 2.3 um tall for 0.15 to 0.3 um fingers,
+no finger count fits. The input pair at nf 4 saves 26 um2 of floorplan and keeps the sigma
+(10.83 mV against 10.89 mV over the same 100 samples), but its wider drains cost 2.2 fJ at
+ff_hot (81.6 fJ, see the attempts below), so the design keeps nf 12 while energy is the row
+closest to its limit on the schematic. The library's rows are about 2.3 um tall for 0.15 to 0.3 um fingers,
 because every row carries source straps and a gate track on both sides, and the 1.5 um
 single-finger latch tail makes its row 3.4 um tall.
 
@@ -201,6 +204,7 @@ signs, on the schematic without the wiring allowance.
 |---|---|---|---|---|
 | present design | 327.7 | 14.6 | 79.4 | 10.89 |
 | input pair 4.8 um | 346.3 | 29.8 | 87.4 | 10.05 |
+| input pair nf 4 | 336.7 | 15.9 | 81.6 | 10.83 |
 | input pair l 0.18 um | 334.0 | 29.7 | 86.5 | 11.07 |
 | input pair l 0.18, cancelling devices 0.8 um | 333.9 | 19.0 | 90.7 | 11.07 |
 | coupling pair 0.8 um | 312.3 | 16.3 | 74.9 | 11.55 |
