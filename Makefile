@@ -74,6 +74,7 @@ topology: views
 # with it at every corner, outside CI (about two minutes on one core)
 floorplan: $(VENV)/installed
 	$(VPY) -m keisense.studies.wiring --out build/studies/wiring --floorplan build/studies/floorplan
+	$(VPY) -m keisense.views.picture build/studies/floorplan/sense_amp_shared_floorplan.gds doc/studies/sizing_floorplan.png
 
 # the offset bench over SAMPLES mismatch samples at tt, each sigma with its 95 % interval, outside CI
 SAMPLES ?= 300

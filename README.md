@@ -33,6 +33,7 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 |---|---|
 | `mos_array(kind, w, l, nf, m)` | keisense/primitives/mos_array.py |
 | `abba_pair(kind, w, l, nf)`, `cross_pair(kind, w, l, nf)`, `ratioed_mirror(kind, w, l, ratio)` | keisense/primitives/matched.py |
+| `device_row(kind, l, devices, dummies)`: devices side by side on one diffusion, neighbours sharing a region | keisense/primitives/device_row.py |
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
@@ -90,7 +91,8 @@ Monte Carlo sigma given as `make referral MC_SIGMA=-40=10.12,27=10.43,125=11.66`
 corners, estimates their offsets, splits their energy at ff_hot and sizes their floorplans.
 `make floorplan` draws the default design in shared-diffusion rows inside one ring, prints
 every net's length and capacitance, and runs the decision bench at the nine corners on a study
-netlist that carries that wiring allowance. `make sizing` runs the sizing attempts on the
+netlist that carries that wiring allowance, and draws the floorplan into
+doc/studies/sizing_floorplan.png with keisense/views/picture.py. `make sizing` runs the sizing attempts on the
 double-tail, and `make netlist-form` compares the pair offset of the extracted grid pair with
 both schematic netlist forms over 1000 samples. doc/studies/baseline.md,
 doc/studies/topology.md and doc/studies/sizing.md give the figures.

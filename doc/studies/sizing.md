@@ -160,6 +160,11 @@ the input and coupling pairs and the cross pairs whole with their dummies, an NM
 region, one n-well with an n+ tap strip and one p+ ring around all. `make floorplan`
 (keisense/studies/wiring.py) gives seven rows, 18 diffusions and three breaks.
 
+![Floorplan of the double-tail in shared-diffusion rows](sizing_floorplan.png)
+
+The picture is written by `make floorplan` (keisense/views/picture.py draws the floorplan's GDS
+with the kit's layer colours); it shows the rows without the routing between them.
+
 | input pair nf per device | floorplan with ring (um) | area (um2) |
 |---|---|---|
 | 4 | 11.27 x 16.92 | 190.7 |
