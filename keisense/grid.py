@@ -2,8 +2,8 @@
 
 from keisense import tech
 from keisense.cell import Cell
-from keisense.primitives import (abba_pair, cross_pair, mos_array, nwell_ring, ratioed_mirror, ring_clearance,
-                                 tap_ring, via_stack)
+from keisense.primitives import (abba_pair, cross_pair, device_row, mos_array, nwell_ring, ratioed_mirror,
+                                 ring_clearance, tap_ring, via_stack)
 
 STACK_PLATE = 0.8
 
@@ -87,6 +87,15 @@ GRID = [
 ]
 
 
+# kind, l, devices as (w, nf, d, g, s) from left to right, dummies
+ROWS = [
+    ("nmos", 0.13, [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S"), (1.0, 1, "Y", "GC", "S")], False),
+    ("pmos", 0.13, [(2.0, 1, "X", "GA", "S"), (2.0, 1, "X", "GB", "S"), (2.0, 1, "Y", "GC", "S")], False),
+    ("nmos", 0.13, [(1.2, 2, "X", "GA", "S"), (1.2, 2, "X", "GB", "S"), (1.8, 3, "Y", "GC", "S")], False),
+    ("pmos", 0.5, [(1.0, 2, "X", "GA", "S"), (1.0, 2, "Y", "GB", "S")], True),
+]
+
+
 def split_cross_pair(kind, w, l, nf):
     return cross_pair(kind, w, l, nf, shared_source=False)
 
@@ -111,5 +120,6 @@ MATCHED = [
 
 def grid_cells():
     cells = [ringed_mos(kind, w, l, nf, m, stack) for kind, w, l, nf, m, stack in GRID]
+    cells += [ringed(device_row(kind, l, devices, dummies), kind) for kind, l, devices, dummies in ROWS]
     cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in MATCHED]
     return cells

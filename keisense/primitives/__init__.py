@@ -1,7 +1,8 @@
+from keisense.primitives.device_row import device_row
 from keisense.primitives.matched import abba_pair, cross_pair, ratioed_mirror
 from keisense.primitives.mos_array import mos_array
 from keisense.primitives.rings import nwell_ring, ring_clearance, tap_ring
 from keisense.primitives.via_stack import via_stack
 
-__all__ = ["abba_pair", "cross_pair", "mos_array", "nwell_ring", "ratioed_mirror", "ring_clearance", "tap_ring",
-           "via_stack"]
+__all__ = ["abba_pair", "cross_pair", "device_row", "mos_array", "nwell_ring", "ratioed_mirror", "ring_clearance",
+           "tap_ring", "via_stack"]

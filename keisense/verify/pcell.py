@@ -14,8 +14,8 @@ import gdstk
 
 from keisense import tech
 from keisense.cell import GDS_TIMESTAMP, format_um
-from keisense.grid import GRID, MATCHED
-from keisense.primitives import mos_array
+from keisense.grid import GRID, MATCHED, ROWS
+from keisense.primitives import device_row, mos_array
 
 DRAW_SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pcell_draw.py")
 OURS_TOP = "keisense_cells"
@@ -117,6 +117,7 @@ def key_text(key):
 def grid_points():
     """The bare cells of the primitive grid, each once."""
     cells = [mos_array(kind, w, l, nf, m) for kind, w, l, nf, m, _ in GRID]
+    cells += [device_row(kind, l, devices, dummies) for kind, l, devices, dummies in ROWS]
     cells += [primitive(kind, w, l, size) for primitive, kind, w, l, size in MATCHED]
     unique = {}
     for cell in cells:

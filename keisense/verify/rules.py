@@ -8,6 +8,7 @@ import os
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
+from itertools import groupby
 
 import klayout.db as kdb
 
@@ -114,9 +115,12 @@ def _rows(extraction):
     diffusion_nets = [extraction.net(extraction.diffusion, piece) for piece in diffusion]
     rows = []
     for island in islands:
-        box = island.bbox()
-        along_x = box.width() >= box.height()
         gates = [gate for gate in extraction.gates.merged().each() if island.inside(gate.bbox().center())]
+        # The gates' own spread gives the direction of the row, because a row of few tall
+        # fingers is taller than it is wide.
+        centres = [gate.bbox().center() for gate in gates]
+        along_x = not centres or (max(point.x for point in centres) - min(point.x for point in centres)
+                                  >= max(point.y for point in centres) - min(point.y for point in centres))
         fingers = []
         for gate in gates:
             touching = kdb.Region(gate).sized(1)
@@ -145,6 +149,25 @@ def _devices(fingers):
         if not finger.dummy:
             devices[(finger.gate, finger.sides)].append(finger)
     return devices
+
+
+def is_matched(fingers, devices):
+    """Whether a row of two or more devices is matched, and so needs a dummy at each end.
+
+    A row is matched when it holds a dummy, when two of its devices share a gate (a mirror),
+    when the fingers of a device are split by another device's (interdigitated or common
+    centroid), or when it holds exactly two devices of equal finger count (a pair). Any
+    other row is a plain row of unmatched devices, and its ends need no dummies.
+    """
+    if any(finger.dummy for finger in fingers):
+        return True
+    gates = [gate for gate, _ in devices]
+    if len(set(gates)) < len(gates):
+        return True
+    runs = [key for key, _ in groupby((finger.gate, finger.sides) for finger in fingers)]
+    if len(runs) > len(devices):
+        return True
+    return len(devices) == 2 and len({len(members) for members in devices.values()}) == 1
 
 
 def _drains(extraction, island, fingers, devices, diffusion, diffusion_nets):
@@ -235,7 +258,7 @@ def check(path):
 
     for island, fingers in rows:
         devices = _devices(fingers)
-        if len(devices) < 2:
+        if len(devices) < 2 or not is_matched(fingers, devices):
             continue
         for end, finger in (("left", fingers[0]), ("right", fingers[-1])):
             if not finger.dummy:

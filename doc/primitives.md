@@ -47,6 +47,69 @@ across the two diffusions.
 | `cross_pair` | DA (Metal1 track above, also B's gate), DB (Metal1 track below, also A's gate), S (or SA and SB), B |
 | `ratioed_mirror` | IREF (Metal1 gate track, tied to the reference drains), IOUT (Metal2 strap below), S, B |
 
+## Device rows
+
+`device_row(kind, l, devices, dummies=False)` draws a group of devices side by side on one
+diffusion, as a block wants its inverters and stacks drawn. Two neighbours share the region
+between them, so every join saves a contact column and a diffusion break. `devices` lists
+`(w, nf, d, g, s)` for each device from left to right, w being the total width. All devices of
+a row have the same finger width, and nf may differ from device to device.
+
+Neighbours must share a source or drain net. Where it helps, a device is turned round (its
+drain region drawn first) so that the shared net becomes one region, and we turn as few
+devices as we can. The device records keep the nets as given, because a MOS is symmetric and
+LVS swaps d and s freely. For example, the devices (X, GA, S), (Y, GB, S) and (Y, GC, S) are
+drawn as the regions X S Y S, with the first and the last device turned.
+
+The row is drawn by the same finger drawer as the matched primitives and shares its limits.
+The regions may take three nets at most: one source, strapped on Metal1 above and below the
+diffusion, and up to two drains, each on a Metal2 strap on its own side. The source is the
+region net that is no gate net and is most often a device's source. A drain that is also a
+gate (a diode-connected device) is tied to its gate track instead of a strap. Every gate net
+gets a Metal1 track, above or below the row, whichever has fewer. The function refuses, with
+an error that says what to split, neighbours that share no net, unequal finger widths, a
+fourth region net, a chain that no orientation closes, and a row whose region nets are all
+gates.
+
+With `dummies=True` both ends of the row must lie on the source, and a one-finger dummy whose
+gate and outer side sit on the source is added at each end, as in the matched primitives. The
+dummies are device records too (d, g and s on the source). A row whose two ends cannot be put
+on one net is refused.
+
+| port | shape |
+|---|---|
+| the source net | lower Metal1 source strap |
+| each drain net | Metal2 strap, or its Metal1 gate track when it is also a gate |
+| each gate net | Metal1 track (input) |
+| B | body, no shape |
+
+Ports follow the order in which their nets first appear in the device list. The cell name is
+`device_row_<kind>_w<finger>_l<l>_nf<nf of each device>`, then `_dummies` where they are drawn,
+then six hex digits of a SHA-1 of the nets. The same row used twice is one cell, and rows of
+other nets are other cells. Note that the `w` in the name is the finger width, since the
+devices of a row differ in total width.
+
+The grid holds four rows, each inside its ring. The areas and the total extracted wire
+capacitance come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS, every
+cell clean in DRC, LVS and extraction), and every device of the four rows equals the kit's
+PCell in `make pcell-compare`.
+
+| cell | regions, left to right | devices (w, nf) | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| ringed_device_row_nmos_w1u_l130n_nf1_1_1_0c4028 | X S Y S | GA, GB, GC (1, 1), l = 0.13 | 14.58 | 3.00 |
+| ringed_device_row_pmos_w2u_l130n_nf1_1_1_95756f | S X S Y | GA, GB, GC (2, 1), l = 0.13 | 25.31 | 4.04 |
+| ringed_device_row_nmos_w600n_l130n_nf2_2_3_95756f | S X S X S Y S Y | GA, GB (1.2, 2), GC (1.8, 3), l = 0.13 | 21.31 | 5.98 |
+| ringed_device_row_pmos_w500n_l500n_nf2_2_dummies_b9d322 | S, S X S Y S, S | GA, GB (1, 2) and two dummies, l = 0.5 | 32.32 | 5.53 |
+
+The first row turns its first and last device, and the second its middle one. The third mixes
+finger counts, and the fourth is a pair-like row with its dummies. The gate area read back from
+the GDS (GatPoly over Activ) of the third row is 0.546 um2, which is (1.2 + 1.2 + 1.8) x 0.13 by
+hand (tests/test_device_row.py).
+
+The PCell comparison matches nets by connectivity alone, so a row with two devices of the
+same connections and different sizes would read several ways. The grid's rows avoid that: the
+devices that can be swapped by a renaming of nets have equal sizes.
+
 ## Other primitives
 
 | function | parameters | layout |
@@ -156,9 +219,17 @@ prints one line for each finding, naming the cell and the place in um.
 
 | rule | finding printed |
 |---|---|
-| a diffusion holding two or more devices has a dummy at both ends | missing dummy at the left (right) end of the row |
+| a matched row has a dummy at both ends | missing dummy at the left (right) end of the row |
 | the two devices of a pair (equal finger counts) have equal drain area, drain perimeter and count of gate edges on the drain | pair halves differ in drain area (perimeter, gate edges) |
 | every diffusion with a gate lies inside the opening of a closed ring | ring gap, or no ring around the diffusion |
+
+A diffusion holding two or more devices is a matched row when it holds a dummy, when two of
+its devices share a gate (a mirror), when the fingers of one device are split by another's
+(interdigitated or common centroid), or when it holds exactly two devices of equal finger
+count (a pair). Any other row, such as a `device_row` of three unmatched devices, is a plain
+row and needs no dummies. A plain row of two equal devices therefore reads as a pair and must
+be drawn with its dummies. The order of the fingers follows the spread of the gates, so a row
+of a few tall fingers is read along its length too.
 
 A dummy is a finger whose gate sits on one of its own diffusion nets, where that net is the
 gate of no other finger. The mirror's diode-connected reference fingers share their gate with
@@ -186,7 +257,7 @@ as strings) in another. Both are extracted with the kit's KLayout LVS deck in ne
 with the deck's merging of parallel devices switched off so that each finger stays a device.
 Our fingers are grouped by their gate net and their two diffusion nets, the kit's by the region
 of the PCell they belong to, and W, L and the finger count must agree for every device. The
-run of 2026-12-22 found all 53 devices of the 22 cells equal, including the dummies.
+run of 2026-12-22 found all 65 devices of the 26 cells equal, including the dummies.
 
 A few things about the kit matter here. The PCell accepts m but draws one copy, so m copies
 are placed side by side. The deck finds no PMOS outside NWell, so each bare PMOS cell is given
@@ -205,4 +276,6 @@ would draw 0.99 um where our record says 1.005 um. No grid point has such a widt
   tell A from B. Bulk nets, rings, via stacks and junction areas are not compared.
 - No bench measures the PMOS pairs, the cross-coupled pairs or mirrors other than the
   reference. They are checked in DRC, LVS, extraction and the rule check only.
+- The finger-form netlist reads every device of a `device_row` as an inner one, though the
+  devices at the ends of a row without dummies own an end region.
 - Wire resistance is not extracted (signoff's default parasitics are capacitance only).
