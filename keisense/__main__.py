@@ -5,6 +5,7 @@ import os
 import sys
 
 from keisense.blocks.sense_amp import bench_parameters, sense_amp
+from keisense.blocks.sense_amp_layout import sense_amp_layout
 from keisense.grid import grid_cells
 
 
@@ -13,8 +14,7 @@ def grid_views():
 
 
 def sense_amp_views():
-    # netlist only until the block has a layout
-    return [(sense_amp(), False)]
+    return [(sense_amp(), False), (sense_amp_layout(), "layout only")]
 
 
 TARGETS = {"grid": grid_views, "sense_amp": sense_amp_views}
@@ -26,8 +26,11 @@ def write_views(views, out):
         if layout:
             cell.write_gds(f"{out}/gds/{cell.name}.gds")
             written.append(f"{out}/gds/{cell.name}.gds")
-        cell.write_spice(f"{out}/spice/{cell.name}.spice")
-        written.append(f"{out}/spice/{cell.name}.spice")
+        # The sense amplifier's schematic is its hierarchy of primitives, and its layout cell
+        # carries the same devices flat, so the layout writes only the GDS.
+        if layout != "layout only":
+            cell.write_spice(f"{out}/spice/{cell.name}.spice")
+            written.append(f"{out}/spice/{cell.name}.spice")
         print(f"{cell.name}: {' '.join(written)}")
 
 

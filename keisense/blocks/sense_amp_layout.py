@@ -1,0 +1,603 @@
+"""Layout of the sense amplifier: the plan's device rows in one ring, routed on Metal2 to Metal4."""
+
+import bisect
+import dataclasses
+import heapq
+
+import gdstk
+
+from keisense import tech
+from keisense.blocks.floorplan import CELL_SPACE, TAP_WIDTH, _well_margins
+from keisense.blocks.sense_amp import DEFAULT, sense_amp
+from keisense.blocks.sense_amp_plan import (BREAK, CONTACT, SHARED_OVERLAP, Piece, _assign_tracks, _fits, _item,
+                                            _matched_pins, _outline, _piece_pins, clearance, net_pieces, orient,
+                                            plan_for, resolve)
+from keisense.cell import Cell
+from keisense.primitives import ring_clearance, tap_ring
+from keisense.primitives.rings import RING_WIDTH
+
+
+def _junction(left, right):
+    # Two end regions of different finger widths put their contact columns 0.14 um apart
+    # when abutted (Cnt.b, M1.b), so such neighbours get a diffusion break instead.
+    if left.regions[-1] != right.regions[0] or left.finger != right.finger:
+        return BREAK
+    return -SHARED_OVERLAP
+
+
+def _pieces(items, kind):
+    found = []
+    for item in items:
+        if found and _fits(found[-1], item):
+            found[-1].items.append(item)
+        else:
+            found.append(Piece([item], kind, item.finger, item.length))
+    for piece in found:
+        piece.outline = _outline(piece)
+    for index, piece in enumerate(found):
+        if not index:
+            continue
+        previous = found[index - 1]
+        end = previous.x + previous.width
+        nominal = end + _junction(previous, piece)
+        if nominal >= end:
+            # straps of one net at two separate diffusions keep the space as well
+            needed = clearance([rect[:5] + ("left",) for rect in previous.outline],
+                               [rect[:5] + ("right",) for rect in piece.outline])
+        else:
+            needed = clearance(previous.outline, piece.outline)
+        piece.x = max(nominal, tech.snap_up(previous.x + needed)) if needed > float("-inf") else nominal
+        if piece.x > nominal and nominal < end:
+            # metal of other nets keeps the pieces apart, so the shared region widens
+            piece.x = max(piece.x, end + CONTACT + tech.rule("Cnt.b") - SHARED_OVERLAP)
+            if piece.x > end:
+                piece.filler = (end, piece.x, min(previous.finger, piece.finger))
+    return found
+
+
+def _row(name, kind, items):
+    orient(items)
+    row_pieces = _assign_tracks(_pieces(items, kind))
+    row = Cell(name)
+    pins = []
+
+    def shifted(box, x):
+        x0, y0, x1, y1 = box
+        return (x0 + x, y0, x1 + x, y1)
+
+    for number, piece in enumerate(row_pieces):
+        if piece.filler:
+            start, stop, height = piece.filler
+            row.rect("Activ", start, 0.0, stop, height)
+            if kind == "pmos":
+                implant = tech.rule("pSD.i")
+                row.rect("pSD", start, -implant, stop, height + implant)
+        if piece.matched:
+            placement = piece.items[0].placement
+            x0 = placement.cell.anchors["activ"][0]
+            row.place(placement.cell, piece.x - x0, 0.0)
+            pins += [(layer, shifted(box, piece.x - x0), net) for layer, box, net, _ in _matched_pins(placement)]
+            continue
+        cell = Cell(f"{name}_part{number}")
+        for item in piece.items:
+            nets = item.placement.nets
+            for device in item.placement.cell.devices:
+                cell.devices.append(dataclasses.replace(device, d=nets[device.d], g=nets[device.g],
+                                                        s=nets[device.s], b=nets[device.b]))
+        boxes = piece.draw(cell, piece.tracks)
+        row.place(cell, piece.x, 0.0)
+        pins += [(layer, shifted(box, piece.x), net) for layer, box, net, _ in _piece_pins(boxes, piece.source)]
+    row.anchors["pins"] = pins
+    row.anchors["kind"] = kind
+    return row
+
+
+def device_rows(block, table):
+    """The drawn rows of block, each with its pins as anchors["pins"] (layer, box, net)."""
+    rows = []
+    for number, (kind, placements) in enumerate(resolve(table, block), start=1):
+        rows.append(_row(f"{block.name}_row{number}", kind, [_item(placement) for placement in placements]))
+    return rows
+
+
+def flat_devices(block):
+    """Every device of block with its nets named as in block, one record per instance."""
+    found = []
+    for placement in block.placements:
+        nets = placement.nets
+        for device in placement.cell.devices:
+            found.append(dataclasses.replace(device, d=nets[device.d], g=nets[device.g], s=nets[device.s],
+                                             b=nets[device.b]))
+    return found
+
+
+# Shelves of plan rows by number, bottom to top. The tail, SAE inverter, X driver and the
+# FN and FP precharge sit at the left above one another, so SAE and X stay short, and the
+# input pair's drain straps run under the coupling pair.
+DOUBLE_TAIL_SHELVES = (((4, 1), (3, 2)), ((5, 7, 6),))
+
+
+def arrange(rows, shelves, name):
+    """Rows placed on shelves, NMOS below, PMOS in one n-well with an n+ tap strip along its
+    top, and one p+ ring around all. The tap strip and ring are anchors as in pack()."""
+    numbers = sorted(number for kind in shelves for shelf in kind for number in shelf)
+    if numbers != list(range(1, len(rows) + 1)):
+        raise ValueError(f"shelves {shelves} must name each of the {len(rows)} rows once")
+    nmos, pmos = ([[rows[number - 1] for number in shelf] for shelf in kind] for kind in shelves)
+    if any(row.anchors["kind"] != "nmos" for shelf in nmos for row in shelf) or any(
+            row.anchors["kind"] != "pmos" for shelf in pmos for row in shelf):
+        raise ValueError("NMOS rows go on the lower shelves and PMOS rows on the upper ones")
+    cell = Cell(name)
+
+    def place(shelf_rows, y):
+        for shelf in shelf_rows:
+            x = 0.0
+            for row in shelf:
+                x0, y0, x1, _ = row.bbox()
+                cell.place(row, x - x0, y - y0)
+                x += x1 - x0 + CELL_SPACE
+            y += max(row.bbox()[3] - row.bbox()[1] for row in shelf) + CELL_SPACE
+        return y - CELL_SPACE
+
+    top_of_nmos = place(nmos, 0.0)
+    enclosure, gap = _well_margins()
+    well_bottom = top_of_nmos + gap
+    top_of_pmos = place(pmos, well_bottom + enclosure)
+    p_width = max(sum(row.bbox()[2] - row.bbox()[0] for row in shelf) + CELL_SPACE * (len(shelf) - 1)
+                  for shelf in pmos)
+    tap_bottom = top_of_pmos + enclosure
+    tap_top = tap_bottom + TAP_WIDTH
+    cell.rect("NWell", -enclosure, well_bottom, p_width + enclosure, tap_top + tech.rule("NW.e"))
+    cell.rect("Activ", 0.0, tap_bottom, p_width, tap_top)
+    cell.anchors["tap"] = cell.rect("Metal1", 0.0, tap_bottom, p_width, tap_top)
+    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
+    middle = (tap_bottom + tap_top) / 2
+    for index in range(int((p_width - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
+        x = tech.rule("Cnt.c") + index * pitch
+        cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
+
+    x0, y0, x1, y1 = cell.bbox()
+    margin = ring_clearance()
+    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * margin), tech.snap_up(y1 - y0 + 2 * margin))
+    origin = cell.place(ring, x0 - margin, y0 - margin)
+    opening = ring.anchors["opening"]
+    cell.anchors["ring"] = (tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH)
+    return cell
+
+
+def _floorplan(block, table, shelves=DOUBLE_TAIL_SHELVES):
+    rows = device_rows(block, table)
+    core = arrange(rows, shelves, f"{block.name}_core")
+    origins = {placement.cell.name: placement.origin for placement in core.placements}
+    pins = []
+    for row in rows:
+        x, y = origins[row.name]
+        pins += [(layer, (x0 + x, y0 + y, x1 + x, y1 + y), net) for layer, (x0, y0, x1, y1), net in row.anchors["pins"]]
+    pins.append(("Metal1", core.anchors["tap"], "VDD"))
+    (x0, y0, x1, y1), ring = core.anchors["ring"]
+    for box in ((x0 - ring, y0 - ring, x1 + ring, y0), (x0 - ring, y1, x1 + ring, y1 + ring),
+                (x0 - ring, y0, x0, y1), (x1, y0, x1 + ring, y1)):
+        pins.append(("Metal1", box, "VSS"))
+    return core, pins
+
+
+# routing grid: Metal2 and Metal4 run vertically, Metal3 horizontally, vias join them at a node
+
+PITCH = 0.46
+WIRE = tech.rule("Mn.a")
+CUT = tech.rule("Vn.a")
+VIA_PAD = CUT + 2 * tech.rule("Vn.c1")
+SPACE = tech.rule("Mn.b")
+METAL1_SPACE = tech.rule("M1.b")
+WIDTHS = {"Metal1": tech.rule("M1.a"), "Metal2": WIRE, "Metal3": WIRE, "Metal4": WIRE}
+VIA1_SPACE = tech.rule("V1.b")
+VIA_COST = 0.6
+# a Metal2 piece that holds only a Via1 and a Via2 is lengthened to the area rule
+STUB_LENGTH = tech.snap_up(tech.rule("Mn.d") / WIRE)
+ROUTE_LAYERS = ("Metal2", "Metal3", "Metal4")
+ROUTE_VIAS = ("Via2", "Via3")
+# Metal4 only relieves Metal2 where the rows leave no way through
+STEP_COST = (PITCH, PITCH, 1.5 * PITCH)
+# short nets on the swinging nodes first, the supplies last
+NET_ORDER = ("FN", "FP", "X", "SAE", "SAEB", "OA", "OB", "T", "TL", "LN", "LP", "BL", "BLB", "Q", "QB", "VSS", "VDD")
+EPS = 1e-6
+REACH = 3 * PITCH
+
+
+class RouteError(ValueError):
+    def __init__(self, net, message):
+        super().__init__(message)
+        self.net = net
+
+
+def _overlaps(a, b, gap=0.0):
+    return (a[0] < b[2] + gap - EPS and b[0] < a[2] + gap - EPS and
+            a[1] < b[3] + gap - EPS and b[1] < a[3] + gap - EPS)
+
+
+def _distance(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _gap(a, b):
+    xs = sorted((max(a[0], b[0]), min(a[2], b[2])))
+    ys = sorted((max(a[1], b[1]), min(a[3], b[3])))
+    return (xs[0], ys[0], xs[1], ys[1])
+
+
+def _neck(a, b):
+    """Narrowest part of the union of two meeting rectangles, as far as their overlap decides it."""
+    nested_x = (a[0] >= b[0] - EPS and a[2] <= b[2] + EPS) or (b[0] >= a[0] - EPS and b[2] <= a[2] + EPS)
+    nested_y = (a[1] >= b[1] - EPS and a[3] <= b[3] + EPS) or (b[1] >= a[1] - EPS and b[3] <= a[3] + EPS)
+    if nested_x or nested_y:
+        return float("inf")
+    return min(min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1]))
+
+
+def _contains(outer, inner):
+    return (outer[0] <= inner[0] + EPS and outer[1] <= inner[1] + EPS and
+            outer[2] >= inner[2] - EPS and outer[3] >= inner[3] - EPS)
+
+
+@dataclasses.dataclass
+class Access:
+    """One way onto a terminal: the grid node it reaches and the metal drawn to get there."""
+
+    node: tuple
+    metal2: tuple
+    via1: tuple = None
+    metal1: tuple = None
+
+
+class Router:
+    """A maze router on a grid of nodes PITCH apart, one net after another.
+
+    Every net keeps the space to every other net's metal, drawn or routed, so a node is
+    free for a net when a wire through it would keep that space.
+    """
+
+    def __init__(self, box, obstacles, vias):
+        x0, y0, x1, y1 = box
+        half = VIA_PAD / 2
+        self.xs = [tech.snap(x0 + half + index * PITCH) for index in range(int((x1 - x0 - 2 * half) / PITCH + EPS) + 1)]
+        self.ys = [tech.snap(y0 + half + index * PITCH) for index in range(int((y1 - y0 - 2 * half) / PITCH + EPS) + 1)]
+        # layer -> [(box, net)] of drawn metal, and Via1 boxes
+        self.obstacles = {layer: list(found) for layer, found in obstacles.items()}
+        self.fixed = list(obstacles.get("Metal2", []))
+        self.vias = list(vias)
+        self.reserved = {}
+        self.routed = set()
+        self.drawn = {layer: [] for layer in ("Metal1",) + ROUTE_LAYERS + ("Via1",) + ROUTE_VIAS}
+
+    def footprint(self, layer, i, j):
+        x, y = self.xs[i], self.ys[j]
+        if layer % 2 == 0:
+            return (x - WIRE / 2, y - PITCH / 2, x + WIRE / 2, y + PITCH / 2)
+        return (x - PITCH / 2, y - WIRE / 2, x + PITCH / 2, y + WIRE / 2)
+
+    def clear(self, layer_name, box, net, space=SPACE):
+        """Whether box keeps the space to other nets' metal, and to its own net's metal unless
+        a shape that box meets fills the gap between them."""
+        meeting, near = [], []
+        for found, other in self.obstacles.get(layer_name, []):
+            if not _overlaps(box, found, space):
+                continue
+            if other != net:
+                return False
+            if _distance(box, found) <= EPS:
+                if _neck(box, found) < WIDTHS[layer_name] - EPS:
+                    return False
+                meeting.append(found)
+            else:
+                near.append(found)
+        return all(any(_contains(shape, _gap(box, found)) for shape in meeting) for found in near)
+
+    def close_gaps(self, layer_name, box, net, space):
+        """box lengthened to meet its own net's metal that it would leave a gap to on its level."""
+        x0, y0, x1, y1 = box
+        for found, other in self.obstacles.get(layer_name, []):
+            if other != net or found[1] > y0 + EPS or found[3] < y1 - EPS:
+                continue
+            if x1 < found[0] < x1 + space:
+                x1 = found[0]
+            elif x0 - space < found[2] < x0:
+                x0 = found[2]
+        return (x0, y0, x1, y1)
+
+    def blocked(self, net):
+        """Nodes that net may not use, as a set of (layer, i, j)."""
+        found = set()
+        for layer, name in enumerate(ROUTE_LAYERS):
+            half_x, half_y = (WIRE / 2, PITCH / 2) if layer % 2 == 0 else (PITCH / 2, WIRE / 2)
+            for box, other in self.obstacles.get(name, []):
+                if other == net:
+                    continue
+                first_i = bisect.bisect_right(self.xs, box[0] - half_x - SPACE + EPS)
+                last_i = bisect.bisect_left(self.xs, box[2] + half_x + SPACE - EPS)
+                first_j = bisect.bisect_right(self.ys, box[1] - half_y - SPACE + EPS)
+                last_j = bisect.bisect_left(self.ys, box[3] + half_y + SPACE - EPS)
+                for i in range(first_i, last_i):
+                    for j in range(first_j, last_j):
+                        found.add((layer, i, j))
+        return found
+
+    def near_own(self, net):
+        """Metal2 nodes whose wire would come within the space of, but not meet, the net's own drawn Metal2."""
+        found = set()
+        for box, other in self.fixed:
+            if other != net:
+                continue
+            for i, x in enumerate(self.xs):
+                for j, y in enumerate(self.ys):
+                    footprint = self.footprint(0, i, j)
+                    if _overlaps(footprint, box, SPACE) and _distance(footprint, box) > EPS:
+                        found.add((0, i, j))
+        return found
+
+    def accesses(self, piece, net, blocked):
+        """Every way from the grid onto one connected piece of a net's metal."""
+        options = []
+        for x0, y0, x1, y1, layer in piece["rects"]:
+            if layer == "Metal2":
+                if x1 - x0 < y1 - y0:
+                    continue
+                middle = (y0 + y1) / 2
+                for i, x in enumerate(self.xs):
+                    if x < x0 - PITCH or x > x1 + PITCH:
+                        continue
+                    # a short strap is lengthened on Metal2 to the nearest column
+                    extension = (min(x0, x - WIRE / 2), y0, max(x1, x + WIRE / 2), y1)
+                    if extension != (x0, y0, x1, y1) and not self.clear("Metal2", extension, net):
+                        continue
+                    for j, y in enumerate(self.ys):
+                        if abs(y - middle) > 2 * PITCH or (0, i, j) in blocked:
+                            continue
+                        stub = (x - WIRE / 2, min(y - VIA_PAD / 2, middle), x + WIRE / 2, max(y + VIA_PAD / 2, middle))
+                        if self.clear("Metal2", stub, net):
+                            options.append(Access((0, i, j), (stub, extension)))
+            elif layer == "Metal1":
+                if y1 - y0 < CUT + 2 * tech.rule("V1.c") - EPS or x1 - x0 < y1 - y0:
+                    continue
+                middle = tech.snap((y0 + y1) / 2)
+                margin = CUT / 2 + tech.rule("V1.c1")
+                for i, x in enumerate(self.xs):
+                    if x < x0 - REACH or x > x1 + REACH:
+                        continue
+                    # a short or covered strap is lengthened on Metal1 to a free column
+                    extension = self.close_gaps("Metal1", (min(x0, x - margin), y0, max(x1, x + margin), y1), net,
+                                                METAL1_SPACE)
+                    if extension != (x0, y0, x1, y1) and not self.clear("Metal1", extension, net, METAL1_SPACE):
+                        continue
+                    via = (x - CUT / 2, middle - CUT / 2, x + CUT / 2, middle + CUT / 2)
+                    if any(_overlaps(via, other, VIA1_SPACE) for other in self.vias):
+                        continue
+                    # The Via1 lands on a pad with its end caps along the track, so the
+                    # Metal2 keeps only 0.005 um over the cut towards a drain strap nearby.
+                    pad = (x - VIA_PAD / 2, middle - WIRE / 2, x + VIA_PAD / 2, middle + WIRE / 2)
+                    if not self.clear("Metal2", pad, net):
+                        continue
+                    for j, y in enumerate(self.ys):
+                        if abs(y - middle) > 2 * PITCH or (0, i, j) in blocked:
+                            continue
+                        if y >= middle:
+                            low, high = middle - WIRE / 2, max(y + VIA_PAD / 2, middle - WIRE / 2 + STUB_LENGTH)
+                        else:
+                            low, high = min(y - VIA_PAD / 2, middle + WIRE / 2 - STUB_LENGTH), middle + WIRE / 2
+                        stub = (x - WIRE / 2, low, x + WIRE / 2, high)
+                        if self.clear("Metal2", stub, net):
+                            options.append(Access((0, i, j), (stub, pad), via, extension))
+        return options
+
+    def neighbours(self, node, previous=None):
+        layer, i, j = node
+        if layer % 2 == 0:
+            steps = [(layer, i, j - 1), (layer, i, j + 1)]
+        else:
+            steps = [(layer, i - 1, j), (layer, i + 1, j)]
+        # no two vias at one node, which would leave a plate under the area rule
+        if previous is None or previous[1:] != node[1:]:
+            steps += [(other, i, j) for other in (layer - 1, layer + 1) if 0 <= other < len(ROUTE_LAYERS)]
+        for step in steps:
+            _, a, b = step
+            if 0 <= a < len(self.xs) and 0 <= b < len(self.ys):
+                yield step, (VIA_COST if step[0] != layer else STEP_COST[layer])
+
+    def reserve(self, by_net):
+        """Price the nodes by which other nets reach their pieces, those with few ways most."""
+        self.reserved = {}
+        for net, pieces in by_net.items():
+            blocked = self.blocked(net)
+            for piece in pieces:
+                nodes = {option.node for option in self.accesses(piece, net, blocked)}
+                price = PITCH * (6.0 if len(nodes) <= 4 else 2.0)
+                for layer, i, j in nodes:
+                    for near in ((layer, i, j), (layer, i, j - 1), (layer, i, j + 1)):
+                        prices = self.reserved.setdefault(near, {})
+                        prices[net] = max(prices.get(net, 0.0), price)
+
+    def price(self, node, net):
+        return max((value for other, value in self.reserved.get(node, {}).items()
+                    if other != net and other not in self.routed), default=0.0)
+
+    def search(self, sources, targets, blocked, net=None):
+        """Cheapest path from any source node to any target node, as a list of nodes.
+
+        A state is a node and whether it was entered through a via, since a second via
+        may not follow at the same node.
+        """
+        best = {(node, False): 0.0 for node in sources}
+        before = {}
+        queue = [(0.0, node, False) for node in sources]
+        heapq.heapify(queue)
+        while queue:
+            cost, node, through = heapq.heappop(queue)
+            if cost > best.get((node, through), float("inf")) + EPS:
+                continue
+            if node in targets:
+                state, path = (node, through), [node]
+                while state in before:
+                    state = before[state]
+                    path.append(state[0])
+                return path[::-1]
+            for step, price in self.neighbours(node, node if through else None):
+                if step in blocked:
+                    continue
+                total = cost + price + self.price(step, net)
+                state = (step, step[0] != node[0])
+                if total < best.get(state, float("inf")) - EPS:
+                    best[state] = total
+                    before[state] = (node, through)
+                    heapq.heappush(queue, (total, step, state[1]))
+        return None
+
+    def route(self, net, pieces):
+        blocked = self.blocked(net)
+        terminals = [self.accesses(piece, net, blocked) for piece in pieces]
+        for piece, options in zip(pieces, terminals):
+            if not options:
+                x0, y0, x1, y1, layer = piece["rects"][0]
+                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f})")
+        # A wire that passes its own net's Metal2 closer than the space leaves a notch, so
+        # only the nodes that reach a piece may come that close.
+        ends = {option.node for options in terminals for option in options}
+        blocked = blocked | (self.near_own(net) - ends)
+        self.routed.add(net)
+        tree = set()
+        left = set(range(1, len(terminals)))
+        start = {option.node: option for option in terminals[0]}
+        while left:
+            targets = {}
+            for index in left:
+                for option in terminals[index]:
+                    if self.usable(option, net):
+                        targets.setdefault(option.node, (index, option))
+            sources = tree or {node for node, option in start.items() if self.usable(option, net)}
+            path = self.search(sources, targets, blocked, net)
+            if path is None:
+                raise RouteError(net, f"{net}: no path to {len(left)} of its {len(terminals)} pieces")
+            if not tree:
+                self._apply(net, start[path[0]])
+            index, option = targets[path[-1]]
+            self._apply(net, option)
+            left.discard(index)
+            if option.metal1:
+                # a lengthened strap can reach another piece of the net on its own
+                left -= {other for other in left if any(
+                    layer == "Metal1" and _distance(option.metal1, rect) <= EPS
+                    for *rect, layer in pieces[other]["rects"])}
+            tree.update(path)
+            self._draw_path(net, path)
+
+    def usable(self, option, net):
+        """Whether an access still fits beside what has been drawn since it was found."""
+        # an equal cut on the same spot is the same via
+        if option.via1 and any(_overlaps(option.via1, other, VIA1_SPACE) and
+                               any(abs(a - b) > EPS for a, b in zip(option.via1, other)) for other in self.vias):
+            return False
+        if option.metal1 and not self.clear("Metal1", option.metal1, net, METAL1_SPACE):
+            return False
+        return all(self.clear("Metal2", box, net) for box in option.metal2)
+
+    def _apply(self, net, option):
+        for box in option.metal2:
+            self._add(net, "Metal2", box)
+        if option.metal1:
+            self._add(net, "Metal1", option.metal1)
+        if option.via1:
+            self._add(net, "Via1", option.via1)
+            self.vias.append(option.via1)
+
+    def _add(self, net, layer, box):
+        self.drawn[layer].append((box, net))
+        if layer in ("Metal1",) + ROUTE_LAYERS:
+            self.obstacles.setdefault(layer, []).append((box, net))
+
+    def _draw_path(self, net, path):
+        for node in path:
+            layer, i, j = node
+            x, y = self.xs[i], self.ys[j]
+            if layer % 2 == 0:
+                pad = (x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, y + VIA_PAD / 2)
+            else:
+                pad = (x - VIA_PAD / 2, y - WIRE / 2, x + VIA_PAD / 2, y + WIRE / 2)
+            self._add(net, ROUTE_LAYERS[layer], pad)
+        for first, second in zip(path, path[1:]):
+            (layer, i, j), (other, k, m) = first, second
+            if layer != other:
+                x, y = self.xs[i], self.ys[j]
+                self._add(net, ROUTE_VIAS[min(layer, other)], (x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
+                continue
+            x0, x1 = sorted((self.xs[i], self.xs[k]))
+            y0, y1 = sorted((self.ys[j], self.ys[m]))
+            if layer % 2 == 0:
+                box = (x0 - WIRE / 2, y0, x1 + WIRE / 2, y1)
+            else:
+                box = (x0, y0 - WIRE / 2, x1, y1 + WIRE / 2)
+            self._add(net, ROUTE_LAYERS[layer], box)
+
+
+def _polygon_boxes(cell, layer):
+    number, datatype = tech.LAYERS[layer]
+    boxes = []
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append((x0, y0, x1, y1))
+    return boxes
+
+
+def route_nets(core, pins, order=NET_ORDER, attempts=40):
+    """Route every net of the core's pins and return the router with its drawn shapes.
+
+    A net that finds no way moves to the front of the order and routing starts again.
+    """
+    if attempts < 1:
+        raise ValueError(f"routing needs at least one attempt, not {attempts}")
+    by_net = net_pieces(core.gds, pins)
+    obstacles = {"Metal1": [], "Metal2": []}
+    for net, found in by_net.items():
+        for piece in found:
+            for x0, y0, x1, y1, layer in piece["rects"]:
+                obstacles[layer].append(((x0, y0, x1, y1), net))
+    vias = _polygon_boxes(core.gds, "Via1")
+    nets = [net for net in order if net in by_net] + sorted(set(by_net) - set(order))
+    nets = [net for net in nets if len(by_net[net]) > 1]
+    failure = None
+    for _ in range(attempts):
+        router = Router(core.bbox(), obstacles, vias)
+        router.reserve({net: by_net[net] for net in nets})
+        try:
+            for net in nets:
+                router.route(net, by_net[net])
+            return router, by_net
+        except RouteError as error:
+            failure = error
+            nets.remove(error.net)
+            nets.insert(0, error.net)
+    raise RouteError(failure.net, f"no routing in {attempts} orders, the last failing at {failure}")
+
+
+def _port_box(pieces):
+    """The longest Metal1 or Metal2 rectangle of a net, for its label."""
+    rects = [rect for piece in pieces for rect in piece["rects"]]
+    return max(rects, key=lambda rect: (rect[2] - rect[0], rect[3] - rect[1]))
+
+
+def sense_amp_layout(sizes=DEFAULT, shelves=DOUBLE_TAIL_SHELVES):
+    """The sense amplifier drawn whole, a cell named sense_amp with labelled ports."""
+    block = sense_amp(sizes)
+    core, pins = _floorplan(block, plan_for(sizes), shelves)
+    router, by_net = route_nets(core, pins)
+
+    cell = Cell(block.name)
+    cell.gds.add(gdstk.Reference(core.gds))
+    for layer, found in router.drawn.items():
+        for box, _ in found:
+            cell.rect(layer, *box)
+    cell.devices = flat_devices(block)
+    cell.anchors.update(core=core, pins=pins, ring=core.anchors["ring"], router=router)
+    for port in block.ports:
+        x0, y0, x1, y1, layer = _port_box(by_net[port.name])
+        cell.add_port(port.name, layer, (x0, y0, x1, y1), direction=port.direction)
+    return cell
