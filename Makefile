@@ -10,7 +10,7 @@ CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
 UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 $(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral topology floorplan mc sizing netlist-form pending clean
+.PHONY: all views test pytest signoff check-rules pcell-compare estimates referral topology floorplan mc sizing netlist-form picture pending clean
 
 all: views
 
@@ -93,6 +93,10 @@ sizing: views
 # CI (about half an hour on one core)
 netlist-form: $(VENV)/installed
 	$(VPY) -m keisense.studies.netlist_form --samples 1000 --out build/studies/netlist_form
+
+# the picture of the sense amplifier's layout in doc/studies/layout.png
+picture: views
+	$(VPY) -m keisense.views.picture build/gds/sense_amp.gds doc/studies/layout.png --width 1400
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -215,9 +215,12 @@ come from the runs named in doc/studies/sizing.md.
      - serious
      - The patch halves the drawn fingers of input device A, so both views and the extraction
        change and LVS passes. Its catch is measured again on the extracted netlist.
-     - Open. The layout of the sense amplifier rewrites the patch and enters it with the
-       layout faults. Until then the patch halves the netlisted width, and offset_3sigma
-       catches it on the schematic.
+     - Partly. tests/faults/input_w_halved.patch now keeps 6 of the 12 fingers of the input
+       pair's BL device in both views; LVS of the patched copy passes and mean + 3 sigma
+       rises from 72.76 to 126.03 mV on the extracted first layout (doc/studies/layout.md).
+       Still open: offset_3sigma fails on that layout without the fault, so signoff cannot
+       count the catch. The entry input_w_halved_decisions catches the same patch through
+       decision_errors.
    * - T2
      - A longer, narrower input pair buys no offset, because the current terms of the kit's
        mismatch (factuo, dw, dl) refer through the pair's gm/I and not through its area alone.

@@ -37,7 +37,8 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
-| `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study (netlist only so far) | keisense/blocks/sense_amp.py |
+| `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
+| `sense_amp_layout(sizes)`: the double-tail's layout in one ring | keisense/blocks/sense_amp_layout.py |
 | `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
 | `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
 
@@ -48,8 +49,10 @@ written, and a finger under 0.3 um must be a multiple of 10 nm. `kind` is `nmos`
 doc/primitives.md is the datasheet: parameters, ranges, ports, the area of each grid cell and
 the figures of the specification's rows.
 
-`python -m keisense sense_amp --out build` writes build/spice/sense_amp.spice and the bench
-parameters in build/spice/sense_amp_params.inc. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
+`python -m keisense sense_amp --out build` writes the schematic build/spice/sense_amp.spice,
+the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_layout.py) and the bench
+parameters in build/spice/sense_amp_params.inc. `make picture` draws the layout into
+doc/studies/layout.png, and doc/studies/layout.md gives its figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
 ## Own checks

@@ -141,9 +141,11 @@ With input device A at half width and no mismatch, the offset is -21.1 mV at tt,
 -19.5 mV at tt, 125 C and -6.9 mV at ss, -40 C (`python -m keisense.studies.referral --design double_tail --halved`), well inside
 the ±300 mV bracket (R8). The sign and size differ from the baseline's 194 mV because a halved
 device also halves its drain's capacitance on FN, so FN falls almost as fast as before.
-The fault input_w_halved of signoff/sense_amp.toml (tests/faults/input_w_halved.patch) plants
-exactly this in a copy, and offset_3sigma catches it: -52.7 mV at tt, -40 C in its 40 samples
-(`signoff run signoff/sense_amp.toml --only faults`, 2026-12-22).
+The fault input_w_halved of signoff/sense_amp.toml first planted exactly this in a copy, on the
+schematic only, and offset_3sigma caught it at -52.7 mV at tt, -40 C in its 40 samples
+(`signoff run signoff/sense_amp.toml --only faults`, 2026-12-22). Its patch now halves the
+drawn fingers of device A, so the layout changes too (review case T1); its catch on the
+extracted layout is in doc/studies/layout.md.
 
 ### Energy by part at ff_hot
 
