@@ -9,94 +9,18 @@ import gdstk
 from keisense import tech
 from keisense.blocks.floorplan import CELL_SPACE, TAP_WIDTH, _well_margins
 from keisense.blocks.sense_amp import DEFAULT, sense_amp
-from keisense.blocks.sense_amp_plan import (BREAK, CONTACT, SHARED_OVERLAP, Piece, _assign_tracks, _fits, _item,
-                                            _matched_pins, _outline, _piece_pins, clearance, net_pieces, orient,
-                                            plan_for, resolve)
+from keisense.blocks.sense_amp_plan import _item, draw_plan_row, net_pieces, plan_for, resolve
 from keisense.cell import Cell
 from keisense.primitives import ring_clearance, tap_ring
 from keisense.primitives.rings import RING_WIDTH
-
-
-def _junction(left, right):
-    # Two end regions of different finger widths put their contact columns 0.14 um apart
-    # when abutted (Cnt.b, M1.b), so such neighbours get a diffusion break instead.
-    if left.regions[-1] != right.regions[0] or left.finger != right.finger:
-        return BREAK
-    return -SHARED_OVERLAP
-
-
-def _pieces(items, kind):
-    found = []
-    for item in items:
-        if found and _fits(found[-1], item):
-            found[-1].items.append(item)
-        else:
-            found.append(Piece([item], kind, item.finger, item.length))
-    for piece in found:
-        piece.outline = _outline(piece)
-    for index, piece in enumerate(found):
-        if not index:
-            continue
-        previous = found[index - 1]
-        end = previous.x + previous.width
-        nominal = end + _junction(previous, piece)
-        if nominal >= end:
-            # straps of one net at two separate diffusions keep the space as well
-            needed = clearance([rect[:5] + ("left",) for rect in previous.outline],
-                               [rect[:5] + ("right",) for rect in piece.outline])
-        else:
-            needed = clearance(previous.outline, piece.outline)
-        piece.x = max(nominal, tech.snap_up(previous.x + needed)) if needed > float("-inf") else nominal
-        if piece.x > nominal and nominal < end:
-            # metal of other nets keeps the pieces apart, so the shared region widens
-            piece.x = max(piece.x, end + CONTACT + tech.rule("Cnt.b") - SHARED_OVERLAP)
-            if piece.x > end:
-                piece.filler = (end, piece.x, min(previous.finger, piece.finger))
-    return found
-
-
-def _row(name, kind, items):
-    orient(items)
-    row_pieces = _assign_tracks(_pieces(items, kind))
-    row = Cell(name)
-    pins = []
-
-    def shifted(box, x):
-        x0, y0, x1, y1 = box
-        return (x0 + x, y0, x1 + x, y1)
-
-    for number, piece in enumerate(row_pieces):
-        if piece.filler:
-            start, stop, height = piece.filler
-            row.rect("Activ", start, 0.0, stop, height)
-            if kind == "pmos":
-                implant = tech.rule("pSD.i")
-                row.rect("pSD", start, -implant, stop, height + implant)
-        if piece.matched:
-            placement = piece.items[0].placement
-            x0 = placement.cell.anchors["activ"][0]
-            row.place(placement.cell, piece.x - x0, 0.0)
-            pins += [(layer, shifted(box, piece.x - x0), net) for layer, box, net, _ in _matched_pins(placement)]
-            continue
-        cell = Cell(f"{name}_part{number}")
-        for item in piece.items:
-            nets = item.placement.nets
-            for device in item.placement.cell.devices:
-                cell.devices.append(dataclasses.replace(device, d=nets[device.d], g=nets[device.g],
-                                                        s=nets[device.s], b=nets[device.b]))
-        boxes = piece.draw(cell, piece.tracks)
-        row.place(cell, piece.x, 0.0)
-        pins += [(layer, shifted(box, piece.x), net) for layer, box, net, _ in _piece_pins(boxes, piece.source)]
-    row.anchors["pins"] = pins
-    row.anchors["kind"] = kind
-    return row
 
 
 def device_rows(block, table):
     """The drawn rows of block, each with its pins as anchors["pins"] (layer, box, net)."""
     rows = []
     for number, (kind, placements) in enumerate(resolve(table, block), start=1):
-        rows.append(_row(f"{block.name}_row{number}", kind, [_item(placement) for placement in placements]))
+        rows.append(draw_plan_row(f"{block.name}_row{number}", kind, [_item(placement) for placement in placements],
+                                  separate=True))
     return rows
 
 

@@ -309,8 +309,13 @@ def clearance(left, right):
     return need
 
 
-def pieces(items, kind):
-    """Group oriented items into draw_row diffusions and matched cells, each with its x."""
+def pieces(items, kind, separate=False):
+    """Group oriented items into draw_row diffusions and matched cells, each with its x.
+
+    With separate, neighbours of different finger widths get a diffusion break instead of a
+    step, as the layout draws them: abutted, their contact columns come 0.14 um apart (Cnt.b,
+    M1.b) on the kit's DRC deck.
+    """
     found = []
     for item in items:
         if found and _fits(found[-1], item):
@@ -324,10 +329,19 @@ def pieces(items, kind):
             continue
         previous = found[index - 1]
         end = previous.x + previous.width
-        nominal = end + junction(previous, piece)
-        needed = clearance(previous.outline, piece.outline)
+        step = junction(previous, piece)
+        if separate and step == 0.0:
+            step = BREAK
+        nominal = end + step
+        if separate and nominal >= end:
+            # straps of one net on two separate diffusions keep the space as well
+            needed = clearance([rect[:5] + ("left",) for rect in previous.outline],
+                               [rect[:5] + ("right",) for rect in piece.outline])
+        else:
+            needed = clearance(previous.outline, piece.outline)
         piece.x = max(nominal, tech.snap_up(previous.x + needed)) if needed > float("-inf") else nominal
-        if piece.x > nominal and previous.regions[-1] == piece.regions[0]:
+        shared = nominal < end if separate else previous.regions[-1] == piece.regions[0]
+        if piece.x > nominal and shared:
             # Metal of two other nets keeps the pieces apart, so the shared region widens and
             # its two contact columns keep the contact space.
             piece.x = max(piece.x, end + CONTACT + tech.rule("Cnt.b") - SHARED_OVERLAP)
@@ -390,10 +404,10 @@ def _assign_tracks(row_pieces):
     return row_pieces
 
 
-def draw_plan_row(name, kind, items):
+def draw_plan_row(name, kind, items, separate=False):
     """A row cell drawn from items, with its pins as anchors["pins"] (layer, box, net)."""
     breaks = orient(items)
-    row_pieces = _assign_tracks(pieces(items, kind))
+    row_pieces = _assign_tracks(pieces(items, kind, separate))
     row = Cell(name)
     pins = []
 
