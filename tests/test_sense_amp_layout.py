@@ -8,6 +8,7 @@ from keisense import tech
 from keisense.blocks.sense_amp import DEFAULT, PORTS, sense_amp
 from keisense.blocks.sense_amp_layout import Router, RouteError, arrange, device_rows, flat_devices, sense_amp_layout
 from keisense.blocks.sense_amp_plan import plan_for
+from keisense.verify.rules import check
 
 
 @pytest.fixture(scope="module")
@@ -127,3 +128,23 @@ def test_arrange_refuses_shelves_that_miss_or_mix_rows(shelves, message):
     rows = device_rows(block, plan_for(DEFAULT))
     with pytest.raises(ValueError, match=message):
         arrange(rows, shelves, "trial")
+
+
+@pytest.fixture(scope="module")
+def layout_gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("rules") / "sense_amp.gds"
+    sense_amp_layout().write_gds(str(path))
+    return str(path)
+
+
+def test_the_rule_check_reads_the_block(layout_gds):
+    # the cancelling devices have their drain on their source, which once stopped the check
+    findings = check(layout_gds)
+    assert isinstance(findings, list)
+
+
+@pytest.mark.xfail(reason="listed miss: the rule check reads the block's two-device rows (inverter halves, "
+                          "FN and FP precharge) as pairs without dummies, and the tail that shares the input "
+                          "pair's diffusion as a missing end dummy", strict=True)
+def test_the_block_passes_the_rule_check(layout_gds):
+    assert check(layout_gds) == []

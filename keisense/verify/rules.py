@@ -177,6 +177,9 @@ def _drains(extraction, island, fingers, devices, diffusion, diffusion_nets):
     # two devices in series share a node too, but the dummies sit on the tail, not on it
     if len(source) != 1 or (dummy_gates and not source <= dummy_gates):
         return None
+    # a device whose drain is its source, such as a MOS capacitor, has no drain to compare
+    if any(len(set(sides) - source) != 1 for _, sides in devices):
+        return None
     gates = extraction.gates.merged()
     result = []
     for _, sides in devices:

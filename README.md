@@ -59,7 +59,8 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 
 | command | does |
 |---|---|
-| `make check-rules` | the layout rule check on every built GDS: dummies at both ends of a matched row, equal pair halves, closed rings |
+| `make check-rules` | the layout rule check on every built GDS of the primitive grid: dummies at both ends of a matched row, equal pair halves, closed rings |
+| `make check-rules-block` | the same check on the sense amplifier's layout, whose findings are a listed miss in signoff/pending; `make test` prints them without failing |
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |

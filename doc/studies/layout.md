@@ -75,6 +75,15 @@ Over these samples the mean is -3 to -7 mV, against +0.5 mV on the schematic (ma
 expect it from the routing's imbalance (OA and OB 2.5 fF apart), but no run has yet separated
 that from the rest, and signoff's 40 samples do not show it.
 
+## The project's rule check
+
+keisense/verify/rules.py reads the block's two-device rows (the halves of the inverters, the FN
+and FP precharge devices) as pairs without dummies, and the preamplifier's tail, which shares
+the input pair's diffusion, as a missing end dummy: ten findings on this layout. It needs to
+tell a block's matched pairs from its plain rows before it can gate the block, so `make
+check-rules` still gates the primitive grid only, `make check-rules-block` prints the block's
+findings in every `make test`, and signoff/pending lists the miss.
+
 ## Faults
 
 Three faults of signoff/sense_amp.toml plant the specification's layout faults in a copy of

@@ -172,7 +172,9 @@ with the kit's layer colours); it shows the rows without the routing between the
 | 12 (the design's) | 18.96 x 11.43 | 216.7 |
 
 The rows' own bounding boxes already take 110.2 um2, nearly twice the area row's 60 um2, so
-no finger count fits. The input pair at nf 4 saves 26 um2 of floorplan and keeps the sigma
+no finger count fits. The kit's DRC deck later showed that two abutted pieces of different
+finger widths bring their contact columns 0.14 um apart, so the layout breaks the diffusion
+there instead (doc/studies/layout.md), and these areas read slightly low. The input pair at nf 4 saves 26 um2 of floorplan and keeps the sigma
 (10.83 mV against 10.89 mV over the same 100 samples), but its wider drains cost 2.2 fJ at
 ff_hot (81.6 fJ, see the attempts below), so the design keeps nf 12 while energy is the row
 closest to its limit on the schematic. The library's rows are about 2.3 um tall for 0.15 to 0.3 um fingers,
