@@ -10,7 +10,7 @@ CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
 UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 $(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff check-rules check-rules-block pcell-compare estimates referral topology floorplan mc sizing netlist-form picture pending clean
+.PHONY: all views test pytest signoff grid check-rules check-rules-block pcell-compare estimates referral topology floorplan mc sizing netlist-form picture pending clean
 
 all: views
 
@@ -50,8 +50,12 @@ pytest: $(VENV)/installed
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# the primitive grid alone, which the rule check and the primitives' faults need
+grid: $(VENV)/installed
+	$(VPY) -m keisense grid --out build
+
 # the project's own layout rules on every built GDS but the sense amplifier's
-check-rules: views
+check-rules: grid
 	$(VPY) -m keisense.verify.rules $$(ls build/gds/*.gds | grep -v '/sense_amp\.gds$$')
 
 # The rule check still reads the block's two-device rows as pairs, so its findings on the

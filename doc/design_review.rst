@@ -144,7 +144,9 @@ a later part names that part and stays open, and the pending list carries it.
        input_w_halved fault, ``signoff run signoff/sense_amp.toml`` took 412 s (225 s of
        rows, 186 s of the fault) in a clean-clone CI run under ``taskset -c 0,1``
        (2026-12-22), within the stage's 20 minutes, and the whole CI run 8 min 54 s with
-       66 s of pytest. The layout's faults and extraction are not in it yet.
+       66 s of pytest. That run judged the schematic. With the first layout, its extraction
+       and the layout faults the stage is timed again in the closing note of the layout
+       issue.
    * - N1
      - A locked lock folder without a pending file was said to force an empty pending list.
      - not a fault
