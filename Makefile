@@ -19,8 +19,9 @@ $(VENV)/installed: pyproject.toml
 	$(VPY) -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
+# LAYOUT=NAME draws another of the sense amplifier's layout plans (doc/studies/layout.md)
 views: $(VENV)/installed
-	$(VPY) -m keisense all --out build
+	$(VPY) -m keisense all --out build $(if $(LAYOUT),--layout $(LAYOUT))
 
 test: views
 	@start=$$(date +%s); \

@@ -5,16 +5,16 @@ import os
 import sys
 
 from keisense.blocks.sense_amp import bench_parameters, sense_amp
-from keisense.blocks.sense_amp_layout import sense_amp_layout
+from keisense.blocks.sense_amp_layout import DEFAULT_LAYOUT, LAYOUTS, sense_amp_layout
 from keisense.grid import grid_cells
 
 
-def grid_views():
+def grid_views(layout=DEFAULT_LAYOUT):
     return [(cell, True) for cell in grid_cells()]
 
 
-def sense_amp_views():
-    return [(sense_amp(), False), (sense_amp_layout(), "layout only")]
+def sense_amp_views(layout=DEFAULT_LAYOUT):
+    return [(sense_amp(), False), (sense_amp_layout(layout=layout), "layout only")]
 
 
 TARGETS = {"grid": grid_views, "sense_amp": sense_amp_views}
@@ -38,10 +38,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense")
     parser.add_argument("target", choices=sorted(TARGETS) + ["all"])
     parser.add_argument("--out", default="build")
+    parser.add_argument("--layout", default=DEFAULT_LAYOUT, choices=sorted(LAYOUTS),
+                        help="the sense amplifier's layout plan (doc/studies/layout.md)")
     args = parser.parse_args(argv)
     targets = sorted(TARGETS) if args.target == "all" else [args.target]
     # every cell is drawn before any file is written, so a bad parameter writes nothing
-    views = [view for target in targets for view in TARGETS[target]()]
+    views = [view for target in targets for view in TARGETS[target](args.layout)]
     write_views(views, args.out)
     if "sense_amp" in targets:
         os.makedirs(f"{args.out}/spice", exist_ok=True)

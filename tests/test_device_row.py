@@ -259,3 +259,65 @@ def test_ends_of_a_row_taller_than_wide(tmp_path, end):
     path = ringed_row(tmp_path, [(4.0, 1, "X", "GA", "S"), (4.0, 1, "X", "GB", "S")], dummies=True)
     (finding,) = check(drop_end_gate(path, tmp_path / "cut.gds", end))
     assert f"missing dummy at the {end} end" in finding
+
+
+# a drawing fixed by the block that lays the row
+
+def test_given_orientation_source_and_tracks_are_drawn_as_given():
+    cell = device_row("nmos", 0.13, CHAIN, flipped=[True, False, True], source="S",
+                      tracks={"GA": ("below", 1), "GB": ("above", 0), "GC": ("below", 0)})
+    assert cell.anchors["flipped"] == [True, False, True]
+    assert cell.anchors["tracks"] == {"GA": ("below", 1), "GB": ("above", 0), "GC": ("below", 0)}
+    ga, gc = (cell.anchors["boxes"][("track", net)] for net in ("GA", "GC"))
+    # index 1 below lies under index 0 below
+    assert ga[1] < gc[1]
+
+
+def test_a_given_drawing_gets_a_name_of_its_own():
+    plain = device_row("nmos", 0.13, CHAIN)
+    fixed = device_row("nmos", 0.13, CHAIN, tracks={"GA": ("below", 1), "GB": ("above", 0), "GC": ("below", 0)})
+    assert plain.name != fixed.name
+
+
+@pytest.mark.parametrize("flipped", [[True, False], [True, False, True, False], [1, 0, 1]])
+def test_flipped_needs_one_flag_for_each_device(flipped):
+    with pytest.raises(ValueError, match="flipped needs one True or False"):
+        device_row("nmos", 0.13, CHAIN, flipped=flipped)
+
+
+def test_flipped_that_leaves_neighbours_apart_fails():
+    # unturned, X-[GA]-S meets Y first, which it does not share
+    with pytest.raises(ValueError, match="devices 1 and 2 share no region"):
+        device_row("nmos", 0.13, CHAIN, flipped=[False, True, True])
+
+
+def test_a_given_source_must_take_the_strap():
+    with pytest.raises(ValueError, match="is not a region net"):
+        device_row("nmos", 0.13, CHAIN, source="GA")
+
+
+@pytest.mark.parametrize("tracks, message", [
+    ({"GA": ("below", 0), "GB": ("above", 0)}, "gate nets are"),
+    ({"GA": ("below", 0), "GB": ("below", 0), "GC": ("above", 0)}, "share a track"),
+    ({"GA": ("left", 0), "GB": ("below", 0), "GC": ("above", 0)}, "side one of"),
+    ({"GA": ("below", -1), "GB": ("below", 0), "GC": ("above", 0)}, "side one of"),
+    ({"GA": "below", "GB": ("below", 0), "GC": ("above", 0)}, "not \\(side, index\\)"),
+])
+def test_garbled_tracks_fail(tracks, message):
+    with pytest.raises(ValueError, match=message):
+        device_row("nmos", 0.13, CHAIN, tracks=tracks)
+
+
+def test_a_drain_that_is_a_gate_keeps_its_side():
+    # Y is a drain, on the first side after the source, and the gate of the third device
+    devices = [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S"), (1.0, 1, "Y", "Y", "S")]
+    side = device_row("nmos", 0.13, devices).anchors["tracks"]["Y"][0]
+    other = "above" if side == "below" else "below"
+    with pytest.raises(ValueError, match="its track goes"):
+        device_row("nmos", 0.13, devices, tracks={"GA": ("above", 1), "GB": ("below", 1), "Y": (other, 0)})
+
+
+def test_given_flips_that_leave_an_end_off_the_source_fail_with_dummies():
+    with pytest.raises(ValueError, match="dummies need both ends"):
+        device_row("nmos", 0.13, [(1.0, 1, "X", "GA", "S"), (1.0, 1, "X", "GB", "S")], dummies=True,
+                   flipped=[True, False])

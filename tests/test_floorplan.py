@@ -84,7 +84,7 @@ def _span(diffusions):
 
 
 def test_two_devices_on_a_common_source_share_one_diffusion():
-    row, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (1.0, 1, "B", "G2", "VSS")])
+    row, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (1.0, 1, "DB", "G2", "VSS")])
     assert len(diffusions) == 1 and row.anchors["breaks"] == 0
     # by hand: two end regions of 0.34 um, two gates of 0.13 um and one shared region of 0.38 um
     assert OUTER == pytest.approx(0.34) and INNER == pytest.approx(0.38)
@@ -92,21 +92,21 @@ def test_two_devices_on_a_common_source_share_one_diffusion():
 
 
 def test_a_third_drain_splits_the_drawing_but_not_the_diffusion():
-    row, diffusions = _row([(1.0, 2, "A", "G", "VSS"), (1.0, 2, "B", "G", "VSS"), (1.0, 2, "C", "G", "VSS")])
+    row, diffusions = _row([(1.0, 2, "A", "G", "VSS"), (1.0, 2, "DB", "G", "VSS"), (1.0, 2, "C", "G", "VSS")])
     assert row.anchors["pieces"] == 2 and len(diffusions) == 1
     # six gates on one diffusion: VSS A VSS B VSS C VSS
     assert _span(diffusions) == pytest.approx(2 * 0.34 + 6 * 0.13 + 5 * 0.38)
 
 
 def test_neighbours_without_a_common_net_are_broken():
-    row, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (1.0, 1, "B", "G2", "X")])
+    row, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (1.0, 1, "DB", "G2", "X")])
     assert row.anchors["breaks"] == 1 and len(diffusions) == 2
     first, second = sorted(diffusion.bounding_box() for diffusion in diffusions)
     assert second[0][0] - first[1][0] >= tech.rule("Act.b") - 1e-9
 
 
 def test_unequal_fingers_on_a_common_net_abut():
-    _, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (0.5, 1, "B", "G2", "VSS")])
+    _, diffusions = _row([(1.0, 1, "A", "G1", "VSS"), (0.5, 1, "DB", "G2", "VSS")])
     assert len(diffusions) == 1
     assert _span(diffusions) == pytest.approx(2 * (2 * 0.34 + 0.13))
 

@@ -49,11 +49,20 @@ def _joins(path, first, second):
     metal5 = _region(path, "Metal5")
     if metal5.count() != 1:
         return False
+    regions = {layer: _region(path, layer) for layer in STACK}
     for box in (first, second):
-        reached = _region(path, "Metal2").interacting(kdb.Region(kdb.DBox(*box).to_itype(0.001)))
-        for layer in STACK[1:]:
-            reached = _region(path, layer).interacting(reached)
-        if reached.is_empty():
+        # the pin's net on Metal2 to Metal5, followed up and down through the vias, so that a
+        # stack placed on the net's Metal2 away from the pin counts too
+        reached = {layer: kdb.Region() for layer in STACK}
+        reached["Metal2"] = regions["Metal2"].interacting(kdb.Region(kdb.DBox(*box).to_itype(0.001)))
+        count = -1
+        while count != sum(region.count() for region in reached.values()):
+            count = sum(region.count() for region in reached.values())
+            for index, layer in enumerate(STACK):
+                for near in STACK[max(index - 1, 0):index + 2]:
+                    if near != layer:
+                        reached[layer] = (reached[layer] + regions[layer].interacting(reached[near])).merged()
+        if (reached["Metal5"] & metal5).is_empty():
             return False
     return True
 

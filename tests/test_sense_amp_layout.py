@@ -97,6 +97,29 @@ def test_every_schematic_device_drawn_once(layout):
         map(repr, layout.devices))
 
 
+def test_every_gate_is_drawn_by_a_library_primitive(gds_path):
+    # the cells that hold GatPoly are the primitives' own, and the rows and the top cell hold none
+    library = gdstk.read_gds(str(gds_path))
+    number, datatype = tech.LAYERS["GatPoly"]
+    holders = {cell.name for cell in library.cells
+               if any((polygon.layer, polygon.datatype) == (number, datatype) for polygon in cell.polygons)}
+    assert holders
+    primitives = ("device_row_", "abba_pair_", "cross_pair_")
+    assert sorted(name for name in holders if not name.startswith(primitives)) == []
+
+
+def test_device_rows_draw_the_plans_regions(layout):
+    rows = device_rows(sense_amp(DEFAULT), plan_for(DEFAULT))
+    drawn = [reference.cell for row in rows for reference in row.gds.references
+             if reference.cell.name.startswith("device_row_")]
+    assert len(drawn) >= len(rows) - 1
+    # names follow the drawing, so one name never stands for two drawings
+    by_name = collections.defaultdict(set)
+    for cell in drawn:
+        by_name[cell.name].add(id(cell))
+    assert all(len(found) == 1 for found in by_name.values())
+
+
 def test_drawn_gate_area_is_the_sum_of_w_times_l(flat):
     gates = _region(flat, "GatPoly") & _region(flat, "Activ")
     expected = sum(w * l * m for _, w, l, _, m, *_ in _schematic_devices())

@@ -42,6 +42,8 @@ class DoubleTailSizes:
     input_w: float = 3.6
     input_l: float = 0.13
     input_nf: int = 12
+    # Metal1 space from the input pair's source straps to its gate tracks, None for M1.b
+    input_track_space: float = None
     preamp_tail_w: float = 0.3
     preamp_tail_l: float = 0.13
     node_precharge_w: float = 0.15
@@ -189,7 +191,8 @@ def double_tail(sizes=DOUBLE_TAIL, name="sense_amp"):
 
     # preamplifier
     preamp_tail = once(mos_array("nmos", sizes.preamp_tail_w, sizes.preamp_tail_l))
-    inputs = once(abba_pair("nmos", sizes.input_w, sizes.input_l, sizes.input_nf))
+    inputs = once(abba_pair("nmos", sizes.input_w, sizes.input_l, sizes.input_nf,
+                            track_space=sizes.input_track_space))
     node_precharge = once(mos_array("pmos", sizes.node_precharge_w, sizes.gate_l))
     cell.place(preamp_tail, nets={"D": "T", "G": "SAE", "S": "VSS", "B": "VSS"}, group="preamp")
     cell.place(inputs, nets={"DA": "FN", "DB": "FP", "GA": "BL", "GB": "BLB", "S": "T", "B": "VSS"},

@@ -9,7 +9,8 @@ import gdstk
 from keisense import tech
 from keisense.blocks.floorplan import CELL_SPACE, TAP_WIDTH, _well_margins
 from keisense.blocks.sense_amp import DEFAULT, sense_amp
-from keisense.blocks.sense_amp_plan import _item, draw_plan_row, net_pieces, plan_for, resolve
+from keisense.blocks.sense_amp_plan import (DOUBLE_TAIL_MERGED_PLAN, DOUBLE_TAIL_PLAN, _item, draw_plan_row, net_pieces,
+                                            resolve)
 from keisense.cell import Cell
 from keisense.primitives import ring_clearance, tap_ring
 from keisense.primitives.rings import RING_WIDTH
@@ -17,10 +18,10 @@ from keisense.primitives.rings import RING_WIDTH
 
 def device_rows(block, table):
     """The drawn rows of block, each with its pins as anchors["pins"] (layer, box, net)."""
-    rows = []
+    rows, cache = [], {}
     for number, (kind, placements) in enumerate(resolve(table, block), start=1):
         rows.append(draw_plan_row(f"{block.name}_row{number}", kind, [_item(placement) for placement in placements],
-                                  separate=True))
+                                  separate=True, cache=cache))
     return rows
 
 
@@ -41,9 +42,40 @@ def flat_devices(block):
 DOUBLE_TAIL_SHELVES = (((4, 1), (3, 2)), ((5, 7, 6),))
 
 
-def arrange(rows, shelves, name):
+@dataclasses.dataclass(frozen=True)
+class LayoutPlan:
+    """One way to lay the double-tail out: its rows, their shelves, whether the shelves are
+    centred, and the Metal1 space from the input pair's source straps to its gate tracks
+    (None for M1.b). doc/studies/layout.md records each with its figures."""
+
+    table: tuple
+    shelves: tuple
+    centre: bool
+    input_track_space: float = None
+
+
+LAYOUTS = {
+    # the first layout: rows packed from the left
+    "first": LayoutPlan(DOUBLE_TAIL_PLAN, DOUBLE_TAIL_SHELVES, False),
+    # the first layout with the input pair's gate tracks 0.54 um from its source straps
+    "first_spaced": LayoutPlan(DOUBLE_TAIL_PLAN, DOUBLE_TAIL_SHELVES, False, 0.54),
+    # the spaced input pair, and of 640 shelf orders the one whose extraction held the least
+    # wiring capacitance of the five extracted, which had the least routed length on OA, OB,
+    # FN and FP
+    "spaced": LayoutPlan(DOUBLE_TAIL_PLAN, (((1,), (4, 3, 2)), ((7, 5, 6),)), True, 0.54),
+    # the output inverters beside the latch pairs, with the spaced input pair
+    "merged": LayoutPlan(DOUBLE_TAIL_MERGED_PLAN, (((1,), (4, 3, 2)), ((6, 5),)), True, 0.54),
+}
+DEFAULT_LAYOUT = "spaced"
+
+
+def arrange(rows, shelves, name, centre=False):
     """Rows placed on shelves, NMOS below, PMOS in one n-well with an n+ tap strip along its
-    top, and one p+ ring around all. The tap strip and ring are anchors as in pack()."""
+    top, and one p+ ring around all. The tap strip and ring are anchors as in pack().
+
+    With centre, every shelf is centred on the widest one, so that rows of a mirror pair
+    stack on one axis; otherwise each shelf starts at the left.
+    """
     numbers = sorted(number for kind in shelves for shelf in kind for number in shelf)
     if numbers != list(range(1, len(rows) + 1)):
         raise ValueError(f"shelves {shelves} must name each of the {len(rows)} rows once")
@@ -53,9 +85,17 @@ def arrange(rows, shelves, name):
         raise ValueError("NMOS rows go on the lower shelves and PMOS rows on the upper ones")
     cell = Cell(name)
 
+    def width(shelf):
+        return sum(row.bbox()[2] - row.bbox()[0] for row in shelf) + CELL_SPACE * (len(shelf) - 1)
+
+    widest = max(width(shelf) for kind in (nmos, pmos) for shelf in kind)
+
+    def start(shelf):
+        return tech.snap((widest - width(shelf)) / 2) if centre else 0.0
+
     def place(shelf_rows, y):
         for shelf in shelf_rows:
-            x = 0.0
+            x = start(shelf)
             for row in shelf:
                 x0, y0, x1, _ = row.bbox()
                 cell.place(row, x - x0, y - y0)
@@ -67,17 +107,17 @@ def arrange(rows, shelves, name):
     enclosure, gap = _well_margins()
     well_bottom = top_of_nmos + gap
     top_of_pmos = place(pmos, well_bottom + enclosure)
-    p_width = max(sum(row.bbox()[2] - row.bbox()[0] for row in shelf) + CELL_SPACE * (len(shelf) - 1)
-                  for shelf in pmos)
+    p_left = min(start(shelf) for shelf in pmos)
+    p_right = max(start(shelf) + width(shelf) for shelf in pmos)
     tap_bottom = top_of_pmos + enclosure
     tap_top = tap_bottom + TAP_WIDTH
-    cell.rect("NWell", -enclosure, well_bottom, p_width + enclosure, tap_top + tech.rule("NW.e"))
-    cell.rect("Activ", 0.0, tap_bottom, p_width, tap_top)
-    cell.anchors["tap"] = cell.rect("Metal1", 0.0, tap_bottom, p_width, tap_top)
+    cell.rect("NWell", p_left - enclosure, well_bottom, p_right + enclosure, tap_top + tech.rule("NW.e"))
+    cell.rect("Activ", p_left, tap_bottom, p_right, tap_top)
+    cell.anchors["tap"] = cell.rect("Metal1", p_left, tap_bottom, p_right, tap_top)
     contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
     middle = (tap_bottom + tap_top) / 2
-    for index in range(int((p_width - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
-        x = tech.rule("Cnt.c") + index * pitch
+    for index in range(int((p_right - p_left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
+        x = p_left + tech.rule("Cnt.c") + index * pitch
         cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
 
     x0, y0, x1, y1 = cell.bbox()
@@ -89,9 +129,9 @@ def arrange(rows, shelves, name):
     return cell
 
 
-def _floorplan(block, table, shelves=DOUBLE_TAIL_SHELVES):
+def _floorplan(block, table, shelves=DOUBLE_TAIL_SHELVES, centre=False):
     rows = device_rows(block, table)
-    core = arrange(rows, shelves, f"{block.name}_core")
+    core = arrange(rows, shelves, f"{block.name}_core", centre)
     origins = {placement.cell.name: placement.origin for placement in core.placements}
     pins = []
     for row in rows:
@@ -508,10 +548,26 @@ def _port_box(pieces):
     return max(rects, key=lambda rect: (rect[2] - rect[0], rect[3] - rect[1]))
 
 
-def sense_amp_layout(sizes=DEFAULT, shelves=DOUBLE_TAIL_SHELVES):
-    """The sense amplifier drawn whole, a cell named sense_amp with labelled ports."""
-    block = sense_amp(sizes)
-    core, pins = _floorplan(block, plan_for(sizes), shelves)
+def layout_sizes(sizes=DEFAULT, layout=DEFAULT_LAYOUT):
+    """The sizes that a layout plan draws: the design's, with the plan's input track space."""
+    if layout not in LAYOUTS:
+        raise ValueError(f"no layout plan {layout!r}: use one of {sorted(LAYOUTS)}")
+    return dataclasses.replace(sizes, input_track_space=LAYOUTS[layout].input_track_space)
+
+
+def sense_amp_layout(sizes=DEFAULT, layout=DEFAULT_LAYOUT, shelves=None, centre=None, table=None):
+    """The sense amplifier drawn whole, a cell named sense_amp with labelled ports.
+
+    layout names a plan of LAYOUTS; shelves, centre and table, if given, replace its own.
+    """
+    plan = LAYOUTS[layout] if layout in LAYOUTS else None
+    if plan is None:
+        raise ValueError(f"no layout plan {layout!r}: use one of {sorted(LAYOUTS)}")
+    block = sense_amp(layout_sizes(sizes, layout))
+    table = plan.table if table is None else table
+    shelves = plan.shelves if shelves is None else shelves
+    centre = plan.centre if centre is None else centre
+    core, pins = _floorplan(block, table, shelves, centre)
     router, by_net = route_nets(core, pins)
 
     cell = Cell(block.name)

@@ -9,6 +9,7 @@ from keisense import tech
 from keisense.blocks.floorplan import pack
 from keisense.blocks.sense_amp import DoubleTailSizes, sense_amp
 from keisense.cell import Cell
+from keisense.primitives.device_row import RowDevice, device_row
 from keisense.primitives.finger_row import SIDES, VIA1_HALF, draw_row
 from keisense.primitives.mos_array import CONTACT, CONTACT_ENCLOSURE, STRAP, fingers
 
@@ -33,6 +34,18 @@ DOUBLE_TAIL_PLAN = (
     ("pmos", ("mos_array D=FN", "mos_array D=FP", "mos_array D=SAEB", "mos_array D=X")),
     ("pmos", ("mos_array D=LN", "mos_array D=Q", "mos_array D=LP", "mos_array D=QB")),
     ("pmos", ("mos_array D=TL", "cross_pair S=TL")),
+)
+
+# The same devices with the output inverters beside the latch pairs that drive them, so that
+# OA, OB, LN and LP stay in two rows, and the latch's PMOS tail among the other VDD devices.
+DOUBLE_TAIL_MERGED_PLAN = (
+    ("nmos", ("mos_array D=T", "abba_pair GA=BL")),
+    ("nmos", ("mos_array D=Q", "mos_array D=LN", "abba_pair GA=FN", "cross_pair S=VSS", "mos_array D=LP",
+              "mos_array D=QB")),
+    ("nmos", ("mos_array D=SAEB", "mos_array D=X G=SAEB")),
+    ("nmos", ("mos_array G=BL", "mos_array G=BLB")),
+    ("pmos", ("mos_array D=FN", "mos_array D=FP", "mos_array D=SAEB", "mos_array D=X", "mos_array D=TL")),
+    ("pmos", ("mos_array D=Q", "mos_array D=LN", "cross_pair S=TL", "mos_array D=LP", "mos_array D=QB")),
 )
 
 PLANS = {DoubleTailSizes: DOUBLE_TAIL_PLAN}
@@ -227,6 +240,18 @@ class Piece:
         return draw_row(cell, self.kind, self.finger, self.length, self.gates, self.regions, self.source,
                         tracks, self.drains)
 
+    def device_row(self):
+        """The piece as a device_row primitive, with the plan's orientation, source and tracks."""
+        devices, flags = [], []
+        for item in self.items:
+            devices.append(RowDevice(round(item.finger * item.count, 4), item.count, item.drain, item.gate,
+                                     item.source))
+            flags.append(item.drain != item.source and item.regions[0] == item.drain)
+        cell = device_row(self.kind, self.length, devices, flipped=flags, source=self.source, tracks=self.tracks)
+        if cell.anchors["regions"] != self.regions:
+            raise PlanError(f"device_row drew the regions {cell.anchors['regions']}, not the plan's {self.regions}")
+        return cell
+
 
 def _fits(piece, item):
     if piece.matched or item.matched or (piece.finger, piece.length) != (item.finger, item.length):
@@ -404,8 +429,13 @@ def _assign_tracks(row_pieces):
     return row_pieces
 
 
-def draw_plan_row(name, kind, items, separate=False):
-    """A row cell drawn from items, with its pins as anchors["pins"] (layer, box, net)."""
+def draw_plan_row(name, kind, items, separate=False, cache=None):
+    """A row cell drawn from items, with its pins as anchors["pins"] (layer, box, net).
+
+    Each run of plain devices is a device_row primitive drawn as the plan orients it, and
+    each matched group its own primitive. cache, a dict by cell name, lets rows of one
+    block share a device row that they draw alike.
+    """
     breaks = orient(items)
     row_pieces = _assign_tracks(pieces(items, kind, separate))
     row = Cell(name)
@@ -428,15 +458,12 @@ def draw_plan_row(name, kind, items, separate=False):
             row.place(placement.cell, piece.x - x0, 0.0)
             pins += [(layer, shifted(box, piece.x - x0), net) for layer, box, net, _ in _matched_pins(placement)]
             continue
-        cell = Cell(f"{name}_part{number}")
-        for item in piece.items:
-            nets = item.placement.nets
-            for device in item.placement.cell.devices:
-                cell.devices.append(dataclasses.replace(device, d=nets[device.d], g=nets[device.g],
-                                                        s=nets[device.s], b=nets[device.b]))
-        boxes = piece.draw(cell, piece.tracks)
+        cell = piece.device_row()
+        if cache is not None:
+            cell = cache.setdefault(cell.name, cell)
         row.place(cell, piece.x, 0.0)
-        pins += [(layer, shifted(box, piece.x), net) for layer, box, net, _ in _piece_pins(boxes, piece.source)]
+        pins += [(layer, shifted(box, piece.x), net) for layer, box, net, _ in
+                 _piece_pins(cell.anchors["boxes"], piece.source)]
     row.anchors["pins"] = pins
     row.anchors["breaks"] = breaks
     row.anchors["pieces"] = len(row_pieces)
@@ -565,10 +592,10 @@ def spacing_faults(by_net):
 
 def plan_rows(block, table):
     """The drawn rows of block as the plan lays them out."""
-    rows = []
+    rows, cache = [], {}
     for number, (kind, placements) in enumerate(resolve(table, block), start=1):
         items = [_item(placement) for placement in placements]
-        rows.append(draw_plan_row(f"{block.name}_row{number}", kind, items))
+        rows.append(draw_plan_row(f"{block.name}_row{number}", kind, items, cache=cache))
     return rows
 
 

@@ -92,15 +92,34 @@ def _source_candidates(devices, region_nets, gate_nets):
     return sorted(candidates, key=lambda net: (-as_source[net], order[net]))
 
 
-def _name(kind, finger, length, devices, dummies):
+def _name(kind, finger, length, devices, dummies, drawing=""):
     counts = "_".join(str(device.nf) for device in devices)
-    nets = ";".join(f"{device.d},{device.g},{device.s}" for device in devices)
+    nets = ";".join(f"{device.d},{device.g},{device.s}" for device in devices) + drawing
     digest = hashlib.sha1(nets.encode()).hexdigest()[:6]
     suffix = "_dummies" if dummies else ""
     return f"device_row_{kind}_w{name_um(finger)}_l{name_um(length)}_nf{counts}{suffix}_{digest}"
 
 
-def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
+def _given_tracks(tracks, gate_nets, drains):
+    """The caller's gate tracks, checked against the row's gate and drain nets."""
+    if set(tracks) != set(gate_nets):
+        raise ValueError(f"tracks name {sorted(tracks)}, but the row's gate nets are {sorted(gate_nets)}")
+    for net, track in tracks.items():
+        try:
+            side, index = track
+        except (TypeError, ValueError):
+            raise ValueError(f"the track of {net} is {track!r}, not (side, index)") from None
+        if side not in SIDES or not isinstance(index, int) or index < 0:
+            raise ValueError(f"the track of {net} is {track!r}: side one of {SIDES} and index 0 or more")
+        if net in drains and side != drains[net]:
+            raise ValueError(f"{net} is a gate and a drain of the row, so its track goes {drains[net]}, not {side}")
+    places = [tuple(track) for track in tracks.values()]
+    if len(set(places)) != len(places):
+        raise ValueError(f"two gate nets of the row share a track: {tracks}")
+    return dict(tracks)
+
+
+def device_row(kind, l, devices, dummies=False, kit=tech.KIT, flipped=None, source=None, tracks=None):
     """Devices side by side on one diffusion, each neighbour pair sharing one region.
 
     devices lists (w, nf, d, g, s) from left to right, w being the total width. Every
@@ -110,6 +129,10 @@ def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
     Metal1, and up to two drains, each on a Metal2 strap. Every gate net gets a Metal1
     track. With dummies, both ends of the row must be on the source, and a one-finger
     dummy whose gate and outer side are on the source sits at each end.
+
+    A block that lays several rows side by side may fix the drawing: flipped gives each
+    device's orientation (True draws its drain first), source the net of the Metal1 strap
+    and tracks each gate net's (side, index). Each is checked and used as given.
     """
     devices = _row_devices(devices)
     if not devices:
@@ -138,10 +161,31 @@ def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
                          f"so none can take the source strap")
 
     # orientation and source
-    flags, source = orient(devices), candidates[0]
+    drawing = ""
+    if flipped is not None or source is not None or tracks is not None:
+        drawing = f"|{flipped}|{source}|{sorted((tracks or {}).items())}"
+    if source is not None and source not in candidates:
+        raise ValueError(f"the source {source!r} is not a region net of the row that can take the strap "
+                         f"({', '.join(candidates)})")
+    if flipped is not None:
+        flags = list(flipped)
+        if len(flags) != len(devices) or any(not isinstance(flag, bool) for flag in flags):
+            raise ValueError(f"flipped needs one True or False for each of the {len(devices)} devices, not {flipped!r}")
+        for index, (left, right) in enumerate(zip(devices, devices[1:])):
+            if _regions(left, flags[index], left.nf)[-1] != _regions(right, flags[index + 1], right.nf)[0]:
+                raise ValueError(f"with flipped {flipped}, devices {index + 1} and {index + 2} share no region")
+    else:
+        flags = orient(devices)
+    if source is not None:
+        candidates = [source]
+    source = candidates[0]
     if flags is None:
         raise ValueError("no orientation lets every pair of neighbours share a region; split the row")
-    if dummies:
+    if dummies and flipped is not None:
+        ends = (_regions(devices[0], flags[0], devices[0].nf)[0], _regions(devices[-1], flags[-1], devices[-1].nf)[-1])
+        if ends != (source, source):
+            raise ValueError(f"the dummies need both ends of the row on the source {source}, not {ends}")
+    elif dummies:
         found = [(candidate, orient(devices, candidate)) for candidate in candidates]
         found = [(candidate, flags) for candidate, flags in found if flags is not None]
         if not found:
@@ -150,8 +194,8 @@ def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
         source, flags = found[0]
 
     regions = _regions(devices[0], flags[0], devices[0].nf)
-    for device, flipped in zip(devices[1:], flags[1:]):
-        regions += _regions(device, flipped, device.nf)[1:]
+    for device, flag in zip(devices[1:], flags[1:]):
+        regions += _regions(device, flag, device.nf)[1:]
     gates = [(device.g, False) for device in devices for _ in range(device.nf)]
     if dummies:
         gates = [(source, True)] + gates + [(source, True)]
@@ -160,13 +204,16 @@ def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
     # straps and tracks
     drain_nets = [net for net in dict.fromkeys(regions) if net != source]
     drains = dict(zip(drain_nets, SIDES))
-    tracks, counts = {}, {side: 0 for side in SIDES}
-    for net in sorted(gate_nets, key=lambda net: net not in drains):
-        side = drains.get(net) or min(SIDES, key=lambda name: counts[name])
-        tracks[net] = (side, counts[side])
-        counts[side] += 1
+    if tracks is not None:
+        tracks = _given_tracks(tracks, gate_nets, drains)
+    else:
+        tracks, counts = {}, {side: 0 for side in SIDES}
+        for net in sorted(gate_nets, key=lambda net: net not in drains):
+            side = drains.get(net) or min(SIDES, key=lambda name: counts[name])
+            tracks[net] = (side, counts[side])
+            counts[side] += 1
 
-    cell = Cell(_name(kind, finger, length, devices, dummies))
+    cell = Cell(_name(kind, finger, length, devices, dummies, drawing))
     cell.devices += records
     if dummies:
         for _ in range(2):
@@ -184,5 +231,5 @@ def device_row(kind, l, devices, dummies=False, kit=tech.KIT):
             cell.add_port(net, "Metal1", boxes["source"])
     cell.add_port(BODY, None, None)
     cell.anchors.update(activ=boxes["activ"], source=source, regions=regions, flipped=flags,
-                        gate_x=boxes["gate_x"], region_x=boxes["region_x"])
+                        gate_x=boxes["gate_x"], region_x=boxes["region_x"], tracks=tracks, boxes=boxes)
     return cell

@@ -11,7 +11,7 @@ DRAIN_STRAP_OFFSET = DRAIN_STRAP + tech.rule("Mn.e")
 VIA1_HALF = VIA1 / 2 + VIA1_CAP
 
 
-def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains):
+def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains, track_space=None):
     """Draw the fingers of a matched primitive into cell and return the boxes of its straps.
 
     gates lists (net, dummy) for every gate from left to right, and regions the net of
@@ -20,7 +20,9 @@ def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains)
     tracks maps a gate net to (side, index) of its Metal1 track. drains maps a drain net
     to a side. A drain net that is also a gate net is tied to its own track through a
     Via1 at every drain; any other gets a Metal2 strap on its side, and a side holds at
-    most one drain net, so that no Metal2 crosses another.
+    most one drain net, so that no Metal2 crosses another. track_space, if given, is the
+    Metal1 space between the source straps and the first tracks (M1.b at least), which
+    sets the coupling from the gate nets to the source.
     """
     if len(regions) != len(gates) + 1:
         raise ValueError(f"{cell.name}: {len(gates)} gates need {len(gates) + 1} regions, not {len(regions)}")
@@ -52,12 +54,17 @@ def draw_row(cell, kind, finger, length, gates, regions, source, tracks, drains)
     source_above = tech.snap_up(max(2 * middle - source_y, drain_top + METAL1_SPACE + STRAP / 2,
                                     activ_top + dummy_clearance))
 
+    if track_space is not None and track_space < tech.rule("M1.b") - 1e-9:
+        raise ValueError(f"{cell.name}: track_space {track_space} um is under M1.b, {tech.rule('M1.b')} um")
+    first_pitch = TRACK_PITCH if track_space is None else tech.snap_up(STRAP + track_space)
+
     def track_y(net):
         side, index = tracks[net]
+        offset = first_pitch + index * TRACK_PITCH
         if side == "above":
-            return tech.snap(source_above + (index + 1) * TRACK_PITCH)
+            return tech.snap(source_above + offset)
         if side == "below":
-            return tech.snap(source_y - (index + 1) * TRACK_PITCH)
+            return tech.snap(source_y - offset)
         raise ValueError(f"{cell.name}: track side {side!r} is not one of {SIDES}")
 
     cell.rect("Activ", 0.0, 0.0, width, finger)

@@ -26,20 +26,22 @@ def _letters(sequence, drains):
     return gates, regions
 
 
-def abba_pair(kind, w, l, nf, kit=tech.KIT):
+def abba_pair(kind, w, l, nf, kit=tech.KIT, track_space=None):
     """Two equal devices A and B of total width w, nf fingers each, in common centroid.
 
     The fingers run A A B B B B A A (repeated for nf of 8 and more), each letter a
     source-drain-source pair, so every drain is an inner region and both ends are
     sources. A dummy gate at each end is tied to the source. Drain A leaves upwards to
     a Metal2 strap and drain B downwards to its mirror image, gate A on a Metal1 track
-    above and gate B on one below.
+    above and gate B on one below. track_space widens the Metal1 space from the source
+    straps to the gate tracks, for a pair whose gates must couple little to its source.
     """
     if not isinstance(nf, int) or nf < 4 or nf % 4:
         raise ValueError(f"an ABBA pair needs nf per device a multiple of 4, not {nf!r}")
     first = make_device(kind, w, l, nf, 1, ("DA", "GA", SOURCE, "B"), kit=kit)
     second = make_device(kind, w, l, nf, 1, ("DB", "GB", SOURCE, "B"), kit=kit)
-    cell = Cell(f"abba_pair_{kind}_w{name_um(first.w)}_l{name_um(first.l)}_nf{nf}")
+    suffix = "" if track_space is None else f"_ts{name_um(track_space)}"
+    cell = Cell(f"abba_pair_{kind}_w{name_um(first.w)}_l{name_um(first.l)}_nf{nf}{suffix}")
     cell.devices += [first, second]
 
     sequence = "ABBA" * (nf // 4)
@@ -47,7 +49,7 @@ def abba_pair(kind, w, l, nf, kit=tech.KIT):
     _dummies(cell, kind, first.finger, first.l, regions, kit)
     boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
                      tracks={"GA": ("above", 0), "GB": ("below", 0)},
-                     drains={"DA": "above", "DB": "below"})
+                     drains={"DA": "above", "DB": "below"}, track_space=track_space)
 
     cell.add_port("DA", "Metal2", boxes[("drain", "DA")])
     cell.add_port("DB", "Metal2", boxes[("drain", "DB")])
