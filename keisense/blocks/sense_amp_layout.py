@@ -59,9 +59,8 @@ LAYOUTS = {
     "first": LayoutPlan(DOUBLE_TAIL_PLAN, DOUBLE_TAIL_SHELVES, False),
     # the first layout with the input pair's gate tracks 0.54 um from its source straps
     "first_spaced": LayoutPlan(DOUBLE_TAIL_PLAN, DOUBLE_TAIL_SHELVES, False, 0.54),
-    # the spaced input pair, and of 640 shelf orders the one whose extraction held the least
-    # wiring capacitance of the five extracted, which had the least routed length on OA, OB,
-    # FN and FP
+    # the spaced input pair, and of 640 shelf orders ranked by routed length on OA, OB, FN
+    # and FP, the one whose extraction held the least wiring of the five extracted
     "spaced": LayoutPlan(DOUBLE_TAIL_PLAN, (((1,), (4, 3, 2)), ((7, 5, 6),)), True, 0.54),
     # the output inverters beside the latch pairs, with the spaced input pair
     "merged": LayoutPlan(DOUBLE_TAIL_MERGED_PLAN, (((1,), (4, 3, 2)), ((6, 5),)), True, 0.54),

@@ -38,7 +38,7 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
 | `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
-| `sense_amp_layout(sizes)`: the double-tail's layout in one ring | keisense/blocks/sense_amp_layout.py |
+| `sense_amp_layout(sizes, layout)`: the double-tail's layout in one ring, by one of the plans of `LAYOUTS` | keisense/blocks/sense_amp_layout.py |
 | `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
 | `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
 
@@ -51,8 +51,9 @@ the figures of the specification's rows.
 
 `python -m keisense sense_amp --out build` writes the schematic build/spice/sense_amp.spice,
 the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_layout.py) and the bench
-parameters in build/spice/sense_amp_params.inc. `make picture` draws the layout into
-doc/studies/layout.png, and doc/studies/layout.md gives its figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
+parameters in build/spice/sense_amp_params.inc; `--layout NAME` (`make views LAYOUT=NAME`)
+draws another layout plan than the default. `make picture` draws the layout into
+doc/studies/layout.png, and doc/studies/layout.md gives each plan's figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
 ## Own checks
@@ -63,9 +64,10 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make check-rules-block` | the same check on the sense amplifier's layout, whose findings are a listed miss in signoff/pending; `make test` prints them without failing |
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
+| `python -m keisense.studies.parasitics` | the offset bench at tt, 125 C over 40 samples on copies of the extracted netlist with corrected source areas and without the wiring of chosen nets (outside `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
 
-`make test` runs all three.
+`make test` runs the first four; the study and `make mc` run outside it.
 
 ## Benches
 
