@@ -132,8 +132,10 @@ a later part names that part and stays open, and the pending list carries it.
        its latch NMOS on the shared drain, and the floorplan drawn in the study.
      - Partly. keisense/blocks/floorplan.py packs each design's primitives inside one p+
        ring with an n-well tap strip: 150, 185 and 234 um2 for the baseline, isolated and
-       double-tail designs, far over 60 um2 with the primitives as drawn. Still open: a
-       layout that merges devices into shared diffusions, and the area row.
+       double-tail designs, far over 60 um2 with the primitives as drawn. The layouts of
+       doc/studies/layout.md draw the double-tail in shared-diffusion rows inside one ring
+       with an n-well tap strip: 241.26 um2 for the default and 219.39 um2 at the least.
+       Still open: the area row.
    * - R11
      - The offset Monte Carlo fills the CI stage: 120 runs, again for the W-halved fault, of
        14 full 2 ns decisions each, take about 18 minutes on 2 cores.
@@ -144,9 +146,10 @@ a later part names that part and stays open, and the pending list carries it.
        input_w_halved fault, ``signoff run signoff/sense_amp.toml`` took 412 s (225 s of
        rows, 186 s of the fault) in a clean-clone CI run under ``taskset -c 0,1``
        (2026-12-22), within the stage's 20 minutes, and the whole CI run 8 min 54 s with
-       66 s of pytest. That run judged the schematic. With the first layout, its extraction
-       and the layout faults the stage is timed again in the closing note of the layout
-       issue.
+       66 s of pytest. That run judged the schematic. On the default layout, with its
+       extraction and the four faults, the stage took 1123 s (723 s of faults) and the whole
+       CI run 21 min 3 s with 72 s of pytest, in a clean-clone run under ``taskset -c 0,1``
+       (2026-12-23).
    * - N1
      - A locked lock folder without a pending file was said to force an empty pending list.
      - not a fault
@@ -220,9 +223,9 @@ come from the runs named in doc/studies/sizing.md.
      - Partly. tests/faults/input_w_halved.patch now keeps 6 of the 12 fingers of the input
        pair's BL device in both views; LVS of the patched copy passes and mean + 3 sigma
        rises from 72.76 to 126.03 mV on the extracted first layout (doc/studies/layout.md).
-       Still open: offset_3sigma fails on that layout without the fault, so signoff cannot
-       count the catch. The entry input_w_halved_decisions catches the same patch through
-       decision_errors.
+       Still open: offset_3sigma fails on every layout of doc/studies/layout.md without the
+       fault, so signoff cannot count the catch. The entry input_w_halved_decisions catches
+       the same patch through decision_errors on the default layout (CI run of 2026-12-23).
    * - T2
      - A longer, narrower input pair buys no offset, because the current terms of the kit's
        mismatch (factuo, dw, dl) refer through the pair's gm/I and not through its area alone.

@@ -61,6 +61,38 @@ energy at ss_hot and ff_hot, kickback at fs_cold). The limits are the specificat
   router's runs to the rows' ends put 11.98 and 10.29 fF on OA and OB, and at ss_hot one of the
   decision bench's decisions is wrong. It is the worst of the three.
 
+On the default the swing bench's run at 5 mV finds no output rise within its window at any
+corner (resolve times of 893 ps at 10 mV and 654 ps at 50 mV at tt), and signoff voids the
+run's other figures with it, so the swing study's stretch rows are not measured; on the first
+layout this happened at ss_hot only. The swing study needs a longer window first.
+
+## Kickback against offset
+
+The default misses kickback by 3.1 mV. Six variants of it were drawn in scratch copies of the
+project, each with the LayoutPlan's input track space or DoubleTailSizes.cancel_w changed, and
+judged with `signoff run signoff/sense_amp.toml --only drc,lvs,pex` and `signoff sim
+signoff/sense_amp.toml decision` on the extraction (2026-12-23, 2 cores each); where the
+offset was run, it is signoff's 40 samples at tt, 125 C.
+
+| track space (um) | cancel_w (um) | kickback (mV) | resolve_time (ps) | energy (fJ) | offset sigma / mean - 3 sigma (mV) | area (um2) |
+|---|---|---|---|---|---|---|
+| 0.54 (default) | 0.6 | 23.1 | 905.6 | 172.0 | 20.48 / -63.45 | 241.26 |
+| 0.72 | 0.6 | 20.5 | 855.5 | 167.5 | 20.60 / -73.23 | 248.41 |
+| 0.72 | 0.675 | 18.1 (met) | 919.8 | 176.5 | 28.23 / -103.09 | 250.50 |
+| 0.54 | 0.675 | 20.5 | 910.0 | 172.4 | not run | 243.35 |
+| 0.54 | 0.75 | 22.8 | 897.9 | 172.7 | not run | 243.15 |
+| 0.54 | 0.9 | 29.2 | 914.6 | 176.5 | not run | 243.94 |
+| 0.9 | 0.6 | 20.6 | 929.8 | 177.3 | not run; drc fails | 255.56 |
+
+The bitline dips as T falls and rises again when SAE falls and X returns: a wider cancelling
+device trims the dip and raises the rise, which at 0.75 um sets the worst case at ff_cold. The
+one variant that met kickback (0.72 um and 0.675 um) read 28.23 mV of sigma over the same 40
+samples, so the cancelling devices' own mismatch, which returns unequal charge to the two
+bitlines, refers strongly to the input; on the schematic the same sizes gave 17.6 mV of
+kickback and 80.9 fJ, past the energy row. The default stays at 0.54 um and 0.6 um. With a
+0.9 um track space the router left one Metal2 space under M2.b at (9.383, 6.192), which drc
+reported: a listed miss of the router (signoff/pending); the default's routing is clean.
+
 ## The default layout over 300 samples
 
 `make mc NETLIST=extracted` (`python -m keisense.studies.monte_carlo --samples 300 --netlist
@@ -202,12 +234,15 @@ the project.
 
 | fault | how it is planted | must fail | result |
 |---|---|---|---|
-| outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught (CI run of the closing note) |
+| outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught |
 | poly_spacing | tests/faults/poly_spacing.patch moves the poly pad of the second gate of row 5's first device row 0.1 um towards its neighbour, 0.17 um apart against Gat.b's 0.18 um | drc | caught: one Gat.b violation (`signoff run --only drc` on the patched default, 2026-12-23) |
 | input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | not countable: the row fails without the fault |
-| input_w_halved_decisions | the same patch | decision_errors | caught on the first layout (one wrong decision at 5 of the 9 corners) |
+| input_w_halved_decisions | the same patch | decision_errors | caught |
 
-On the first layout, LVS of the input_w_halved copy passed, its extracted netlist held 6
+On the default layout, `signoff run signoff/sense_amp.toml` in a clean-clone CI run
+(2026-12-23, 2 cores, 723 s for the four faults) caught outputs_shorted, poly_spacing and
+input_w_halved_decisions, and listed input_w_halved as open. On the first layout, LVS of the
+input_w_halved copy passed, its extracted netlist held 6
 fingers of 0.3 um on the BL gate against 12 on BLB, and under the fault the offset over
 signoff's 40 samples had a mean of +51.0, +54.6 and +58.0 mV at -40, 27 and 125 C and mean +
 3 sigma reached 126.03 mV, against 72.76 mV without it (`signoff run signoff/sense_amp.toml
@@ -221,7 +256,8 @@ which the second entry catches through decision_errors.
 After three recorded attempts every binding row but decision_errors stays missed after
 extraction, each in signoff/pending with the default's figure. The analysis above says why:
 the offset is set by the wiring of OA and OB, which neither the shelf order nor merging the
-rows shortened, kickback is now within 3.1 mV of its limit, and energy, area and the
+rows shortened, kickback is within 3.1 mV of its limit and meets it only at a cost in offset,
+and energy, area and the
 300-sample offset were already out of reach on the schematic (doc/studies/sizing.md). What
 would move them is a change of the circuit for its wiring, not another order of these rows:
 a latch whose OA and OB load is known when it is sized (the wiring allowance of the sizing
