@@ -143,8 +143,10 @@ and VSS, and the cancelling devices on X) carry the Metal1 area and perimeter of
 their source area: as = 9.0879 um2 and ps = 76.12 um on a dummy of T, 4.39 um2 on TL and 1.71
 um2 on X. By hand from the drawing, the Metal1 of T is 9.088 um2 (80.6 um of perimeter), that
 of TL 4.394 um2 and that of X 1.701 um2, while the whole input row's diffusion is 14.1 x 0.3 =
-4.2 um2. The kit's Magic extraction rules leave the diffusion without a resistance class, and
-the extraction takes the net's first class, Metal1, for such a device. The junctions add about
+4.2 um2. We read it as Magic's fallback for a device whose two diffusion terminals are one
+node: the kit's extraction rules leave the diffusions without a resistance class (their
+lines are commented out), and the figures match the net's Metal1 class; we
+have not traced it in Magic's source. The junctions add about
 8 fF on T and 5 fF on TL at zero bias. With the source areas corrected on the first layout
 (`signoff sim signoff/sense_amp.toml decision --schematic` on the corrected copy, 2026-12-23)
 the decision bench gave 865.1 ps, 47.2 mV and 160.5 fJ against 937.3 ps, 46.8 mV and 179.6 fJ:
