@@ -55,9 +55,10 @@ def _joins(path, first, second):
         # stack placed on the net's Metal2 away from the pin counts too
         reached = {layer: kdb.Region() for layer in STACK}
         reached["Metal2"] = regions["Metal2"].interacting(kdb.Region(kdb.DBox(*box).to_itype(0.001)))
-        count = -1
-        while count != sum(region.count() for region in reached.values()):
-            count = sum(region.count() for region in reached.values())
+        # merged shapes can grow without their count changing, so the walk stops on area
+        area = -1
+        while area != sum(region.area() for region in reached.values()):
+            area = sum(region.area() for region in reached.values())
             for index, layer in enumerate(STACK):
                 for near in STACK[max(index - 1, 0):index + 2]:
                     if near != layer:

@@ -559,10 +559,8 @@ def sense_amp_layout(sizes=DEFAULT, layout=DEFAULT_LAYOUT, shelves=None, centre=
 
     layout names a plan of LAYOUTS; shelves, centre and table, if given, replace its own.
     """
-    plan = LAYOUTS[layout] if layout in LAYOUTS else None
-    if plan is None:
-        raise ValueError(f"no layout plan {layout!r}: use one of {sorted(LAYOUTS)}")
     block = sense_amp(layout_sizes(sizes, layout))
+    plan = LAYOUTS[layout]
     table = plan.table if table is None else table
     shelves = plan.shelves if shelves is None else shelves
     centre = plan.centre if centre is None else centre
