@@ -36,8 +36,10 @@ a later part names that part and stays open, and the pending list carries it.
        tt, ss_hot and ff_cold (``signoff run signoff/primitives.toml``, 2026-12-22). The
        rule check (``make check-rules``) compares drain area, perimeter and gate edges of
        the two halves; tests/test_rules.py draws the refused one-finger A B B A and gets
-       0.38 against 0.19 um2 and 4 against 2 gate edges, in both orders. Still open:
-       offset_3sigma after extraction (sense amplifier).
+       0.38 against 0.19 um2 and 4 against 2 gate edges, in both orders. On the mirrored
+       layout of the sense amplifier, with the pairs' nets routed as mirror images, the
+       extracted block's mean offset is +5.3 mV over 300 samples (doc/studies/layout.md).
+       Still open: offset_3sigma after extraction (sense amplifier).
    * - R2
      - The offset budget left out the latch NMOS. A 10 mV shift of it referred as 21 mV at
        the input, because the input pair integrates with a gain near 0.5 at VDD. Monte Carlo
@@ -134,8 +136,8 @@ a later part names that part and stays open, and the pending list carries it.
        ring with an n-well tap strip: 150, 185 and 234 um2 for the baseline, isolated and
        double-tail designs, far over 60 um2 with the primitives as drawn. The layouts of
        doc/studies/layout.md draw the double-tail in shared-diffusion rows inside one ring
-       with an n-well tap strip: 241.26 um2 for the default and 219.39 um2 at the least.
-       Still open: the area row.
+       with n-well tap strips: 377.82 um2 for the mirrored default, 241.26 um2 for the
+       spaced shelf plan and 219.39 um2 at the least. Still open: the area row.
    * - R11
      - The offset Monte Carlo fills the CI stage: 120 runs, again for the W-halved fault, of
        14 full 2 ns decisions each, take about 18 minutes on 2 cores.
@@ -223,9 +225,11 @@ come from the runs named in doc/studies/sizing.md.
      - Partly. tests/faults/input_w_halved.patch now keeps 6 of the 12 fingers of the input
        pair's BL device in both views; LVS of the patched copy passes and mean + 3 sigma
        rises from 72.76 to 126.03 mV on the extracted first layout (doc/studies/layout.md).
-       Still open: offset_3sigma fails on every layout of doc/studies/layout.md without the
-       fault, so signoff cannot count the catch. The entry input_w_halved_decisions catches
-       the same patch through decision_errors on the default layout (CI run of 2026-12-23).
+       On the mirrored default it reads +108.03 mV under the fault against +32.01 mV
+       without (``signoff run signoff/sense_amp.toml`` on a copy, 2026-12-23). Still open:
+       offset_3sigma fails on every layout of doc/studies/layout.md without the fault, so
+       signoff cannot count the catch. The entry input_w_halved_decisions catches the same
+       patch through decision_errors on the default layout (same run).
    * - T2
      - A longer, narrower input pair buys no offset, because the current terms of the kit's
        mismatch (factuo, dw, dl) refer through the pair's gm/I and not through its area alone.

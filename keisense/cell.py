@@ -158,6 +158,8 @@ class Placement:
     nets: dict
     # the part of a block the instance belongs to, for studies that split figures by part
     group: str = ""
+    # drawn mirrored about the x axis of the subcell, then moved to origin
+    reflected: bool = False
 
 
 @dataclass
@@ -191,16 +193,17 @@ class Cell:
         points = [(tech.snap(x), tech.snap(y)) for x, y in polygon.points]
         self.gds.add(gdstk.Polygon(points, layer=number, datatype=datatype))
 
-    def place(self, cell, x=0.0, y=0.0, nets=None, group=""):
-        """Place a subcell. nets maps its port names to nets of this cell."""
+    def place(self, cell, x=0.0, y=0.0, nets=None, group="", reflect=False):
+        """Place a subcell. nets maps its port names to nets of this cell. With reflect the
+        subcell is mirrored about its own x axis (y to -y) before it moves to (x, y)."""
         nets = dict(nets or {})
         names = {port.name for port in cell.ports}
         unknown = set(nets) - names
         if unknown:
             raise ValueError(f"{self.name}: {cell.name} has no port {sorted(unknown)}")
         origin = (tech.snap(x), tech.snap(y))
-        self.gds.add(gdstk.Reference(cell.gds, origin))
-        self.placements.append(Placement(cell, origin, nets, group))
+        self.gds.add(gdstk.Reference(cell.gds, origin, x_reflection=reflect))
+        self.placements.append(Placement(cell, origin, nets, group, reflect))
         return origin
 
     def add_port(self, name, layer, box, direction="inout"):

@@ -65,7 +65,64 @@ LAYOUTS = {
     # the output inverters beside the latch pairs, with the spaced input pair
     "merged": LayoutPlan(DOUBLE_TAIL_MERGED_PLAN, (((1,), (4, 3, 2)), ((6, 5),)), True, 0.54),
 }
-DEFAULT_LAYOUT = "spaced"
+
+# Rows of the mirrored layout. The matched pairs stand on one line, the spine, each with its
+# A side above that line and its B side below, and every plain device of one side of the
+# latch has its partner of the other side drawn alike and placed as its mirror image below
+# the spine. So FN and FP, OA and OB, LN and LP, Q and QB and BL and BLB reach pins that are
+# mirror images of each other, and the router draws each pair's wires as mirror images.
+DOUBLE_TAIL_MIRRORED_PLAN = (
+    ("nmos", ("mos_array D=SAEB", "mos_array D=X G=SAEB")),
+    ("nmos", ("abba_pair GA=BL", "mos_array D=T")),
+    ("nmos", ("abba_pair GA=FN",)),
+    ("nmos", ("cross_pair S=VSS",)),
+    ("nmos", ("mos_array G=BL",)),
+    ("nmos", ("mos_array G=BLB",)),
+    ("nmos", ("mos_array D=LN", "mos_array D=Q")),
+    ("nmos", ("mos_array D=LP", "mos_array D=QB")),
+    ("pmos", ("cross_pair S=TL",)),
+    ("pmos", ("mos_array D=TL",)),
+    ("pmos", ("mos_array D=SAEB", "mos_array D=X")),
+    ("pmos", ("mos_array D=FN", "mos_array D=LN", "mos_array D=Q")),
+    ("pmos", ("mos_array D=FP", "mos_array D=LP", "mos_array D=QB")),
+)
+
+# the differential nets in pairs, the net whose pins lie above the spine first
+MIRROR_PAIRS = (("FN", "FP"), ("OA", "OB"), ("BL", "BLB"), ("LN", "LP"), ("Q", "QB"))
+# The clock nets, drawn mirror-symmetric about the spine, so that they couple to both nets of
+# each pair alike. X, the cancelling devices' node, is routed as any other net: drawn
+# symmetric as well, its wiring grew from 7.0 to 9.5 fF and energy from 183 to 209 fJ
+# (doc/studies/layout.md).
+SYMMETRIC_NETS = ("SAE", "SAEB")
+
+
+@dataclasses.dataclass(frozen=True)
+class MirrorPlan:
+    """A layout mirror-symmetric about its spine, the line through the middle of the matched
+    pairs' diffusions. nmos and pmos name the spine's rows of each kind from the left.
+    above lists (row, spine row) for each row placed above the spine, over that spine row as
+    far as its neighbours allow, and partners maps each of them to the row placed as its
+    mirror image below the spine; below lists (row, spine row) for rows of nets that have no
+    partner, placed below the spine where the partners leave room. The n-well holds the
+    PMOS rows at the right, with an n+ tap strip along its top and another along its bottom."""
+
+    table: tuple
+    nmos: tuple
+    pmos: tuple
+    above: tuple
+    partners: dict
+    below: tuple = ()
+    input_track_space: float = None
+
+
+# The spine holds the input pair with the preamplifier's tail, the coupling pair and both
+# latch pairs; above it stand the BL cancelling device, the output inverters' halves on the
+# OA side and the FN precharge, and their partners mirrored below; the SAE inverter's and X
+# driver's NMOS halves and the latch's PMOS tail stand below, their PMOS halves above.
+LAYOUTS["mirrored"] = MirrorPlan(DOUBLE_TAIL_MIRRORED_PLAN, (2, 3, 4), (9,),
+                                 ((5, 3), (7, 4), (12, 9), (11, 9)), {5: 6, 7: 8, 12: 13},
+                                 ((1, 3), (10, 9)), 0.54)
+DEFAULT_LAYOUT = "mirrored"
 
 
 def arrange(rows, shelves, name, centre=False):
@@ -128,15 +185,220 @@ def arrange(rows, shelves, name, centre=False):
     return cell
 
 
-def _floorplan(block, table, shelves=DOUBLE_TAIL_SHELVES, centre=False):
+def _activ_middle(row):
+    """Middle height of a row's diffusion, in the row's own coordinates."""
+    boxes = _polygon_boxes(row.gds, "Activ")
+    if not boxes:
+        raise ValueError(f"{row.name} holds no diffusion")
+    return (min(box[1] for box in boxes) + max(box[3] for box in boxes)) / 2
+
+
+def _reflected_box(box):
+    x0, y0, x1, y1 = box
+    return (x0, -y1, x1, -y0)
+
+
+def _pack(items, left, right=None):
+    """x of each (wanted x, width, fixed) item, none closer than CELL_SPACE to another and all
+    between left and right (None for no right edge). A fixed item keeps its x.
+
+    The others, from the left in order of their wanted x, start there and move right past
+    what they meet; if they then pass the right edge, those after the last fixed item move
+    back left together as far as the right edge needs. Where that leaves no room, each in
+    turn takes the place nearest its wanted x in a gap that holds it.
+    """
+    try:
+        return _pack_in_order(items, left, right)
+    except ValueError as error:
+        if right is None:
+            raise
+        first = error
+    try:
+        return _pack_in_gaps(items, left, right)
+    except ValueError:
+        raise first from None
+
+
+def _pack_in_order(items, left, right):
+    taken = sorted((x, x + width) for x, width, pinned in items if pinned)
+    order = sorted((index for index, item in enumerate(items) if not item[2]), key=lambda index: items[index][0])
+    placed = {index: items[index][0] for index, item in enumerate(items) if item[2]}
+    for index in order:
+        wanted, width, _ = items[index]
+        x = max(wanted, left)
+        moved = True
+        while moved:
+            moved = False
+            for start, stop in taken:
+                if x < stop + CELL_SPACE - EPS and start < x + width + CELL_SPACE - EPS:
+                    x, moved = stop + CELL_SPACE, True
+        placed[index] = x
+        taken.append((x, x + width))
+    if right is not None:
+        end = max((placed[index] + items[index][1] for index in placed), default=left)
+        if end > right + EPS:
+            barrier = max((x + width for x, width, pinned in items if pinned), default=left - CELL_SPACE)
+            free = [index for index in order if placed[index] >= barrier]
+            room = min((placed[index] for index in free), default=barrier) - max(barrier + CELL_SPACE, left)
+            if end - right > room + EPS:
+                raise ValueError(f"rows of {sum(items[index][1] for index in free):.3f} um do not fit "
+                                 f"between {left:.3f} and {right:.3f} um")
+            for index in free:
+                placed[index] = tech.snap(placed[index] - (end - right))
+    return [placed[index] for index in range(len(items))]
+
+
+def _pack_in_gaps(items, left, right):
+    taken = sorted((x, x + width) for x, width, pinned in items if pinned)
+    placed = {index: items[index][0] for index, item in enumerate(items) if item[2]}
+    for index in sorted((index for index, item in enumerate(items) if not item[2]), key=lambda index: items[index][0]):
+        wanted, width, _ = items[index]
+        edges = sorted(taken)
+        starts = [left] + [stop + CELL_SPACE for _, stop in edges]
+        ends = [start - CELL_SPACE for start, _ in edges] + [right]
+        options = [min(max(wanted, start), end - width) for start, end in zip(starts, ends) if end - start >= width - EPS]
+        if not options:
+            raise ValueError(f"a row of {width:.3f} um finds no gap between {left:.3f} and {right:.3f} um")
+        x = tech.snap(min(options, key=lambda option: abs(option - wanted)))
+        placed[index] = x
+        taken.append((x, x + width))
+    return [placed[index] for index in range(len(items))]
+
+
+def arrange_mirrored(rows, plan, name):
+    """Rows placed as plan (a MirrorPlan) lays them, mirror-symmetric about the line y = 0,
+    NMOS at the left, PMOS at the right in one n-well with an n+ tap strip along its top and
+    its mirror image along its bottom, and one p+ ring around all. Anchors as in arrange(),
+    taps (both strips) and axis (0.0)."""
+    numbers = sorted(list(plan.nmos) + list(plan.pmos) + [row for row, _ in plan.above] +
+                     list(plan.partners.values()) + [row for row, _ in plan.below])
+    if numbers != list(range(1, len(rows) + 1)):
+        raise ValueError(f"the mirrored plan must name each of the {len(rows)} rows once, not {numbers}")
+    above = [row for row, _ in plan.above]
+    if any(row not in above for row in plan.partners):
+        raise ValueError("a partner belongs to a row placed above the spine")
+    spine_rows = list(plan.nmos) + list(plan.pmos)
+    if any(over not in spine_rows for _, over in plan.above + plan.below):
+        raise ValueError("a row above or below the spine must name a spine row")
+    for spine, kind in ((plan.nmos, "nmos"), (plan.pmos, "pmos")):
+        if any(rows[number - 1].anchors["kind"] != kind for number in spine):
+            raise ValueError(f"the spine's {kind} rows must be {kind}")
+    for row, over in plan.above + plan.below:
+        if rows[row - 1].anchors["kind"] != rows[over - 1].anchors["kind"]:
+            raise ValueError(f"row {row} stands over spine row {over} of the other kind")
+    for first, second in plan.partners.items():
+        if rows[first - 1].anchors["kind"] != rows[second - 1].anchors["kind"]:
+            raise ValueError(f"rows {first} and {second} are of different kinds")
+    cell = Cell(name)
+    boxes = {}
+
+    def width(number):
+        x0, _, x1, _ = rows[number - 1].bbox()
+        return x1 - x0
+
+    def put(number, x, bottom=None, middle=False, reflect=False, hang=False):
+        """Place a row with its left edge at x: on the axis, above it from bottom, or below it
+        down from -bottom, mirrored with reflect and as drawn with hang."""
+        row = rows[number - 1]
+        x0, y0, x1, y1 = row.bbox()
+        if middle:
+            y = -_activ_middle(row)
+        elif reflect:
+            y = -bottom + y0
+        elif hang:
+            y = -bottom - y1
+        else:
+            y = bottom - y0
+        origin = cell.place(row, x - x0, y, reflect=reflect)
+        boxes[number] = (x0 + origin[0], (-y1 if reflect else y0) + origin[1], x1 + origin[0],
+                         (-y0 if reflect else y1) + origin[1])
+
+    def spine(numbers, x):
+        for number in numbers:
+            put(number, x, middle=True)
+            x = boxes[number][2] + CELL_SPACE
+        return x - CELL_SPACE
+
+    def sides(numbers, left, right):
+        reach = max(max(boxes[number][3], -boxes[number][1]) for number in numbers)
+        bottom = tech.snap_up(reach + CELL_SPACE)
+
+        def wanted(number, over):
+            return tech.snap((boxes[over][0] + boxes[over][2] - width(number)) / 2)
+
+        upper = [(row, over) for row, over in plan.above if over in numbers]
+        if right is None:
+            right = max(boxes[number][2] for number in numbers)
+            if sum(width(row) for row, _ in upper) + CELL_SPACE * (len(upper) - 1) > right - left:
+                right = None
+        xs = _pack([(wanted(row, over), width(row), False) for row, over in upper], left, right)
+        for (row, _), x in zip(upper, xs):
+            put(row, x, bottom=bottom)
+            if row in plan.partners:
+                put(plan.partners[row], x, bottom=bottom, reflect=True)
+        lower = [(row, over) for row, over in plan.below if over in numbers]
+        fixed = [(boxes[partner][0], width(partner), True) for row, partner in plan.partners.items()
+                 if partner in boxes and any(row == item for item, _ in upper)]
+        xs = _pack(fixed + [(wanted(row, over), width(row), False) for row, over in lower], left, right)
+        for (row, _), x in zip(lower, xs[len(fixed):]):
+            put(row, x, bottom=bottom, hang=True)
+
+    n_right = spine(plan.nmos, 0.0)
+    sides(plan.nmos, 0.0, n_right)
+    n_right = max(box[2] for box in boxes.values())
+    enclosure, gap = _well_margins()
+    well_left = n_right + gap
+    spine(plan.pmos, well_left + enclosure)
+    # the PMOS rows may reach past the spine to the right, where the well grows with them
+    sides(plan.pmos, well_left + enclosure, None)
+    pmos = [number for number in boxes if rows[number - 1].anchors["kind"] == "pmos"]
+    p_left = min(boxes[number][0] for number in pmos)
+    p_right = max(boxes[number][2] for number in pmos)
+    p_top = max(max(boxes[number][3], -boxes[number][1]) for number in pmos)
+    tap_bottom = p_top + enclosure
+    tap_top = tap_bottom + TAP_WIDTH
+    cell.rect("NWell", p_left - enclosure, -tap_top - tech.rule("NW.e"), p_right + enclosure, tap_top + tech.rule("NW.e"))
+    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
+    count = int((p_right - p_left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)
+    taps = []
+    for bottom, top in ((tap_bottom, tap_top), (-tap_top, -tap_bottom)):
+        cell.rect("Activ", p_left, bottom, p_right, top)
+        taps.append(cell.rect("Metal1", p_left, bottom, p_right, top))
+        middle = (bottom + top) / 2
+        for index in range(count):
+            x = p_left + tech.rule("Cnt.c") + index * pitch
+            cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
+    cell.anchors["tap"] = taps[0]
+    cell.anchors["taps"] = taps
+
+    x0, y0, x1, y1 = cell.bbox()
+    reach = tech.snap_up(max(y1, -y0) + ring_clearance())
+    margin = ring_clearance()
+    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * margin), 2 * reach)
+    origin = cell.place(ring, x0 - margin, -reach)
+    opening = ring.anchors["opening"]
+    cell.anchors["ring"] = (tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH)
+    cell.anchors["axis"] = 0.0
+    return cell
+
+
+def _floorplan(block, table, shelves=DOUBLE_TAIL_SHELVES, centre=False, mirror=None):
     rows = device_rows(block, table)
-    core = arrange(rows, shelves, f"{block.name}_core", centre)
-    origins = {placement.cell.name: placement.origin for placement in core.placements}
+    if mirror is None:
+        core = arrange(rows, shelves, f"{block.name}_core", centre)
+    else:
+        core = arrange_mirrored(rows, mirror, f"{block.name}_core")
+    placed = {placement.cell.name: placement for placement in core.placements}
     pins = []
     for row in rows:
-        x, y = origins[row.name]
-        pins += [(layer, (x0 + x, y0 + y, x1 + x, y1 + y), net) for layer, (x0, y0, x1, y1), net in row.anchors["pins"]]
-    pins.append(("Metal1", core.anchors["tap"], "VDD"))
+        x, y = placed[row.name].origin
+        for layer, box, net in row.anchors["pins"]:
+            if placed[row.name].reflected:
+                box = _reflected_box(box)
+            x0, y0, x1, y1 = box
+            pins.append((layer, (x0 + x, y0 + y, x1 + x, y1 + y), net))
+    for tap in core.anchors.get("taps", [core.anchors["tap"]]):
+        pins.append(("Metal1", tap, "VDD"))
     (x0, y0, x1, y1), ring = core.anchors["ring"]
     for box in ((x0 - ring, y0 - ring, x1 + ring, y0), (x0 - ring, y1, x1 + ring, y1 + ring),
                 (x0 - ring, y0, x0, y1), (x1, y0, x1 + ring, y1)):
@@ -165,6 +427,10 @@ STEP_COST = (PITCH, PITCH, 1.5 * PITCH)
 NET_ORDER = ("FN", "FP", "X", "SAE", "SAEB", "OA", "OB", "T", "TL", "LN", "LP", "BL", "BLB", "Q", "QB", "VSS", "VDD")
 EPS = 1e-6
 REACH = 3 * PITCH
+# price of a node beside a mirrored pair's wire for the nets routed after it
+KEEP_AWAY = 2 * PITCH
+# a step along the axis on Metal3, for the nets that are not mirrored pairs
+AXIS_STEP = 0.4 * PITCH
 
 
 class RouteError(ValueError):
@@ -221,16 +487,29 @@ class Router:
     free for a net when a wire through it would keep that space.
     """
 
-    def __init__(self, box, obstacles, vias):
+    def __init__(self, box, obstacles, vias, axis=None):
         x0, y0, x1, y1 = box
         half = VIA_PAD / 2
         self.xs = [tech.snap(x0 + half + index * PITCH) for index in range(int((x1 - x0 - 2 * half) / PITCH + EPS) + 1)]
-        self.ys = [tech.snap(y0 + half + index * PITCH) for index in range(int((y1 - y0 - 2 * half) / PITCH + EPS) + 1)]
+        # with an axis the rows of nodes lie mirror-symmetric about it, one on it
+        self.axis = axis
+        if axis is None:
+            self.ys = [tech.snap(y0 + half + index * PITCH) for index in range(int((y1 - y0 - 2 * half) / PITCH + EPS) + 1)]
+            self.axis_row = None
+        else:
+            count = int(min(y1 - half - axis, axis - y0 - half) / PITCH + EPS)
+            self.ys = [tech.snap(axis + index * PITCH) for index in range(-count, count + 1)]
+            self.axis_row = count
         # layer -> [(box, net)] of drawn metal, and Via1 boxes
         self.obstacles = {layer: list(found) for layer, found in obstacles.items()}
         self.fixed = list(obstacles.get("Metal2", []))
         self.vias = list(vias)
         self.reserved = {}
+        # nodes beside a mirrored pair's wires, priced for every other net (keep_away)
+        self.beside = {}
+        self.paired = set()
+        # nets drawn mirror-symmetric about the axis by route_symmetric
+        self.symmetric = set()
         self.routed = set()
         self.drawn = {layer: [] for layer in ("Metal1",) + ROUTE_LAYERS + ("Via1",) + ROUTE_VIAS}
 
@@ -381,14 +660,223 @@ class Router:
                         prices[net] = max(prices.get(net, 0.0), price)
 
     def price(self, node, net):
-        return max((value for other, value in self.reserved.get(node, {}).items()
-                    if other != net and other not in self.routed), default=0.0)
+        reserved = max((value for other, value in self.reserved.get(node, {}).items()
+                        if other != net and other not in self.routed), default=0.0)
+        return reserved + (0.0 if net in self.paired else self.beside.get(node, 0.0))
 
-    def search(self, sources, targets, blocked, net=None):
+    def keep_away(self, boxes, price=KEEP_AWAY):
+        """Price the nodes whose wire would run within one pitch of boxes (layer, box), so that
+        the nets routed later pass a mirrored pair at a distance where they can, and couple
+        to both of its nets alike or little."""
+        for layer, box in boxes:
+            if layer not in ROUTE_LAYERS:
+                continue
+            index = ROUTE_LAYERS.index(layer)
+            half_x, half_y = (WIRE / 2, PITCH / 2) if index % 2 == 0 else (PITCH / 2, WIRE / 2)
+            reach = PITCH + SPACE
+            first_i = bisect.bisect_right(self.xs, box[0] - half_x - reach + EPS)
+            last_i = bisect.bisect_left(self.xs, box[2] + half_x + reach - EPS)
+            first_j = bisect.bisect_right(self.ys, box[1] - half_y - reach + EPS)
+            last_j = bisect.bisect_left(self.ys, box[3] + half_y + reach - EPS)
+            for i in range(first_i, last_i):
+                for j in range(first_j, last_j):
+                    self.beside[(index, i, j)] = price
+
+    # mirror images about the axis
+
+    def mirror_box(self, box):
+        x0, y0, x1, y1 = box
+        return (x0, tech.snap(2 * self.axis - y1), x1, tech.snap(2 * self.axis - y0))
+
+    def mirror_node(self, node):
+        layer, i, j = node
+        return (layer, i, len(self.ys) - 1 - j)
+
+    def mirror_access(self, option):
+        return Access(self.mirror_node(option.node), tuple(self.mirror_box(box) for box in option.metal2),
+                      None if option.via1 is None else self.mirror_box(option.via1),
+                      None if option.metal1 is None else self.mirror_box(option.metal1))
+
+    @staticmethod
+    def _lengthwise(piece):
+        """The rectangles of a piece that the router reaches it by: those at least as wide as tall."""
+        return [(*rect, layer) for *rect, layer in piece["rects"] if rect[2] - rect[0] >= rect[3] - rect[1]]
+
+    def _mirror_key(self, piece, mirrored):
+        return sorted({(layer, *(round(value, 4) for value in (self.mirror_box(rect) if mirrored else rect)))
+                       for *rect, layer in self._lengthwise(piece)})
+
+    def route_pair(self, net, partner, pieces, partner_pieces):
+        """Route net and draw partner's wires as their mirror image about the axis.
+
+        Every piece of partner must be the mirror image of a piece of net. net's wires keep to
+        its own side of the axis, and a node is free for net only where its mirror image is
+        free for partner, so both routes keep every space.
+        """
+        if self.axis is None:
+            raise RouteError(net, f"{net} and {partner}: a mirrored pair needs a router with an axis")
+        middles = [(rect[1] + rect[3]) / 2 for piece in pieces for rect in self._lengthwise(piece)]
+        if all(middle < self.axis for middle in middles):
+            net, partner, pieces, partner_pieces = partner, net, partner_pieces, pieces
+            middles = [(rect[1] + rect[3]) / 2 for piece in pieces for rect in self._lengthwise(piece)]
+        if not all(middle > self.axis for middle in middles):
+            raise RouteError(net, f"{net}: its pins lie on both sides of the axis, so it has no mirror route")
+        wanted = sorted(self._mirror_key(piece, True) for piece in pieces)
+        if wanted != sorted(self._mirror_key(piece, False) for piece in partner_pieces):
+            raise RouteError(net, f"{net} and {partner}: the pins are not mirror images about the axis")
+        own_side = {(layer, i, j) for layer in range(len(ROUTE_LAYERS)) for i in range(len(self.xs))
+                    for j, y in enumerate(self.ys) if y <= self.axis + EPS}
+        blocked = self.blocked(net) | {self.mirror_node(node) for node in self.blocked(partner)} | own_side
+        terminals = [[option for option in self.accesses(piece, net, blocked)
+                      if self.usable(self.mirror_access(option), partner)] for piece in pieces]
+        for piece, options in zip(pieces, terminals):
+            if not options:
+                x0, y0, x1, y1, layer = piece["rects"][0]
+                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f}) with its mirror image")
+        ends = {option.node for options in terminals for option in options}
+        near = self.near_own(net) | {self.mirror_node(node) for node in self.near_own(partner)}
+        blocked = blocked | (near - ends)
+        self.routed.update((net, partner))
+        self.paired.update((net, partner))
+        drawn = {layer: len(found) for layer, found in self.drawn.items()}
+
+        def usable(option):
+            return self.usable(option, net) and self.usable(self.mirror_access(option), partner)
+
+        def apply(option):
+            self._apply(net, option)
+            self._apply(partner, self.mirror_access(option))
+
+        tree = set()
+        left = set(range(1, len(terminals)))
+        start = {option.node: option for option in terminals[0]}
+        while left:
+            targets = {}
+            for index in left:
+                for option in terminals[index]:
+                    if usable(option):
+                        targets.setdefault(option.node, (index, option))
+            sources = tree or {node for node, option in start.items() if usable(option)}
+            path = self.search(sources, targets, blocked, net, partner)
+            if path is None:
+                raise RouteError(net, f"{net}: no mirrored path to {len(left)} of its {len(terminals)} pieces")
+            if not tree:
+                apply(start[path[0]])
+            index, option = targets[path[-1]]
+            apply(option)
+            left.discard(index)
+            if option.metal1:
+                left -= {other for other in left if any(
+                    layer == "Metal1" and _distance(option.metal1, rect) <= EPS
+                    for *rect, layer in pieces[other]["rects"])}
+            tree.update(path)
+            self._draw_path(net, path)
+            self._draw_path(partner, [self.mirror_node(node) for node in path])
+        self.keep_away([(layer, box) for layer, found in self.drawn.items() for box, _ in found[drawn[layer]:]])
+
+    def meets_own(self, net, nodes):
+        """Whether the pad of any of nodes touches metal of net already drawn on its layer."""
+        for layer, i, j in nodes:
+            x, y = self.xs[i], self.ys[j]
+            if layer % 2 == 0:
+                pad = (x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, y + VIA_PAD / 2)
+            else:
+                pad = (x - VIA_PAD / 2, y - WIRE / 2, x + VIA_PAD / 2, y + WIRE / 2)
+            if any(other == net and _distance(pad, box) <= EPS for box, other in self.obstacles.get(ROUTE_LAYERS[layer], [])):
+                return True
+        return False
+
+    def mark(self):
+        """What has been drawn so far, for restore()."""
+        return ({layer: len(found) for layer, found in self.drawn.items()},
+                {layer: len(found) for layer, found in self.obstacles.items()}, len(self.vias), set(self.routed))
+
+    def restore(self, mark):
+        """Take back everything drawn since mark()."""
+        drawn, obstacles, vias, routed = mark
+        for layer, count in drawn.items():
+            del self.drawn[layer][count:]
+        for layer in list(self.obstacles):
+            del self.obstacles[layer][obstacles.get(layer, 0):]
+        del self.vias[vias:]
+        self.routed = routed
+
+    def route_symmetric(self, net, pieces):
+        """Route net so that its wires on Metal2 to Metal4 are mirror-symmetric about the axis.
+
+        A node is free only where its mirror image is free too, and every path that meets its
+        own image (one that crosses the axis, or meets the image of an earlier path) is drawn
+        with it; where the image reaches no pin of the net it is a stub of the net. The
+        accesses onto the pins are drawn once. A net whose pins lie on one side, or on the
+        spine, then couples to both nets of each mirrored pair alike along its wires.
+        """
+        if self.axis is None:
+            raise RouteError(net, f"{net}: a symmetric route needs a router with an axis")
+        own = self.blocked(net)
+        blocked = own | {self.mirror_node(node) for node in own}
+        terminals = [self.accesses(piece, net, blocked) for piece in pieces]
+        for piece, options in zip(pieces, terminals):
+            if not options:
+                x0, y0, x1, y1, layer = piece["rects"][0]
+                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f}) with a mirror image")
+        ends = {option.node for options in terminals for option in options}
+        ends |= {self.mirror_node(node) for node in ends}
+        near = self.near_own(net)
+        blocked = blocked | ((near | {self.mirror_node(node) for node in near}) - ends)
+        self.routed.add(net)
+
+        def usable(option):
+            return self.usable(option, net)
+
+        def apply(option):
+            self._apply(net, option)
+
+        tree, joined, images = set(), set(), []
+        left = set(range(1, len(terminals)))
+        start = {option.node: option for option in terminals[0]}
+        while left:
+            targets = {}
+            for index in left:
+                for option in terminals[index]:
+                    if usable(option):
+                        targets.setdefault(option.node, (index, option))
+            sources = tree or {node for node, option in start.items() if usable(option)}
+            path = self.search(sources, targets, blocked, net)
+            if path is None:
+                raise RouteError(net, f"{net}: no symmetric path to {len(left)} of its {len(terminals)} pieces")
+            if not tree:
+                apply(start[path[0]])
+            index, option = targets[path[-1]]
+            apply(option)
+            left.discard(index)
+            if option.metal1:
+                left -= {other for other in left if any(
+                    layer == "Metal1" and _distance(option.metal1, rect) <= EPS
+                    for *rect, layer in pieces[other]["rects"])}
+            # only the route itself joins the pieces; its mirror image may reach none of them
+            tree.update(path)
+            self._draw_path(net, path)
+            joined.update(path)
+            images.append(_trim_lone_ends([self.mirror_node(node) for node in path]))
+        # each image is drawn once it meets the net's own metal, so that none of it floats
+        images = [image for image in images if len(image) > 1]
+        drawn = True
+        while drawn:
+            drawn = False
+            for image in list(images):
+                if joined.intersection(image) or self.meets_own(net, image):
+                    self._draw_path(net, image)
+                    joined.update(image)
+                    images.remove(image)
+                    drawn = True
+        self.symmetric.add(net)
+
+    def search(self, sources, targets, blocked, net=None, partner=None):
         """Cheapest path from any source node to any target node, as a list of nodes.
 
         A state is a node and whether it was entered through a via, since a second via
-        may not follow at the same node.
+        may not follow at the same node. With partner, each step also pays the price of its
+        mirror image for partner.
         """
         best = {(node, False): 0.0 for node in sources}
         before = {}
@@ -407,7 +895,12 @@ class Router:
             for step, price in self.neighbours(node, node if through else None):
                 if step in blocked:
                     continue
+                if step[0] == node[0] == 1 and step[2] == node[2] == self.axis_row and net not in self.paired:
+                    # along the axis a wire couples to both nets of each pair alike
+                    price = AXIS_STEP
                 total = cost + price + self.price(step, net)
+                if partner is not None:
+                    total += self.price(self.mirror_node(step), partner)
                 state = (step, step[0] != node[0])
                 if total < best.get(state, float("inf")) - EPS:
                     best[state] = total
@@ -501,6 +994,17 @@ class Router:
             self._add(net, ROUTE_LAYERS[layer], box)
 
 
+def _trim_lone_ends(path):
+    """path without the single nodes at its ends that a via alone joins to the rest: drawn
+    without the access they led to, they would be pads under the area rule."""
+    path = list(path)
+    for _ in range(2):
+        while len(path) > 1 and path[0][0] != path[1][0]:
+            path.pop(0)
+        path.reverse()
+    return path
+
+
 def _polygon_boxes(cell, layer):
     number, datatype = tech.LAYERS[layer]
     boxes = []
@@ -510,13 +1014,25 @@ def _polygon_boxes(cell, layer):
     return boxes
 
 
-def route_nets(core, pins, order=NET_ORDER, attempts=40):
+def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=None):
     """Route every net of the core's pins and return the router with its drawn shapes.
 
-    A net that finds no way moves to the front of the order and routing starts again.
+    A net that finds no way moves to the front of the order and routing starts again. On a
+    core with an axis (arrange_mirrored), each of pairs (MIRROR_PAIRS unless given) is
+    routed as one: the second net's wires are the mirror image of the first's; and each net
+    of symmetric (SYMMETRIC_NETS unless given) is drawn mirror-symmetric about the axis.
     """
     if attempts < 1:
         raise ValueError(f"routing needs at least one attempt, not {attempts}")
+    axis = core.anchors.get("axis")
+    if pairs is None:
+        pairs = MIRROR_PAIRS if axis is not None else ()
+    if symmetric is None:
+        symmetric = SYMMETRIC_NETS if axis is not None else ()
+    if (pairs or symmetric) and axis is None:
+        raise ValueError("mirrored pairs and symmetric nets need a core drawn about an axis")
+    if set(symmetric) & {net for pair in pairs for net in pair}:
+        raise ValueError("a net of a mirrored pair can't also be drawn symmetric about the axis")
     by_net = net_pieces(core.gds, pins)
     obstacles = {"Metal1": [], "Metal2": []}
     for net, found in by_net.items():
@@ -526,18 +1042,42 @@ def route_nets(core, pins, order=NET_ORDER, attempts=40):
     vias = _polygon_boxes(core.gds, "Via1")
     nets = [net for net in order if net in by_net] + sorted(set(by_net) - set(order))
     nets = [net for net in nets if len(by_net[net]) > 1]
+    partner = {}
+    for first, second in pairs:
+        if first in nets or second in nets:
+            if first not in nets or second not in nets:
+                raise RouteError(first, f"{first} and {second}: one of the pair has nothing to route")
+            partner[first], partner[second] = second, first
+    # the mirrored pairs go first, so that the other nets can keep away from their wires
+    units = []
+    for net in nets:
+        if net in partner and not any(net in unit for unit in units):
+            units.append((net, partner[net]))
+    units += [(net,) for net in nets if net not in partner]
     failure = None
     for _ in range(attempts):
-        router = Router(core.bbox(), obstacles, vias)
+        router = Router(core.bbox(), obstacles, vias, axis if partner else None)
         router.reserve({net: by_net[net] for net in nets})
         try:
-            for net in nets:
-                router.route(net, by_net[net])
+            for unit in units:
+                if len(unit) == 2:
+                    router.route_pair(unit[0], unit[1], by_net[unit[0]], by_net[unit[1]])
+                elif unit[0] in symmetric:
+                    # where no symmetric route is found, the net is routed as any other
+                    mark = router.mark()
+                    try:
+                        router.route_symmetric(unit[0], by_net[unit[0]])
+                    except RouteError:
+                        router.restore(mark)
+                        router.route(unit[0], by_net[unit[0]])
+                else:
+                    router.route(unit[0], by_net[unit[0]])
             return router, by_net
         except RouteError as error:
             failure = error
-            nets.remove(error.net)
-            nets.insert(0, error.net)
+            unit = next(unit for unit in units if error.net in unit)
+            units.remove(unit)
+            units.insert(0, unit)
     raise RouteError(failure.net, f"no routing in {attempts} orders, the last failing at {failure}")
 
 
@@ -562,9 +1102,14 @@ def sense_amp_layout(sizes=DEFAULT, layout=DEFAULT_LAYOUT, shelves=None, centre=
     block = sense_amp(layout_sizes(sizes, layout))
     plan = LAYOUTS[layout]
     table = plan.table if table is None else table
-    shelves = plan.shelves if shelves is None else shelves
-    centre = plan.centre if centre is None else centre
-    core, pins = _floorplan(block, table, shelves, centre)
+    if isinstance(plan, MirrorPlan):
+        if shelves is not None or centre is not None:
+            raise ValueError(f"the layout plan {layout!r} lays its rows about its spine, without shelves")
+        core, pins = _floorplan(block, table, mirror=plan)
+    else:
+        shelves = plan.shelves if shelves is None else shelves
+        centre = plan.centre if centre is None else centre
+        core, pins = _floorplan(block, table, shelves, centre)
     router, by_net = route_nets(core, pins)
 
     cell = Cell(block.name)

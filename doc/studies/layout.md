@@ -3,26 +3,152 @@
 keisense/blocks/sense_amp_layout.py draws the default double-tail from shared-diffusion rows
 (keisense/blocks/sense_amp_plan.py) inside one p+ ring with an n+ tap strip in the n-well,
 and routes every net on a grid (0.46 um pitch): Metal2 vertical, Metal3 horizontal and Metal4
-where the rows' Metal2 drain straps block a column. FN, FP, X and SAE are routed first and the
-supplies last. BL, BLB, SAE, Q, QB, VDD and VSS are labelled on metal in the top cell. Each
-run of plain devices in a row is a device_row primitive (keisense/primitives/device_row.py)
-drawn with the orientation, source and gate tracks that the plan gives it, and each matched
-group is its abba_pair or cross_pair primitive, so every gate of the block is drawn by a
-library primitive (tests/test_sense_amp_layout.py).
+where the rows' Metal2 drain straps block a column. BL, BLB, SAE, Q, QB, VDD and VSS are
+labelled on metal in the top cell. Each run of plain devices in a row is a device_row
+primitive (keisense/primitives/device_row.py) drawn with the orientation, source and gate
+tracks that the plan gives it, and each matched group is its abba_pair or cross_pair
+primitive, so every gate of the block is drawn by a library primitive
+(tests/test_sense_amp_layout.py).
 
-A layout plan (LAYOUTS in keisense/blocks/sense_amp_layout.py) names the rows, the shelves
-they stand on, whether the shelves are centred, and the Metal1 space from the input pair's
-source straps to its gate tracks. `make views` draws the default plan, spaced, into
-build/gds/sense_amp.gds, and `make views LAYOUT=NAME` another, which signoff/sense_amp.toml
-then judges on its extraction.
+A layout plan (LAYOUTS in keisense/blocks/sense_amp_layout.py) names the rows and where they
+stand. The shelf plans (first, first_spaced, spaced, merged) stack rows on shelves, NMOS below
+and PMOS above; the mirrored plan, the default since 2026-12-23, lays the block out as mirror
+images about one line. `make views` draws the default into build/gds/sense_amp.gds, and `make
+views LAYOUT=NAME` another, which signoff/sense_amp.toml then judges on its extraction.
 
-![The default layout, spaced](layout.png)
+![The default layout, mirrored](layout.png)
 
 The picture is written by `make picture` (`python -m keisense.views.picture
 build/gds/sense_amp.gds doc/studies/layout.png --width 1400`, keisense/views/picture.py) from
 the default plan.
 
-## Three recorded attempts
+## The mirrored layout
+
+### Why all pairs stand on one line
+
+Two nets can be drawn as exact mirror images only if neither crosses the mirror's axis: a
+wire that crosses it is its own image there, so FN's image would meet FN. The pair
+primitives put device A's drain strap and gate track above the middle of their diffusion and
+device B's below, at the same distances (abba_pair and cross_pair, checked on the drawn
+ports), so each pair's pins are mirror images about the pair's own centre line. The mirrored
+plan therefore stands every matched pair on one line, the spine: the input pair with the
+preamplifier's tail, the coupling pair and the NMOS latch pair at the left, the PMOS latch
+pair at the right in the n-well. FN, FP, OA, OB, BL and BLB then have all their pins of the
+A side above the spine and of the B side below it. Each plain device of the A side (the BL
+cancelling device, the output inverters' halves driven by OA, the FN precharge) has its B
+partner drawn alike and placed as its mirror image below the spine (Cell.place with reflect),
+so LN and LP, Q and QB have mirror-image pins as well. The devices of nets without a partner
+(the SAE inverter, the X driver, the latch's PMOS tail) stand above or below the spine
+where the rows leave room. The n-well spans the PMOS rows with an n+ tap strip along its top
+and its mirror image along its bottom.
+
+### How it is routed
+
+The router's grid on this plan is symmetric about the spine. Each pair of MIRROR_PAIRS is
+routed as one (Router.route_pair): the A net keeps to its side, a node is free for it only
+where the mirror image is free for the B net, and every wire and via is drawn with its image
+for the B net. The pairs are routed first; every later net pays a price on the nodes beside
+their wires, and steps along the spine on Metal3 cost less for those nets, where a wire lies
+as near FN as FP. The clock nets SAE and SAEB are then drawn mirror-symmetric about the
+spine (Router.route_symmetric): a node is free only where its image is free too, and each
+path is drawn with its image wherever that image meets the net's metal, so that none of it
+floats. Where no such route exists a net is routed as any other. tests/test_mirrored_layout.py
+checks that the drawn wires of each pair are mirror images, that each pair keeps to its side,
+that the pins, grid, ring and well are symmetric, and the router's and packer's refusals.
+
+On the default's extraction each pair of nets holds nearly the same capacitance, coupling
+counted on both nets (fF), against the spaced plan's:
+
+| pair | mirrored | spaced |
+|---|---|---|
+| FN / FP | 8.31 / 8.15 | 7.76 / 7.06 |
+| OA / OB | 7.19 / 7.30 | 10.37 / 11.11 |
+| LN / LP | 3.68 / 3.47 | 4.78 / 6.56 |
+| BL / BLB | 4.68 / 4.72 | 5.56 / 5.69 |
+
+What is left of the imbalance comes from the rows of nets without a partner and from the
+supplies: FN couples 0.47 fF to VDD against 0.14 fF for FP, OB 1.83 fF to TL against 1.65 fF
+for OA, and OB 0.56 fF to SAEB against 0.45 fF for OA.
+
+### Its rows
+
+`signoff run signoff/sense_amp.toml` on a copy of the project after `make views` (2026-12-23,
+2 cores): drc, lvs and pex pass; the spec rows took 451 s and the faults 730 s. The offset
+rows are over signoff's 40 samples at tt, -40, 27 and 125 C; the others are the worst of the
+nine corners.
+
+| row | limit | mirrored (default) | spaced | schematic |
+|---|---|---|---|---|
+| offset_sigma | 10 mV | 8.65 / 9.16 / 8.97 mV (met) | 13.49 / 14.92 / 20.48 mV | 7.97 / 8.15 / 8.96 mV |
+| offset_3sigma | +-30 mV | -22.93 / +32.01 mV at 27 C | -63.45 / +59.44 mV at 125 C | -24.33 / +29.41 mV at 125 C |
+| decision_errors | 0 | 0 | 0 | 0 |
+| resolve_time | 400 ps | 799.5 ps (ss_hot) | 905.6 ps | 327.7 ps |
+| kickback | 20 mV | 27.3 mV (fs_cold) | 23.1 mV | 14.6 mV |
+| energy | 80 fJ | 183.0 fJ (ff_hot) | 172.0 fJ | 79.4 fJ |
+| area | 60 um2 | 377.82 um2 | 241.26 um2 | 233.9 um2 (unrouted floorplan) |
+
+The block is 32.155 x 11.75 um with the ring; its extraction holds 62.4 fF of wiring. offset_sigma
+is met over signoff's 40 samples; the 300-sample run below reads higher. Every other
+binding row but decision_errors is missed: offset_3sigma by 2 mV, with a mean of about
++4.5 mV; kickback is 4.2 mV worse than on the spaced plan, and energy 11 fJ worse, since SAE
+and its inverter's output now run the block's length. The area grows by 57 %: the spine is as
+long as all four pairs and the PMOS region sets the height over the whole of it. The swing
+bench's runs at ss_hot, ss_cold and fs_hot find no output rise within their window, against
+all nine corners on the spaced plan, so its stretch rows stay unmeasured.
+
+### Trials of the mirrored plan
+
+Each trial was drawn in its own copy of the project and judged with `signoff run
+signoff/sense_amp.toml --only drc,lvs,pex,spec` (2026-12-23, 3 to 6 cores each, signoff's 40
+samples); drc, lvs and pex passed on each. Some trials ran states of the router that the
+project does not keep, as the table says. The nominal offset is `signoff sim
+signoff/sense_amp.toml offset --corner tt --samples 0 --at temp=125` on the same extraction.
+
+| trial | what it changes | area (um2) | FN / FP, OA / OB (fF) | offset_sigma (mV) | offset_3sigma, widest (mV) | nominal offset (mV) | resolve_time (ps) | kickback (mV) | energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| m1 | the SAE inverter, the X driver and the latch's PMOS tail on the spine; a first state of the pair router, pairs routed in the order of the shelf plans and nothing priced beside them | 470.91 | 9.24 / 7.22, 7.93 / 7.84 | 9.95 / 10.60 / 12.31 | -12.53 / +61.30 at 125 C | +24.65 | 858.6 | 25.5 | 190.2 |
+| m2 | those rows beside the spine, the SAE inverter's NMOS half above; pairs routed first, the other nets priced beside their wires | 377.82 | 8.89 / 7.87, 7.02 / 6.84 | 12.00 / 12.41 / 13.82 | -29.75 / +53.20 at 125 C | +14.39 | 801.1 | 27.3 | 177.9 |
+| m3 | the SAE inverter's and X driver's NMOS halves below the spine | 377.82 | 7.73 / 8.13, 7.56 / 8.08 | 9.70 / 9.52 / 10.08 | -17.95 / +40.24 at -40 C | +8.39 | 743.5 | 25.6 | 166.8 |
+| vA | m3 with cheaper Metal3 steps along the spine for the nets that are not pairs | 377.82 | 9.37 / 9.02, 7.42 / 7.91 | 7.77 / 8.16 / 12.34 | -31.55 / +42.50 at 125 C | -1.87 | 866.7 | 23.5 | 197.5 |
+| s1 | vA with the SAE inverter's NMOS at 0.45 um, not 0.15 um | 377.82 | 7.69 / 8.11, 8.99 / 8.94 | 9.90 / 9.61 / 10.83 | -23.55 / +41.43 at 125 C | +5.75 | 791.5 | 24.5 | 187.6 |
+| y2 (default) | vA with SAE and SAEB drawn symmetric about the spine | 377.82 | 8.31 / 8.15, 7.19 / 7.30 | 8.65 / 9.16 / 8.97 | -22.93 / +32.01 at 27 C | +2.31 | 799.5 | 27.3 | 183.0 |
+| y3 | SAE, SAEB and X symmetric, in a state of the router that let a path end on a node whose image another net held | 377.82 | 9.54 / 9.33, 7.86 / 8.09 | 9.14 / 8.97 / 11.07 | -30.39 / +36.05 at 125 C | -7.36 | 894.8 | 22.4 | 209.1 |
+| y5 | y3 with TL, VDD and VSS symmetric as well | 377.82 | 9.55 / 9.43, 7.96 / 8.09 | 9.02 / 9.11 / 11.52 | -32.25 / +36.89 at 125 C | -7.07 | 895.6 | 22.3 | 208.7 |
+| z2 | y2 with VDD and VSS drawn symmetric as well (TL found no symmetric route) | 377.82 | 8.55 / 8.50, 7.58 / 8.09 | 8.99 / 8.91 / 10.64 | -27.79 / +36.06 at 125 C | -1.72 | 855.3 | 26.6 | 191.6 |
+| vD | the rows of m1 with the router of vA | 470.91 | 8.77 / 8.52, 7.58 / 7.46 | 13.97 / 15.11 / 18.61 | -47.56 / +64.13 at 125 C | +16.37 | 878.3 | 26.0 | 190.0 |
+
+Each trial routes every net again, so a small change moves the wires of every net, and the
+40-sample figures also carry their own spread (about 11 % on a sigma), so differences of a
+mV or two between trials are not read as causes. What held across them: a clock wire that
+runs beside one net of a pair and not the other sets a systematic offset. In m1, X and SAE
+ran along FN for about 10 um (FN 1.37 fF to X against 0.07 fF for FP, 1.09 against 0.30 fF to
+SAE) and the mean stood at +24 mV; with SAE and SAEB drawn symmetric (y2) the nominal offset
+fell to +2.3 mV. The spread did not follow any one net's capacitance from trial to trial (m2,
+with little on the clock nets, read 13.82 mV at 125 C), but drawing X symmetric as well (y3,
+y5) put 2.5 fF more on X, 26 fJ more on energy and 2 mV more on the 125 C sigma. The default
+is y2. The nominal offset and the 40-sample mean part by up to 7 mV (vA: -1.87 against
++5.5 mV), so the nominal figure only ranks the clock wiring's imbalance.
+
+### Over 300 samples
+
+`make mc NETLIST=extracted` (`python -m keisense.studies.monte_carlo --samples 300 --seed 0
+--netlist extracted`, samples 1 to 300) on the default's extraction (2026-12-23, on 6 cores,
+about 15 minutes), beside the spaced plan's and the schematic's runs of the same samples:
+
+| temperature | schematic sigma (mV) | spaced sigma (mV) | mirrored sigma (mV) | mirrored 95 % interval (mV) | mirrored mean (mV) | mirrored mean - 3 sigma / + 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| -40 C | 10.12 | 14.87 | 11.12 | 10.29 to 12.09 | +5.33 | -28.02 / +38.69 |
+| 27 C | 10.43 | 16.51 | 11.63 | 10.76 to 12.64 | +5.26 | -29.62 / +40.14 |
+| 125 C | 11.66 | 19.86 | 12.78 | 11.83 to 13.89 | +5.25 | -33.09 / +43.59 |
+
+Over 300 samples the mirrored layout's sigma lies 10 to 12 % above the schematic's, where the
+spaced plan's was 47 to 70 % above it, but it still misses offset_sigma's
+10 mV, which signoff's 40 samples meet (they read low, third review, case T7). The mean of
++5.3 mV, the same at each temperature, is a systematic offset; with it mean + 3 sigma misses
+offset_3sigma by 8 to 14 mV, and without it the spread alone (3 sigma of 33 to 38 mV) would
+miss as well.
+
+## The shelf plans: three recorded attempts
 
 Each plan was judged with `signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec` on its
 own copy of the project after `make views LAYOUT=NAME` (2026-12-22 for first, 2026-12-23 for
@@ -34,7 +160,7 @@ supplies' coupling to each other left out.
 |---|---|---|---|---|---|---|---|---|---|
 | first | rows packed from the left | 226.96 | 68.1 | 17.75 / 20.08 / 24.03 | -71.40 / +72.76 | 0 | 937.3 | 46.8 | 179.6 |
 | first_spaced | the input pair's gate tracks 0.54 um from its source straps, not 0.18 | 241.26 | 62.9 | 13.19 / 15.08 / 20.00 | -79.41 / +40.59 | 0 | 917.1 | 26.9 | 175.7 |
-| spaced (default) | spaced input pair, and shelves of 640 orders tried | 241.26 | 61.2 | 13.49 / 14.92 / 20.48 | -63.45 / +59.44 | 0 | 905.6 | 23.1 | 172.0 |
+| spaced | spaced input pair, and shelves of 640 orders tried | 241.26 | 61.2 | 13.49 / 14.92 / 20.48 | -63.45 / +59.44 | 0 | 905.6 | 23.1 | 172.0 |
 | merged | spaced input pair, output inverters in the latch rows | 219.39 | 67.2 | 15.70 / 18.44 / 21.71 | -56.64 / +73.62 | 1 at ss_hot | 881.8 | 23.7 | 184.5 |
 
 The offset sigmas are at tt, -40, 27 and 125 C; offset_3sigma is at 125 C, the worst
@@ -52,7 +178,8 @@ energy at ss_hot and ff_hot, kickback at fs_cold). The limits are the specificat
   (rows of each kind on one to three shelves in every order, from the left or centred); 350
   routed. They were ranked by routed length weighted towards OA and OB, then FN and FP, and
   the imbalance of OA and OB. The first six were drawn again with the spaced input pair and
-  extracted; five routed, and the one with the least wiring became the default: kickback 23.1 mV,
+  extracted; five routed, and the one with the least wiring became the default until the
+  mirrored plan: kickback 23.1 mV,
   energy 172.0 fJ, the widest offset spread 63.45 mV. Its routed lengths differ from the
   first layout's by a few per cent only, and OA and OB hold 10.37 and 11.11 fF against 8.88
   and 11.42 fF: no order of these rows shortens OA and OB much.
@@ -61,14 +188,15 @@ energy at ss_hot and ff_hot, kickback at fs_cold). The limits are the specificat
   router's runs to the rows' ends put 11.98 and 10.29 fF on OA and OB, and at ss_hot one of the
   decision bench's decisions is wrong. It is the worst of the three.
 
-On the default the swing bench's run at 5 mV finds no output rise within its window at any
+On the spaced plan the swing bench's run at 5 mV finds no output rise within its window at any
 corner (resolve times of 893 ps at 10 mV and 654 ps at 50 mV at tt), and signoff voids the
 run's other figures with it, so the swing study's stretch rows are not measured; on the first
 layout this happened at ss_hot only. The swing study needs a longer window first.
 
 ## Kickback against offset
 
-The default misses kickback by 3.1 mV. Six variants of it were drawn in scratch copies of the
+These variants were drawn on the spaced plan while it was the default. It misses kickback by
+3.1 mV. Six variants of it were drawn in scratch copies of the
 project, each with the LayoutPlan's input track space or DoubleTailSizes.cancel_w changed, and
 judged with `signoff run signoff/sense_amp.toml --only drc,lvs,pex` and `signoff sim
 signoff/sense_amp.toml decision` on the extraction (2026-12-23, 2 cores each); where the
@@ -76,7 +204,7 @@ offset was run, it is signoff's 40 samples at tt, 125 C.
 
 | track space (um) | cancel_w (um) | kickback (mV) | resolve_time (ps) | energy (fJ) | offset sigma / mean - 3 sigma (mV) | area (um2) |
 |---|---|---|---|---|---|---|
-| 0.54 (default) | 0.6 | 23.1 | 905.6 | 172.0 | 20.48 / -63.45 | 241.26 |
+| 0.54 (spaced) | 0.6 | 23.1 | 905.6 | 172.0 | 20.48 / -63.45 | 241.26 |
 | 0.72 | 0.6 | 20.5 | 855.5 | 167.5 | 20.60 / -73.23 | 248.41 |
 | 0.72 | 0.675 | 18.1 (met) | 919.8 | 176.5 | 28.23 / -103.09 | 250.50 |
 | 0.54 | 0.675 | 20.5 | 910.0 | 172.4 | not run | 243.35 |
@@ -89,14 +217,18 @@ device trims the dip and raises the rise, which at 0.75 um sets the worst case a
 one variant that met kickback (0.72 um and 0.675 um) read 28.23 mV of sigma over the same 40
 samples, so the cancelling devices' own mismatch, which returns unequal charge to the two
 bitlines, refers strongly to the input; on the schematic the same sizes gave 17.6 mV of
-kickback and 80.9 fJ, past the energy row. The default stays at 0.54 um and 0.6 um. With a
+kickback and 80.9 fJ, past the energy row. The spaced plan and the mirrored default keep
+0.54 um and 0.6 um. With a
 0.9 um track space the router left one Metal2 space under M2.b at (9.383, 6.192), which drc
-reported: a listed miss of the router (signoff/pending); the default's routing is clean.
+reported: a listed miss of the router (signoff/pending); the spaced plan's 0.54 um routes
+clean. The router left one such space in one trial of the mirrored plan too (the SAE
+inverter, the X driver and the latch's PMOS tail on the spine, at (22.392, -1.193)); the
+mirrored default routes clean.
 
-## The default layout over 300 samples
+## The spaced layout over 300 samples
 
 `make mc NETLIST=extracted` (`python -m keisense.studies.monte_carlo --samples 300 --netlist
-extracted`, samples 1 to 300, 2026-12-23 on 6 cores, 13 min 52 s) on the default layout, beside
+extracted`, samples 1 to 300, 2026-12-23 on 6 cores, 13 min 52 s) on the spaced layout, beside
 the first layout (2026-12-22) and the schematic (`make mc`, doc/studies/sizing.md):
 
 | temperature | schematic sigma (mV) | first layout sigma (mV) | spaced sigma (mV) | spaced 95 % interval (mV) | spaced mean (mV) | spaced mean - 3 sigma / + 3 sigma (mV) |
@@ -115,7 +247,7 @@ CI, tests/test_parasitics.py) runs the offset bench at tt, 125 C over signoff's 
 copies of the extracted netlist, each given to signoff sim as the schematic (`-D
 schematic=COPY --schematic`): the first copy corrects the source areas of the next section,
 and each further copy also leaves out every capacitor on the named nets. Run on the first
-layout's and on the default's extracted netlists (2026-12-23, 3 cores each):
+layout's and on the spaced plan's extracted netlists (2026-12-23, 3 cores each):
 
 | copy | first layout: sigma / mean (mV) | spaced: sigma / mean (mV) |
 |---|---|---|
@@ -135,6 +267,15 @@ tracks and the coupling pair's drain straps span each primitive, about 21 um of 
 Metal2 a node) and from the routes between four rows, about 43 um a node. With the mean of the
 second column, the routing's imbalance moves the systematic offset by several mV between
 copies, which signoff's 40 samples cannot separate from the spread.
+
+The same copies of the extraction of the mirrored trial m3 (a scratch script over the study's
+functions, 2026-12-23, 2 cores each, tt and 125 C, 40 samples), whose rows read 10.08 mV and
+a mean of about +9 mV in signoff run: source areas corrected 11.07 / +4.88 mV, and no
+capacitor on OA and OB 8.88 / +9.57, on SAE, SAEB and X 10.89 / +7.90, on SAEB alone 10.12 /
++9.86, on FN and FP 18.36 / -43.12, and none at all 8.47 / +0.14 mV. Without any wiring the
+mirrored block has no systematic offset; taking out one group of nets on both sides moves the
+mean by a few mV either way, which says that the offset comes from the balance of several
+wiring couplings, not from one of them.
 
 ## The extraction's source areas
 
@@ -231,38 +372,44 @@ findings in every `make test`, and signoff/pending lists the miss.
 
 ## Faults
 
-Three faults of signoff/sense_amp.toml plant the specification's layout faults in a copy of
-the project.
+Four fault entries of signoff/sense_amp.toml plant the specification's layout faults in a copy
+of the project.
 
 | fault | how it is planted | must fail | result |
 |---|---|---|---|
 | outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught |
-| poly_spacing | tests/faults/poly_spacing.patch moves the poly pad of the second gate of row 5's first device row 0.1 um towards its neighbour, 0.17 um apart against Gat.b's 0.18 um | drc | caught: one Gat.b violation (`signoff run --only drc` on the patched default, 2026-12-23) |
+| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught on the patched default with `signoff run --only drc` (2026-12-23): Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates |
 | input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | not countable: the row fails without the fault |
 | input_w_halved_decisions | the same patch | decision_errors | caught |
 
-On the default layout, `signoff run signoff/sense_amp.toml` in a clean-clone CI run
-(2026-12-23, 2 cores, 723 s for the four faults) caught outputs_shorted, poly_spacing and
-input_w_halved_decisions, and listed input_w_halved as open. On the first layout, LVS of the
-input_w_halved copy passed, its extracted netlist held 6
-fingers of 0.3 um on the BL gate against 12 on BLB, and under the fault the offset over
-signoff's 40 samples had a mean of +51.0, +54.6 and +58.0 mV at -40, 27 and 125 C and mean +
-3 sigma reached 126.03 mV, against 72.76 mV without it (`signoff run signoff/sense_amp.toml
---only faults`, 2026-12-22). signoff counts a fault only where it turns a passing item into a
-failing one, and offset_3sigma fails on every layout here, so that entry stays in
-signoff/pending. The same patch pushes the systematic offset past the decision bench's 50 mV,
-which the second entry catches through decision_errors.
+The poly_spacing patch of the spaced plan moved only a gate pad of row 5, whose neighbour's
+pad stood on the same side; on the mirrored plan no device row has two neighbouring pads on
+one side, and moving the pad of row 1 left DRC clean, which the run below reported as a
+missed catch. The patch now moves the whole gate.
+
+On the mirrored default, `signoff run signoff/sense_amp.toml` on a copy of the project
+(2026-12-23, 2 cores, 730 s for the four faults, with the earlier poly_spacing patch) caught
+outputs_shorted and input_w_halved_decisions (one wrong decision at each of the nine corners)
+and listed input_w_halved as open: under the fault offset_3sigma read +108.03 mV at 125 C
+(values from +17.51 to +108.03 mV over the three temperatures) against +32.01 mV without it.
+On the first layout, LVS of the input_w_halved copy passed, its extracted netlist held 6
+fingers of 0.3 um on the BL gate against 12 on BLB, and mean + 3 sigma reached 126.03 mV
+against 72.76 mV without the fault (`signoff run signoff/sense_amp.toml --only faults`,
+2026-12-22). signoff counts a fault only where it turns a passing item into a failing one,
+and offset_3sigma fails on every layout here, so that entry stays in signoff/pending.
 
 ## Where this leaves the rows
 
-After three recorded attempts every binding row but decision_errors stays missed after
-extraction, each in signoff/pending with the default's figure. The analysis above says why:
-the offset is set by the wiring of OA and OB, which neither the shelf order nor merging the
-rows shortened, kickback is within 3.1 mV of its limit and meets it only at a cost in offset,
-and energy, area and the
-300-sample offset were already out of reach on the schematic (doc/studies/sizing.md). What
-would move them is a change of the circuit for its wiring, not another order of these rows:
-a latch whose OA and OB load is known when it is sized (the wiring allowance of the sizing
-study put 34.4 fF on the whole block, the extraction holds 61.2 fF), primitives whose straps
-do not span the whole pair, and a floorplan laid out as mirror images about one axis, which
-the pair primitives, symmetric under a half turn, do not give yet.
+The mirrored default meets offset_sigma over signoff's 40 samples and decision_errors; every
+other binding row stays missed after extraction, each in signoff/pending with the default's
+figure, after three recorded attempts on the shelf plans and the trials of the mirrored plan
+above. With the pairs routed as mirror images the 300-sample sigma came down from 1.5 to 1.7
+times the schematic's to 1.1 times: the wiring now adds about a tenth to the spread where it
+added half or more. What is left: a systematic offset of about +5 mV, which we read as the
+balance of the couplings that mirror routing does not reach (the rows of nets without a
+partner, the supplies; no run has measured each one's share), a spread
+that alone misses offset_3sigma over 300 samples, kickback 7 mV over its limit, and energy,
+area and the 300-sample offset, which were out of reach on the schematic already
+(doc/studies/sizing.md). Moving them needs changes of the circuit for its wiring, not another
+order of these rows: clock buffers sized for the wire they drive, a latch sized with its OA
+and OB load known, and a cancelling path drawn for the extracted BL to T coupling.
