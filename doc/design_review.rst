@@ -148,10 +148,12 @@ a later part names that part and stays open, and the pending list carries it.
        input_w_halved fault, ``signoff run signoff/sense_amp.toml`` took 412 s (225 s of
        rows, 186 s of the fault) in a clean-clone CI run under ``taskset -c 0,1``
        (2026-12-22), within the stage's 20 minutes, and the whole CI run 8 min 54 s with
-       66 s of pytest. That run judged the schematic. On the default layout, with its
+       66 s of pytest. That run judged the schematic. On the spaced layout, with its
        extraction and the four faults, the stage took 1123 s (723 s of faults) and the whole
        CI run 21 min 3 s with 72 s of pytest, in a clean-clone run under ``taskset -c 0,1``
-       (2026-12-23).
+       (2026-12-23). On the mirrored default the stage took 1184 s (734 s of faults) and the
+       whole CI run 22 min 16 s with 81 s of pytest (clean clone of 6da7170, ``taskset -c
+       0,1``, 2026-12-23).
    * - N1
      - A locked lock folder without a pending file was said to force an empty pending list.
      - not a fault

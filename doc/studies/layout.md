@@ -378,14 +378,16 @@ of the project.
 | fault | how it is planted | must fail | result |
 |---|---|---|---|
 | outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught |
-| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught on the patched default with `signoff run --only drc` (2026-12-23): Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates |
+| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught: Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates (`signoff run --only drc` on the patched default, 2026-12-23) |
 | input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | not countable: the row fails without the fault |
 | input_w_halved_decisions | the same patch | decision_errors | caught |
 
 The poly_spacing patch of the spaced plan moved only a gate pad of row 5, whose neighbour's
 pad stood on the same side; on the mirrored plan no device row has two neighbouring pads on
 one side, and moving the pad of row 1 left DRC clean, which the run below reported as a
-missed catch. The patch now moves the whole gate.
+missed catch. The patch now moves the whole gate, and the clean-clone CI run of 6da7170
+(2026-12-23, `taskset -c 0,1`, 734 s for the four faults) caught outputs_shorted,
+poly_spacing and input_w_halved_decisions and listed input_w_halved as open.
 
 On the mirrored default, `signoff run signoff/sense_amp.toml` on a copy of the project
 (2026-12-23, 2 cores, 730 s for the four faults, with the earlier poly_spacing patch) caught
