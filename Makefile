@@ -10,7 +10,7 @@ CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
 UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 $(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff grid check-rules check-rules-block pcell-compare estimates referral topology floorplan mc sizing netlist-form picture pending clean
+.PHONY: all views test pytest signoff grid check-rules check-rules-block check-views update-views pcell-compare estimates referral topology floorplan mc swing sizing netlist-form picture pending clean
 
 all: views
 
@@ -30,6 +30,7 @@ test: views
 	status=0; \
 	$(MAKE) --no-print-directory check-rules || status=1; \
 	$(MAKE) --no-print-directory check-rules-block || echo "listed miss: the rule check on the sense amplifier's layout (signoff/pending)"; \
+	$(MAKE) --no-print-directory check-views || status=1; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory pcell-compare || status=1; \
 	echo "pcell-compare took $$(( $$(date +%s) - start )) s"; \
@@ -63,6 +64,18 @@ check-rules: grid
 # sense amplifier are a listed miss (signoff/pending, keisense:rule_check:sense_amp).
 check-rules-block: views
 	$(VPY) -m keisense.verify.rules build/gds/sense_amp.gds
+
+# The sense amplifier's symbol netlisted by xschem against its subcircuit's port order, and
+# its Verilog model run by Icarus on the model bench (tests/cases/verilog/sense_amp_tb.v)
+check-views: views
+	$(VPY) -m keisense.verify.symbol_check build/xschem/sense_amp.sym build/spice/sense_amp.spice
+	$(VPY) -m keisense.verify.verilog_check build/verilog/sense_amp.v
+
+# After a deliberate change of the block, the built views become the committed ones, which
+# signoff's rebuilt check compares on every run (signoff/sense_amp.toml)
+update-views: views
+	mkdir -p views
+	cp build/lef/sense_amp.lef build/xschem/sense_amp.sym build/verilog/sense_amp.v build/spice/sense_amp.spice views/
 
 # W, L and nf of every grid device against the kit's own PCells
 pcell-compare: $(VENV)/installed
@@ -106,6 +119,12 @@ netlist-form: $(VENV)/installed
 	$(VPY) -m keisense.studies.netlist_form --samples 1000 --out build/studies/netlist_form
 
 # the picture of the sense amplifier's layout in doc/studies/layout.png
+# the swing study on the extracted default, after `make mc NETLIST=extracted` and a signoff
+# run that extracted the layout: the floating-bitline offset over 300 samples and the swing
+# bench at tt and ss_hot (about 45 minutes on 6 cores), its plot in doc/studies/swing.png
+swing: views
+	$(VPY) -m keisense.studies.swing --run --driven build/mc --floating build/studies/swing/floating --swing build/studies/swing/resolve
+
 picture: views
 	$(VPY) -m keisense.views.picture build/gds/sense_amp.gds doc/studies/layout.png --width 1400
 

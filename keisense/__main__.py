@@ -7,6 +7,9 @@ import sys
 from keisense.blocks.sense_amp import bench_parameters, sense_amp
 from keisense.blocks.sense_amp_layout import DEFAULT_LAYOUT, LAYOUTS, sense_amp_layout
 from keisense.grid import grid_cells
+from keisense.views.lef import lef_abstract
+from keisense.views.symbol import symbol
+from keisense.views.verilog import verilog_model
 
 
 def grid_views(layout=DEFAULT_LAYOUT):
@@ -18,6 +21,13 @@ def sense_amp_views(layout=DEFAULT_LAYOUT):
 
 
 TARGETS = {"grid": grid_views, "sense_amp": sense_amp_views}
+
+
+def block_views(out, drawn):
+    """The sense amplifier's abstract views from its drawn layout: (path, text) of its LEF,
+    xschem symbol and Verilog model."""
+    return [(f"{out}/lef/sense_amp.lef", lef_abstract(drawn)), (f"{out}/xschem/sense_amp.sym", symbol()),
+            (f"{out}/verilog/sense_amp.v", verilog_model())]
 
 
 def write_views(views, out):
@@ -50,6 +60,12 @@ def main(argv=None):
         with open(f"{args.out}/spice/sense_amp_params.inc", "w") as handle:
             handle.write(bench_parameters())
         print(f"sense_amp bench parameters: {args.out}/spice/sense_amp_params.inc")
+        drawn = next(cell for cell, layout in views if layout == "layout only")
+        for path, text in block_views(args.out, drawn):
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path, "w") as handle:
+                handle.write(text)
+            print(f"sense_amp view: {path}")
     return 0
 
 

@@ -31,17 +31,18 @@ cqb qb 0 5f
 
 .control
 * A difference that does not resolve leaves output_rise unmeasured, and its use below then
-* fails the run, after the line that names the difference.
+* fails the run, after the line that names the difference. The window runs 2.5 ns past SAE,
+* since at the slow corners the smallest differences resolve later than 1 ns.
 foreach millivolts 5 10 20 50 100
   let volts = $millivolts / 1000
   alterparam difference = $&volts
   reset
-  tran 1p 2n
+  tran 1p 3.5n
 
   let supply = v(vdd)[0]
   let half = supply / 2
   let high = 0.9 * supply
-  meas tran q_end find v(q) at=1.99n
+  meas tran q_end find v(q) at=3.49n
   if q_end < high
     echo "no decision at $millivolts mV: q at $&q_end V at the end of evaluate"
   end

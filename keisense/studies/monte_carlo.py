@@ -163,9 +163,9 @@ def sample_numbers(samples, seed):
     return range(seed * SEED_STRIDE + 1, seed * SEED_STRIDE + samples + 1)
 
 
-def read_run(folder, temps, samples, seed=0):
-    """{temp: [vos_mv of each sample in order]} of a signoff sim run of the offset bench."""
-    runs = os.path.join(folder, "spec", BENCH)
+def read_run(folder, temps, samples, seed=0, bench=BENCH):
+    """{temp: [vos_mv of each sample in order]} of a signoff sim run of an offset bench."""
+    runs = os.path.join(folder, "spec", bench)
     if not os.path.isdir(runs):
         raise McError(f"{runs} is missing")
     pattern = re.compile(rf"{CORNER}_temp_(-?\d+(?:\.\d+)?)_sample_(\d+)")

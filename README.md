@@ -14,7 +14,8 @@ make test     # pytest, then signoff on every configuration, then prints signoff
 
 `make` creates build/venv and installs the Python dependencies there. The project also needs
 what the chip machines carry: the ihp-sg13g2 kit under `PDK_ROOT`, KLayout, Magic, netgen,
-ngspice, and `signoff`, the sign-off command. `signoff run signoff/NAME.toml` runs the kit's
+ngspice, xschem and Icarus Verilog (iverilog and vvp) for the views' checks, and `signoff`,
+the sign-off command. `signoff run signoff/NAME.toml` runs the kit's
 DRC deck, LVS with Magic and netgen, parasitic extraction and our benches for one
 configuration. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in signoff/pending, which CI prints whole.
@@ -50,9 +51,15 @@ doc/primitives.md is the datasheet: parameters, ranges, ports, the area of each 
 the figures of the specification's rows.
 
 `python -m keisense sense_amp --out build` writes the schematic build/spice/sense_amp.spice,
-the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_layout.py) and the bench
-parameters in build/spice/sense_amp_params.inc; `--layout NAME` (`make views LAYOUT=NAME`)
-draws another layout plan than the default. `make picture` draws the layout into
+the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_layout.py), the bench
+parameters in build/spice/sense_amp_params.inc, and the views a chip team takes: a LEF
+abstract build/lef/sense_amp.lef (keisense/views/lef.py), an xschem symbol
+build/xschem/sense_amp.sym (keisense/views/symbol.py) and a behavioural Verilog model
+build/verilog/sense_amp.v (keisense/views/verilog.py). Committed copies of the LEF, symbol,
+model and netlist stand under views/; signoff's lef check judges the LEF against the layout
+and its rebuilt check fails a committed view that differs from the one just built, so after a
+deliberate change `make update-views` copies the built ones there. `--layout NAME` (`make
+views LAYOUT=NAME`) draws another layout plan than the default. `make picture` draws the layout into
 doc/studies/layout.png, and doc/studies/layout.md gives each plan's figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
@@ -62,12 +69,15 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 |---|---|
 | `make check-rules` | the layout rule check on every built GDS of the primitive grid: dummies at both ends of a matched row, equal pair halves, closed rings |
 | `make check-rules-block` | the same check on the sense amplifier's layout, whose findings are a listed miss in signoff/pending; `make test` prints them without failing |
+| `make check-views` | netlists, with xschem, a schematic that places the symbol once and compares the instance's pin order with the subcircuit's ports (keisense/verify/symbol_check.py); runs the Verilog model with Icarus on tests/cases/verilog/sense_amp_tb.v, the decision bench's two cycles and the model's edge cases (keisense/verify/verilog_check.py) |
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
 | `python -m keisense.studies.parasitics` | the offset bench at tt, 125 C over 40 samples on copies of the extracted netlist with corrected source areas and without the wiring of chosen nets (outside `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
 
-`make test` runs the first four; the study and `make mc` run outside it.
+| `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
+
+`make test` runs the first five; the studies, `make mc` and `make swing` run outside it.
 
 ## Benches
 
@@ -84,6 +94,7 @@ unit count (`make estimates`).
 | benches/sense_amp/offset.sp | vos_mv by bisection over +-300 mV to 0.073 mV, and bracket_edge |
 | benches/sense_amp/decision.sp | resolve_ps, latch_ps, kickback_mv and energy_fj for each sign of a 50 mV input, and errors |
 | benches/sense_amp/swing.sp | resolve time at bitline differences of 5 to 100 mV |
+| benches/sense_amp/floating_offset.sp | vos_mv by bisection of the precharged difference on floating 100 fF bitlines, and bracket_edge (the swing study) |
 
 | benches/sense_amp/edge.sp | reclose_ps, settle_mv and gate_above_mv of the isolated StrongARM after SAE falls |
 
