@@ -10,7 +10,7 @@ CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
 UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 $(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff grid check-rules check-rules-block check-views update-views pcell-compare estimates referral topology floorplan mc swing sizing netlist-form picture pending clean
+.PHONY: all views test pytest signoff grid check-rules check-rules-block check-views update-views pcell-compare estimates referral topology floorplan mc swing crossings datasheet sizing netlist-form picture pending clean
 
 all: views
 
@@ -124,6 +124,15 @@ netlist-form: $(VENV)/installed
 # bench at tt and ss_hot (about 45 minutes on 6 cores), its plot in doc/studies/swing.png
 swing: views
 	$(VPY) -m keisense.studies.swing --run --driven build/mc --floating build/studies/swing/floating --swing build/studies/swing/resolve
+
+# the decision bench once at each crossing of benches/sense_amp/crossings.toml, on the
+# extracted default (after a signoff run that extracted it), outside CI
+crossings: views
+	$(VPY) -m keisense.studies.crossings --run
+
+# the rows table of doc/sense_amp.md from the last signoff run, RUN naming that run
+datasheet: $(VENV)/installed
+	$(VPY) -m keisense.views.datasheet --run "$(RUN)"
 
 picture: views
 	$(VPY) -m keisense.views.picture build/gds/sense_amp.gds doc/studies/layout.png --width 1400

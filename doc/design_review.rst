@@ -289,7 +289,10 @@ come from the runs named in doc/studies/sizing.md.
      - minor
      - The column's SAE timing and the swing study are set against the 300-sample sigma.
        The locked row is printed unchanged.
-     - Open. The swing study and the column read bench.
+     - Partly. The swing study (doc/studies/swing.md, keisense/studies/swing.py) sets the
+       swing against the larger 300-sample sigma of the extracted default layout, 12.78 mV
+       at 125 C against 8.97 mV over signoff's 40 samples: 81.9 mV for 6 sigmas with the
+       systematic offset. Still open: the column read bench.
    * - P1
      - The offset rows drive the bitlines from sources, but a read fires on floating lines.
        On floating 100 fF lines the same 300 samples gave 11.09 and 12.18 mV at tt, 27 and
@@ -297,4 +300,7 @@ come from the runs named in doc/studies/sizing.md.
      - serious
      - The swing study and the column's SAE timing use the floating-line offset, and the
        rows keep their definition.
-     - Open. The swing study's floating-line bench and the column read bench.
+     - Partly. benches/sense_amp/floating_offset.sp runs the same 300 samples on floating
+       100 fF lines; on the extracted default layout it reads 10.94, 11.14 and 12.07 mV at
+       -40, 27 and 125 C against 11.12, 11.63 and 12.78 mV driven, so the swing study takes
+       the driven sigma there (doc/studies/swing.md). Still open: the column read bench.

@@ -1,18 +1,4 @@
-"""Bitline swing against the sense amplifier's offset, and the SAE timing that follows, outside CI.
-
-python -m keisense.studies.swing [--run] [--driven build/mc] [--floating build/studies/swing/floating]
-                                 [--swing build/studies/swing/resolve] [--out doc/studies/swing.png]
-
-The offset comes from two 300-sample runs of the same samples at tt: the driven offset bench of
-`make mc` (the offset rows' definition) and the floating-bitline bench
-(benches/sense_amp/floating_offset.sp), which lets the bitlines float and take the kickback as
-a read does. Each temperature takes the larger of the two sigmas, and the swing for N sigmas is
-N times the largest of those, or with the systematic offset added, |mean| + N sigma at the
-temperature where that is largest. The swing bench's resolve times at the slowest corner give
-the decision time at that swing, and a cell current I develops it on the bitline's 100 fF in
-C dV / I. With --run the study first runs the floating bench and the swing bench through
-signoff sim on the extracted netlist.
-"""
+"""python -m keisense.studies.swing [--run]: bitline swing against the offset, and SAE timing (outside CI)."""
 
 import argparse
 import os
@@ -40,7 +26,11 @@ class SwingError(RuntimeError):
 
 
 def offsets(driven, floating, temps=TEMPS, samples=SAMPLES):
-    """{temp: {"driven": stats, "floating": stats, "sigma": larger sigma, "mean": its run's mean}}."""
+    """{temp: {"driven": stats, "floating": stats, "sigma": larger sigma, "mean": its run's mean}}.
+
+    driven is make mc's run of the offset rows' bench, floating a run of the floating-bitline
+    bench on the same samples, which sees the kickback as a read does.
+    """
     try:
         values = {"driven": read_run(driven, temps, samples), "floating": read_run(floating, temps, samples,
                                                                                     bench=FLOATING_BENCH)}
@@ -103,12 +93,17 @@ def report(found, resolve):
         (spread, spread_temp), (total, total_temp) = swing_for(found, sigmas)
         lines.append(f"| {sigmas} | {spread:.1f} at {spread_temp:g} C | {total:.1f} at {total_temp:g} C |")
     (_, _), (total, _) = swing_for(found, TARGET_SIGMAS)
-    lines += ["", f"At {TARGET_SIGMAS} sigmas and the systematic offset, {total:.1f} mV on {BITLINE_FF:g} fF:", "",
-              "| cell current (uA) | develop (ps) | " + " | ".join(f"resolve at {corner} (ps)" for corner in resolve)
-              + " |", "|---|---|" + "---|" * len(resolve)]
+    times = {corner: resolve_at(resolve[corner], total) for corner in resolve}
+    lines += ["", f"At {TARGET_SIGMAS} sigmas and the systematic offset, {total:.1f} mV on {BITLINE_FF:g} fF, the "
+              "latch resolves in " + " and ".join(f"{time:.0f} ps at {corner}" for corner, time in times.items())
+              + ":", "",
+              "| cell current (uA) | develop (ps) | " + " | ".join(f"develop and resolve at {corner} (ps)"
+                                                       for corner in resolve) + " |",
+              "|---|---|" + "---|" * len(resolve)]
     for current in CELL_CURRENTS_UA:
-        cells = " | ".join(f"{resolve_at(resolve[corner], total):.0f}" for corner in resolve)
-        lines.append(f"| {current:g} | {develop_ps(total, current):.0f} | {cells} |")
+        develop = develop_ps(total, current)
+        cells = " | ".join(f"{develop + time:.0f}" for time in times.values())
+        lines.append(f"| {current:g} | {develop:.0f} | {cells} |")
     return "\n".join(lines)
 
 

@@ -1,12 +1,4 @@
-"""Check an xschem symbol against its subcircuit by netlisting a placed instance.
-
-python -m keisense.verify.symbol_check SYMBOL SPICE [--name sense_amp]
-
-A schematic that places the symbol once, with a net label named after each pin on that pin,
-is netlisted by xschem in batch mode. The instance's line must list the subcircuit's ports
-of SPICE in the same order; a missing tool or file, a symbol without pins, an unread netlist
-or a time-out fails the check.
-"""
+"""python -m keisense.verify.symbol_check SYMBOL SPICE [--name NAME]: symbol pin order by xschem."""
 
 import argparse
 import os

@@ -1,13 +1,4 @@
-"""Check the sense amplifier's Verilog model with Icarus against its bench.
-
-python -m keisense.verify.verilog_check MODEL [--bench tests/cases/verilog/sense_amp_tb.v]
-
-The bench (tests/cases/verilog/sense_amp_tb.v) drives the decision bench's two cycles and the
-model's edge cases and prints "check NAME ok" or "check NAME FAIL ..." for each expect() it
-calls, then "checks done". The check passes only when every named check of the bench printed
-ok once and the bench ran to its end; a missing tool or file, a compile error, a line it can't
-read or a check that printed nothing fails it.
-"""
+"""python -m keisense.verify.verilog_check MODEL [--bench FILE]: the Verilog model under Icarus."""
 
 import argparse
 import os

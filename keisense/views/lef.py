@@ -1,10 +1,4 @@
-"""A LEF abstract of a drawn block: its size, each port's labelled metal as its pin, and all
-other metal as obstruction.
-
-Shapes are given in the GDS cell's own coordinates, and ORIGIN moves them so that the lower
-left corner of the block's bounding box, ring included, is the macro's origin, as a DEF
-placement point expects; FOREIGN places the GDS cell at that origin unmoved.
-"""
+"""LEF abstract of a drawn block."""
 
 import gdstk
 

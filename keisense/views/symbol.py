@@ -1,9 +1,4 @@
-"""An xschem symbol of a block, its pins in the order of the block's subcircuit.
-
-Inputs stand on the left, outputs on the right, the first supply on top and the second below.
-xschem netlists an instance's pins in the order the symbol lists them, which is the ports'
-order here (keisense/verify/symbol_check.py checks it by netlisting a placed instance).
-"""
+"""xschem symbol of a block."""
 
 from keisense.blocks.sense_amp import PORTS
 

@@ -1,11 +1,4 @@
-"""The sense amplifier's behavioural Verilog model, for the chips' logic simulations.
-
-The model knows the bitlines only as logic levels, the higher one 1. At a rising edge of SAE
-(0 to 1) Q takes BL and QB takes BLB when the two differ and are both known; equal or unknown
-bitlines give x on both outputs, since the block's own offset then decides and no model can
-say how. The decision holds while SAE stays high, both outputs are low while SAE is low, and
-an unknown SAE or supplies other than VDD = 1 and VSS = 0 give x.
-"""
+"""Behavioural Verilog model of the sense amplifier."""
 
 from keisense.blocks.sense_amp import PORTS
 

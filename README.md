@@ -77,7 +77,11 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 
 | `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
 
-`make test` runs the first five; the studies, `make mc` and `make swing` run outside it.
+| `make crossings` | the decision bench once at each crossing of the specification's ranges that its corner list leaves out (benches/sense_amp/crossings.toml, keisense/studies/crossings.py), on the extracted default (outside `make test`) |
+| `make datasheet RUN="..."` | the rows table of doc/sense_amp.md from the last signoff run's values.csv, every row at every corner with its margin (keisense/views/datasheet.py) |
+
+`make test` runs the first five; the studies, `make mc`, `make swing`, `make crossings` and
+`make datasheet` run outside it. doc/sense_amp.md is the sense amplifier's datasheet.
 
 ## Benches
 
