@@ -119,14 +119,14 @@ netlist-form: $(VENV)/installed
 	$(VPY) -m keisense.studies.netlist_form --samples 1000 --out build/studies/netlist_form
 
 # the picture of the sense amplifier's layout in doc/studies/layout.png
-# the swing study on the extracted default, after `make mc NETLIST=extracted` and a signoff
-# run that extracted the layout: the floating-bitline offset over 300 samples and the swing
-# bench at tt and ss_hot (about 45 minutes on 6 cores), its plot in doc/studies/swing.png
+# the swing study on the extracted default, after `make mc NETLIST=extracted`: the
+# floating-bitline offset over 300 samples and the swing bench at tt and ss_hot (about 40
+# minutes on 6 cores), its plot in doc/studies/swing.png
 swing: views
 	$(VPY) -m keisense.studies.swing --run --driven build/mc --floating build/studies/swing/floating --swing build/studies/swing/resolve
 
 # the decision bench once at each crossing of benches/sense_amp/crossings.toml, on the
-# extracted default (after a signoff run that extracted it), outside CI
+# extracted default, outside CI
 crossings: views
 	$(VPY) -m keisense.studies.crossings --run
 
