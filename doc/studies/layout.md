@@ -66,8 +66,8 @@ counted on both nets (fF), against the spaced plan's:
 | LN / LP | 3.68 / 3.47 | 4.78 / 6.56 |
 | BL / BLB | 4.68 / 4.72 | 5.56 / 5.69 |
 
-What is left of the imbalance comes from the rows of nets without a partner and from the
-supplies: FN couples 0.47 fF to VDD against 0.14 fF for FP, OB 1.83 fF to TL against 1.65 fF
+We read what is left of the imbalance as coming from the rows of nets without a partner and
+from the supplies: FN couples 0.47 fF to VDD against 0.14 fF for FP, OB 1.83 fF to TL against 1.65 fF
 for OA, and OB 0.56 fF to SAEB against 0.45 fF for OA.
 
 ### Its rows
@@ -92,9 +92,10 @@ is met over signoff's 40 samples; the 300-sample run below reads higher. Every o
 binding row but decision_errors is missed: offset_3sigma by 2 mV, with a mean of about
 +4.5 mV; kickback is 4.2 mV worse than on the spaced plan, and energy 11 fJ worse, since SAE
 and its inverter's output now run the block's length. The area grows by 57 %: the spine is as
-long as all four pairs and the PMOS region sets the height over the whole of it. The swing
-bench's runs at ss_hot, ss_cold and fs_hot find no output rise within their window, against
-all nine corners on the spaced plan, so its stretch rows stay unmeasured.
+long as all four pairs and the PMOS region sets the height over the whole of it. In this run
+the swing bench's runs at ss_hot, ss_cold and fs_hot found no output rise within their
+window (all nine corners on the spaced plan); the window now runs 2.5 ns past SAE, and its
+stretch rows are measured at every corner (doc/studies/swing.md).
 
 ### Trials of the mirrored plan
 
