@@ -74,9 +74,7 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
 | `python -m keisense.studies.parasitics` | the offset bench at tt, 125 C over 40 samples on copies of the extracted netlist with corrected source areas and without the wiring of chosen nets (outside `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
-
 | `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
-
 | `make crossings` | the decision bench once at each crossing of the specification's ranges that its corner list leaves out (benches/sense_amp/crossings.toml, keisense/studies/crossings.py), on the extracted default (outside `make test`) |
 | `make datasheet RUN="..."` | the rows table of doc/sense_amp.md from the last signoff run's values.csv, every row at every corner with its margin (keisense/views/datasheet.py) |
 
