@@ -123,7 +123,7 @@ netlist-form: $(VENV)/installed
 # floating-bitline offset over 300 samples and the swing bench at tt and ss_hot (about 40
 # minutes on 6 cores), its plot in doc/studies/swing.png
 swing: views
-	$(VPY) -m keisense.studies.swing --run --driven build/mc --floating build/studies/swing/floating --swing build/studies/swing/resolve
+	$(VPY) -m keisense.studies.swing --run --driven build/mc --floating build/studies/swing/floating --swing build/studies/swing/resolve $(if $(TEMPS),--temps $(TEMPS))
 
 # the decision bench once at each crossing of benches/sense_amp/crossings.toml, on the
 # extracted default, outside CI

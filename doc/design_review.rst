@@ -30,16 +30,17 @@ a later part names that part and stays open, and the pending list carries it.
        sources at both ends and shorted dummies. The rule check compares drain area,
        perimeter and gate-edge count of the two halves. The reference pair has four fingers
        a side.
-     - Partly. ``abba_pair`` draws A A B B B B A A with sources at both ends and shorted
+     - Done. ``abba_pair`` draws A A B B B B A A with sources at both ends and shorted
        dummies (tests/test_matched.py). In the extracted reference pair every drain finger
        has ad = 0.095 um2 and pd = 0.88 um, and the systematic offset is under 1e-5 mV at
        tt, ss_hot and ff_cold (``signoff run signoff/primitives.toml``, 2026-12-22). The
        rule check (``make check-rules``) compares drain area, perimeter and gate edges of
        the two halves; tests/test_rules.py draws the refused one-finger A B B A and gets
-       0.38 against 0.19 um2 and 4 against 2 gate edges, in both orders. On the mirrored
-       layout of the sense amplifier, with the pairs' nets routed as mirror images, the
-       extracted block's mean offset is +5.3 mV over 300 samples (doc/studies/layout.md).
-       Still open: offset_3sigma after extraction (sense amplifier).
+       0.38 against 0.19 um2 and 4 against 2 gate edges, in both orders. The extracted sense
+       amplifier on the mirrored layout, its pairs' nets routed as mirror images and its
+       cancelling devices at 0.775 um, meets offset_3sigma over signoff's 40 samples
+       (-25.17 / +29.27 mV at 125 C, doc/studies/layout.md), and input_w_halved is caught
+       there.
    * - R2
      - The offset budget left out the latch NMOS. A 10 mV shift of it referred as 21 mV at
        the input, because the input pair integrates with a gain near 0.5 at VDD. Monte Carlo
@@ -224,14 +225,13 @@ come from the runs named in doc/studies/sizing.md.
      - serious
      - The patch halves the drawn fingers of input device A, so both views and the extraction
        change and LVS passes. Its catch is measured again on the extracted netlist.
-     - Partly. tests/faults/input_w_halved.patch now keeps 6 of the 12 fingers of the input
+     - Done. tests/faults/input_w_halved.patch keeps 6 of the 12 fingers of the input
        pair's BL device in both views; LVS of the patched copy passes and mean + 3 sigma
        rises from 72.76 to 126.03 mV on the extracted first layout (doc/studies/layout.md).
-       On the mirrored default it reads +108.03 mV under the fault against +32.01 mV
-       without (``signoff run signoff/sense_amp.toml`` on a copy, 2026-12-23). Still open:
-       offset_3sigma fails on every layout of doc/studies/layout.md without the fault, so
-       signoff cannot count the catch. The entry input_w_halved_decisions catches the same
-       patch through decision_errors on the default layout (same run).
+       On the default, which meets offset_3sigma, the fault reads +106.89 mV against
+       +29.27 mV without it, and signoff counts the catch (``signoff run
+       signoff/sense_amp.toml`` on a copy, 2026-12-23); input_w_halved_decisions catches
+       the same patch through decision_errors.
    * - T2
      - A longer, narrower input pair buys no offset, because the current terms of the kit's
        mismatch (factuo, dw, dl) refer through the pair's gm/I and not through its area alone.
@@ -290,8 +290,8 @@ come from the runs named in doc/studies/sizing.md.
      - The column's SAE timing and the swing study are set against the 300-sample sigma.
        The locked row is printed unchanged.
      - Partly. The swing study (doc/studies/swing.md, keisense/studies/swing.py) sets the
-       swing against the larger 300-sample sigma of the extracted default layout, 12.78 mV
-       at 125 C against 8.97 mV over signoff's 40 samples: 81.9 mV for 6 sigmas with the
+       swing against the larger 300-sample sigma of the extracted default layout, 12.38 mV
+       at 125 C against 9.07 mV over signoff's 40 samples: 76.7 mV for 6 sigmas with the
        systematic offset. Still open: the column read bench.
    * - P1
      - The offset rows drive the bitlines from sources, but a read fires on floating lines.
@@ -301,6 +301,7 @@ come from the runs named in doc/studies/sizing.md.
      - The swing study and the column's SAE timing use the floating-line offset, and the
        rows keep their definition.
      - Partly. benches/sense_amp/floating_offset.sp runs the same 300 samples on floating
-       100 fF lines; on the extracted default layout it reads 10.94, 11.14 and 12.07 mV at
-       -40, 27 and 125 C against 11.12, 11.63 and 12.78 mV driven, so the swing study takes
-       the driven sigma there (doc/studies/swing.md). Still open: the column read bench.
+       100 fF lines; on the extracted default layout it reads 12.07 mV at 125 C against
+       12.38 mV driven, and on the layout with 0.6 um cancelling devices 10.94, 11.14 and
+       12.07 mV at -40, 27 and 125 C against 11.12, 11.63 and 12.78 mV, so the swing study
+       takes the driven sigma (doc/studies/swing.md). Still open: the column read bench.

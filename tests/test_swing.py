@@ -26,7 +26,7 @@ FLOATING = {27.0: [-11.0, 1.0, 13.0], 125.0: [-14.0, 0.0, 14.0]}
 def found(tmp_path):
     driven = _run(tmp_path / "driven", "offset", DRIVEN)
     floating = _run(tmp_path / "floating", "floating_offset", FLOATING)
-    return offsets(driven, floating, temps=(27.0, 125.0), samples=3)
+    return offsets(driven, floating, temps=(27.0, 125.0), samples=3, driven_temps=(27.0, 125.0))
 
 
 def test_each_temperature_takes_the_larger_sigma(found):
@@ -38,7 +38,7 @@ def test_the_larger_sigma_is_taken_whichever_run_holds_it(tmp_path):
     # the driven run wider this time
     driven = _run(tmp_path / "driven", "offset", FLOATING)
     floating = _run(tmp_path / "floating", "floating_offset", DRIVEN)
-    found = offsets(driven, floating, temps=(27.0, 125.0), samples=3)
+    found = offsets(driven, floating, temps=(27.0, 125.0), samples=3, driven_temps=(27.0, 125.0))
     assert found[27.0]["larger"] == "driven" and found[27.0]["sigma"] == pytest.approx(12.0)
 
 
@@ -61,13 +61,25 @@ def test_a_missing_sample_fails(tmp_path):
     driven = _run(tmp_path / "driven", "offset", DRIVEN)
     floating = _run(tmp_path / "floating", "floating_offset", {27.0: [1.0, 2.0], 125.0: [1.0, 2.0, 3.0]})
     with pytest.raises(SwingError, match="missing"):
-        offsets(driven, floating, temps=(27.0, 125.0), samples=3)
+        offsets(driven, floating, temps=(27.0, 125.0), samples=3, driven_temps=(27.0, 125.0))
 
 
 def test_a_run_of_another_bench_fails(tmp_path):
     driven = _run(tmp_path / "driven", "offset", DRIVEN)
     with pytest.raises(SwingError, match="floating_offset is missing"):
-        offsets(driven, driven, temps=(27.0, 125.0), samples=3)
+        offsets(driven, driven, temps=(27.0, 125.0), samples=3, driven_temps=(27.0, 125.0))
+
+
+def test_a_floating_run_at_fewer_temperatures_takes_those_of_the_driven_run(tmp_path):
+    driven = _run(tmp_path / "driven", "offset", DRIVEN)
+    floating = _run(tmp_path / "floating", "floating_offset", {125.0: FLOATING[125.0]})
+    found = offsets(driven, floating, temps=(125.0,), samples=3, driven_temps=(27.0, 125.0))
+    assert list(found) == [125.0] and found[125.0]["sigma"] == pytest.approx(14.0)
+
+
+def test_a_temperature_the_driven_run_lacks_fails(tmp_path):
+    with pytest.raises(SwingError, match="holds no samples at"):
+        offsets("driven", "floating", temps=(85.0,), samples=3, driven_temps=(27.0, 125.0))
 
 
 def test_the_develop_time_is_c_dv_over_i():

@@ -47,8 +47,8 @@ XM4 S S S B sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM1 D G S B sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 .ends
 
-.subckt mos_array_nmos_w600n_l600n_nf1_m1 D G S B
-XM1 D G S B sg13_lv_nmos w=0.6u l=0.6u ng=1 m=1
+.subckt mos_array_nmos_w775n_l600n_nf1_m1 D G S B
+XM1 D G S B sg13_lv_nmos w=0.775u l=0.6u ng=1 m=1
 .ends
 
 .subckt mos_array_pmos_w400n_l130n_nf1_m1 D G S B
@@ -68,8 +68,8 @@ X9 OA OB VSS VSS cross_pair_nmos_w150n_l130n_nf1
 X10 OA OB FN FP VSS VSS abba_pair_nmos_w1200n_l130n_nf4
 X11 X SAEB VDD VDD mos_array_pmos_w300n_l130n_nf1_m1
 X12 X SAEB VSS VSS mos_array_nmos_w150n_l130n_nf1_m1
-X13 X BL X VSS mos_array_nmos_w600n_l600n_nf1_m1
-X14 X BLB X VSS mos_array_nmos_w600n_l600n_nf1_m1
+X13 X BL X VSS mos_array_nmos_w775n_l600n_nf1_m1
+X14 X BLB X VSS mos_array_nmos_w775n_l600n_nf1_m1
 X15 LN OA VDD VDD mos_array_pmos_w150n_l130n_nf1_m1
 X16 LN OA VSS VSS mos_array_nmos_w150n_l130n_nf1_m1
 X17 LP OB VDD VDD mos_array_pmos_w150n_l130n_nf1_m1

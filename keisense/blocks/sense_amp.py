@@ -57,7 +57,9 @@ class DoubleTailSizes:
     coupling_w: float = 1.2
     coupling_l: float = 0.13
     coupling_nf: int = 4
-    cancel_w: float = 0.6
+    # 0.6 um on the schematic; the extracted wiring from BL and BLB to T and X calls for more
+    # cancelling charge (doc/studies/layout.md, "Kickback on the mirrored layout")
+    cancel_w: float = 0.775
     cancel_l: float = 0.6
     cancel_drive_n_w: float = 0.15
     cancel_drive_p_w: float = 0.3

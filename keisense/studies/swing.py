@@ -25,15 +25,17 @@ class SwingError(RuntimeError):
     pass
 
 
-def offsets(driven, floating, temps=TEMPS, samples=SAMPLES):
+def offsets(driven, floating, temps=TEMPS, samples=SAMPLES, driven_temps=TEMPS):
     """{temp: {"driven": stats, "floating": stats, "sigma": larger sigma, "mean": its run's mean}}.
 
-    driven is make mc's run of the offset rows' bench, floating a run of the floating-bitline
-    bench on the same samples, which sees the kickback as a read does.
+    driven is make mc's run of the offset rows' bench at driven_temps, floating a run of the
+    floating-bitline bench on the same samples at temps, which sees the kickback as a read does.
     """
+    if set(temps) - set(driven_temps):
+        raise SwingError(f"the driven run holds no samples at {sorted(set(temps) - set(driven_temps))} C")
     try:
-        values = {"driven": read_run(driven, temps, samples), "floating": read_run(floating, temps, samples,
-                                                                                    bench=FLOATING_BENCH)}
+        values = {"driven": read_run(driven, driven_temps, samples),
+                  "floating": read_run(floating, temps, samples, bench=FLOATING_BENCH)}
     except McError as error:
         raise SwingError(str(error)) from error
     found = {}
@@ -137,9 +139,9 @@ def plot(found, resolve, path):
     pyplot.close(figure)
 
 
-def run(floating, swing, samples=SAMPLES, jobs=None):
+def run(floating, swing, temps=TEMPS, samples=SAMPLES, jobs=None):
     commands = [["signoff", "sim", CONFIG, FLOATING_BENCH, "--corner", "tt", "--samples", str(samples), "--at",
-                 "temp=" + ",".join(f"{temp:g}" for temp in TEMPS), "--out", floating]]
+                 "temp=" + ",".join(f"{temp:g}" for temp in temps), "--out", floating]]
     commands += [["signoff", "sim", CONFIG, SWING_BENCH, "--corner", corner, "--out", f"{swing}_{corner}"]
                  for corner in SWING_CORNERS]
     for command in commands:
@@ -156,12 +158,18 @@ def main(argv=None):
     parser.add_argument("--floating", default="build/studies/swing/floating")
     parser.add_argument("--swing", default="build/studies/swing/resolve", help="prefix of the swing runs' folders")
     parser.add_argument("--out", default="doc/studies/swing.png")
+    parser.add_argument("--temps", default="-40,27,125", help="temperatures of the floating run, in C")
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args(argv)
     try:
+        temps = tuple(float(temp) for temp in args.temps.split(","))
+    except ValueError:
+        print(f"swing: --temps {args.temps!r} is not a list of temperatures", file=sys.stderr)
+        return 1
+    try:
         if args.run:
-            run(args.floating, args.swing, jobs=args.jobs)
-        found = offsets(args.driven, args.floating)
+            run(args.floating, args.swing, temps, jobs=args.jobs)
+        found = offsets(args.driven, args.floating, temps)
         resolve = {corner: read_swing(f"{args.swing}_{corner}", corner) for corner in SWING_CORNERS}
         print(report(found, resolve))
         plot(found, resolve, args.out)

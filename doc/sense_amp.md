@@ -29,12 +29,14 @@ takes from it when SAE rises (kickback cancellation).
 | latch PMOS pair | 0.6 / 0.15 um, 4 fingers each | cross_pair |
 | latch NMOS pair | 0.15 / 0.13 um | cross_pair |
 | latch tail | 1.5 / 0.13 um PMOS | device_row |
-| kickback cancelling capacitors | 0.6 / 0.6 um | device_row |
+| kickback cancelling capacitors | 0.775 / 0.6 um | device_row |
 | SAE inverter, X driver | 0.15 / 0.13 um NMOS; 0.15 and 0.3 / 0.13 um PMOS | device_row |
 | output inverters | 0.15 / 0.13 um NMOS, 0.4 / 0.13 um PMOS at Q and QB, 0.15 / 0.13 um inside | device_row |
 
 The sizes are those of doc/studies/sizing.md (DoubleTailSizes in
-keisense/blocks/sense_amp.py); doc/studies/topology.md says why the double-tail was chosen.
+keisense/blocks/sense_amp.py), except the cancelling capacitors, widened from 0.6 to 0.775 um
+for the extracted layout's kickback (doc/studies/layout.md, "Kickback on the mirrored
+layout"); doc/studies/topology.md says why the double-tail was chosen.
 
 ## Ports
 
@@ -69,42 +71,46 @@ and equal or unknown bitlines, an unknown SAE or unpowered supplies give x. It m
 ## The rows after extraction
 
 <!-- rows: written by python -m keisense.views.datasheet; do not edit by hand -->
-From the clean-clone CI run of 5382b79 (`bash .ci/run` under `taskset -c 0,1`, 2026-12-23), which ran `signoff run signoff/sense_amp.toml` on the extracted default layout in 1169 s.
+From `signoff run signoff/sense_amp.toml` on a copy of the project at the default layout with cancel_w 0.775 um (2026-12-23, 2 cores; the spec rows took 435 s).
 
 | row | limit | value at each corner or temperature | worst | margin | verdict |
 |---|---|---|---|---|---|
-| offset_sigma | at most 10 mV | -40 C 8.648, 27 C 9.157, 125 C 8.967 | 9.157 at 27 C | +0.8433 mV | met |
-| offset_3sigma | -30 to 30 mV | -40 C 30.66, 27 C 32.01, 125 C 31.93 | 32.01 at 27 C | -2.011 mV | missed |
+| offset_sigma | at most 10 mV | -40 C 8.756, 27 C 8.745, 125 C 9.073 | 9.073 at 125 C | +0.927 mV | met |
+| offset_3sigma | -30 to 30 mV | -40 C 27.02, 27 C 26.98, 125 C 29.27 | 29.27 at 125 C | +0.7283 mV | met |
 | decision_errors | at most 0 | tt 0, ss_hot 0, ss_cold 0, ff_hot 0, ff_cold 0, sf_hot 0, sf_cold 0, fs_hot 0, fs_cold 0 | 0 at tt | +0 | met |
-| resolve_time | at most 400 ps | tt 583.3, ss_hot 799.5, ss_cold 686.7, ff_hot 523.4, ff_cold 436.5, sf_hot 633.8, sf_cold 548.5, fs_hot 663.7, fs_cold 555.8 | 799.5 at ss_hot | -399.5 ps | missed |
-| kickback | at most 20 mV | tt 26.81, ss_hot 24.77, ss_cold 26.7, ff_hot 24.68, ff_cold 26.69, sf_hot 24.93, sf_cold 26.7, fs_hot 25.29, fs_cold 27.29 | 27.29 at fs_cold | -7.286 mV | missed |
-| energy | at most 80 fJ | tt 170.1, ss_hot 167.7, ss_cold 163.5, ff_hot 183, ff_cold 171.7, sf_hot 178.9, sf_cold 170.1, fs_hot 173.8, fs_cold 166 | 183 at ff_hot | -103 fJ | missed |
+| resolve_time | at most 400 ps | tt 582.9, ss_hot 799.1, ss_cold 685.8, ff_hot 523.7, ff_cold 436.3, sf_hot 634.3, sf_cold 548.5, fs_hot 662.9, fs_cold 554.4 | 799.1 at ss_hot | -399.1 ps | missed |
+| kickback | at most 20 mV | tt 18.49, ss_hot 16.75, ss_cold 19.1, ff_hot 15.6, ff_cold 19.32, sf_hot 16.57, sf_cold 18.79, fs_hot 16.36, fs_cold 18.8 | 19.32 at ff_cold | +0.68 mV | met |
+| energy | at most 80 fJ | tt 173.1, ss_hot 170.4, ss_cold 166.2, ff_hot 186.3, ff_cold 174.8, sf_hot 182, sf_cold 173.1, fs_hot 176.9, fs_cold 169 | 186.3 at ff_hot | -106.3 fJ | missed |
 | area | at most 60 um2 | layout 377.8 | 377.8 at layout | -317.8 um2 | missed |
 <!-- end of rows -->
 
 The offset rows are at tt over signoff's 40 mismatch samples; the others are the worst sign
 at each of the nine corners of signoff/sense_amp.limits.toml. The margin is the distance to
-the nearer bound, negative where the row is missed. offset_sigma is met over these 40 samples
-and missed over 300 (next section); the 40 samples read low (third review, case T7).
+the nearer bound, negative where the row is missed. The offset rows are met over these 40
+samples; the 300-sample run of the next section reads wider, since 40 samples read low
+(third review, case T7). The same run's fault entries caught all four planted faults
+(outputs_shorted, poly_spacing, input_w_halved and input_w_halved_decisions).
 
 ## Offset over 300 samples
 
 `make mc NETLIST=extracted` (keisense/studies/monte_carlo.py, samples 1 to 300 at tt) on the
-extraction of the default layout (2026-12-23, 6 cores):
+extraction of the default layout (2026-12-23, 2 cores):
 
 | temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma / + 3 sigma (mV) |
 |---|---|---|---|---|
-| -40 C | 11.12 | 10.29 to 12.09 | +5.33 | -28.02 / +38.69 |
-| 27 C | 11.63 | 10.76 to 12.64 | +5.26 | -29.62 / +40.14 |
-| 125 C | 12.78 | 11.83 to 13.89 | +5.25 | -33.09 / +43.59 |
+| -40 C | 11.00 | 10.18 to 11.96 | +2.01 | -30.99 / +35.01 |
+| 27 C | 11.35 | 10.51 to 12.34 | +2.07 | -31.99 / +36.13 |
+| 125 C | 12.38 | 11.46 to 13.45 | +2.49 | -34.64 / +39.62 |
 
 ![Offset histogram, 300 samples, extracted default layout](sense_amp_offset.png)
 
-The histogram is written by that run (build/mc/offset_histogram.png) and committed here. The
-mean of +5.3 mV is a systematic offset of the wiring: without any extracted capacitance a
+The histogram is written by that run (build/mc/offset_histogram.png) and committed here. Over
+300 samples the offset misses offset_sigma at 125 C and offset_3sigma at every temperature,
+which signoff's 40 samples meet, and the project's 8.5 mV target (signoff/pending). The
+schematic reads 10.12, 10.43 and 11.66 mV over the same samples (doc/studies/sizing.md). The
+mean of about +2 mV is a systematic offset of the wiring: without any extracted capacitance a
 copy of the extraction of a mirrored trial read +0.14 mV (doc/studies/layout.md, "What sets
-the offset after extraction"). The schematic reads 10.12, 10.43 and 11.66 mV over the same
-samples (doc/studies/sizing.md).
+the offset after extraction").
 
 ## Resolve time against the bitline difference
 
@@ -114,11 +120,11 @@ signoff/sense_amp.toml swing --corner tt` and `--corner ss_hot`, 2026-12-23):
 
 | difference (mV) | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|
-| tt (ps) | 901.7 | 709.1 | 639.5 | 583.3 | 559.9 |
-| ss_hot (ps) | 1245.0 | 984.6 | 882.2 | 799.5 | 765.1 |
+| tt (ps) | 748.6 | 682.0 | 631.4 | 582.9 | 561.0 |
+| ss_hot (ps) | 1045.3 | 946.0 | 870.6 | 799.1 | 766.8 |
 
-For 6 offset sigmas and the systematic offset a read needs 81.9 mV at SAE, where the latch
-resolves in 568 ps at tt and 778 ps at ss_hot; a 20 uA cell develops it on 100 fF in 410 ps
+For 6 offset sigmas and the systematic offset a read needs 76.7 mV at SAE, where the latch
+resolves in 571 ps at tt and 782 ps at ss_hot; a 20 uA cell develops it on 100 fF in 384 ps
 (doc/studies/swing.md, with the floating-bitline offset and the SAE timing for other cell
 currents).
 
@@ -135,11 +141,12 @@ GDS by `make picture` (keisense/views/picture.py).
 
 ## What stands open
 
-From signoff/pending, with the reasons there: offset_3sigma, resolve_time, kickback, energy
-and area are missed after extraction, each after the recorded attempts of
-doc/studies/sizing.md and doc/studies/layout.md; the 300-sample offset target (8.5 mV) is
-out of reach; the input_w_halved fault cannot be counted while offset_3sigma fails without it
-(input_w_halved_decisions catches the same patch); and the project's rule check misreads the
-block's two-device rows. At the crossings of the corner list the block decides right and no
-figure is worse than at the listed corners (doc/studies/crossings.md). Release 2 is therefore
-not cut, and `signoff run signoff/sense_amp.toml --release` has not been run.
+From signoff/pending, with the reasons there: resolve_time, energy and area are missed after
+extraction, each after the recorded attempts of doc/studies/sizing.md and
+doc/studies/layout.md; the 300-sample offset target (8.5 mV) is out of reach; the project's
+rule check misreads the block's two-device rows and the router can leave a Metal2 space under
+M2.b on other plans (both listed misses); and signoff's extraction gives some devices their
+net's Metal1 area as source area (a tool row). At the crossings of the corner list the block
+decides right and no figure is worse than at the listed corners (doc/studies/crossings.md).
+Rows that are not out of reach by recorded attempts stand open, so Release 2 is not cut and
+`signoff run signoff/sense_amp.toml --release` has not been run.

@@ -61,41 +61,44 @@ counted on both nets (fF), against the spaced plan's:
 
 | pair | mirrored | spaced |
 |---|---|---|
-| FN / FP | 8.31 / 8.15 | 7.76 / 7.06 |
-| OA / OB | 7.19 / 7.30 | 10.37 / 11.11 |
-| LN / LP | 3.68 / 3.47 | 4.78 / 6.56 |
-| BL / BLB | 4.68 / 4.72 | 5.56 / 5.69 |
+| FN / FP | 8.41 / 8.10 | 7.76 / 7.06 |
+| OA / OB | 7.16 / 7.28 | 10.37 / 11.11 |
+| LN / LP | 3.90 / 3.55 | 4.78 / 6.56 |
+| BL / BLB | 4.80 / 4.65 | 5.56 / 5.69 |
 
 We read what is left of the imbalance as coming from the rows of nets without a partner and
-from the supplies: FN couples 0.47 fF to VDD against 0.14 fF for FP, OB 1.83 fF to TL against 1.65 fF
-for OA, and OB 0.56 fF to SAEB against 0.45 fF for OA.
+from the supplies: FN couples 0.47 fF to VDD against 0.14 fF for FP, LN 1.26 fF to VDD
+against 0.69 fF for LP, OB 1.83 fF to TL against 1.65 fF for OA, and OB 0.60 fF to SAEB
+against 0.48 fF for OA.
 
 ### Its rows
 
 `signoff run signoff/sense_amp.toml` on a copy of the project after `make views` (2026-12-23,
-2 cores): drc, lvs and pex pass; the spec rows took 451 s and the faults 730 s. The offset
+2 cores): drc, lvs and pex pass, and the spec rows took 435 s. The default draws the
+cancelling devices 0.775 um wide (the section on kickback below); the column of 0.6 um is the
+same layout with the schematic's width, from the same command on its own copy. The offset
 rows are over signoff's 40 samples at tt, -40, 27 and 125 C; the others are the worst of the
 nine corners.
 
-| row | limit | mirrored (default) | spaced | schematic |
-|---|---|---|---|---|
-| offset_sigma | 10 mV | 8.65 / 9.16 / 8.97 mV (met) | 13.49 / 14.92 / 20.48 mV | 7.97 / 8.15 / 8.96 mV |
-| offset_3sigma | +-30 mV | -22.93 / +32.01 mV at 27 C | -63.45 / +59.44 mV at 125 C | -24.33 / +29.41 mV at 125 C |
-| decision_errors | 0 | 0 | 0 | 0 |
-| resolve_time | 400 ps | 799.5 ps (ss_hot) | 905.6 ps | 327.7 ps |
-| kickback | 20 mV | 27.3 mV (fs_cold) | 23.1 mV | 14.6 mV |
-| energy | 80 fJ | 183.0 fJ (ff_hot) | 172.0 fJ | 79.4 fJ |
-| area | 60 um2 | 377.82 um2 | 241.26 um2 | 233.9 um2 (unrouted floorplan) |
+| row | limit | mirrored (default) | mirrored, cancel_w 0.6 um | spaced | schematic |
+|---|---|---|---|---|---|
+| offset_sigma | 10 mV | 8.76 / 8.74 / 9.07 mV (met) | 8.65 / 9.16 / 8.97 mV | 13.49 / 14.92 / 20.48 mV | 7.97 / 8.15 / 8.96 mV |
+| offset_3sigma | +-30 mV | -25.17 / +29.27 mV at 125 C (met) | -22.93 / +32.01 mV at 27 C | -63.45 / +59.44 mV at 125 C | -24.33 / +29.41 mV at 125 C |
+| decision_errors | 0 | 0 | 0 | 0 | 0 |
+| resolve_time | 400 ps | 799.1 ps (ss_hot) | 799.5 ps | 905.6 ps | 327.7 ps |
+| kickback | 20 mV | 19.32 mV (ff_cold, met) | 27.3 mV | 23.1 mV | 14.6 mV |
+| energy | 80 fJ | 186.3 fJ (ff_hot) | 183.0 fJ | 172.0 fJ | 79.4 fJ |
+| area | 60 um2 | 377.82 um2 | 377.82 um2 | 241.26 um2 | 233.9 um2 (unrouted floorplan) |
 
-The block is 32.155 x 11.75 um with the ring; its extraction holds 62.4 fF of wiring. offset_sigma
-is met over signoff's 40 samples; the 300-sample run below reads higher. Every other
-binding row but decision_errors is missed: offset_3sigma by 2 mV, with a mean of about
-+4.5 mV; kickback is 4.2 mV worse than on the spaced plan, and energy 11 fJ worse, since SAE
-and its inverter's output now run the block's length. The area grows by 57 %: the spine is as
-long as all four pairs and the PMOS region sets the height over the whole of it. In this run
-the swing bench's runs at ss_hot, ss_cold and fs_hot found no output rise within their
-window (all nine corners on the spaced plan); the window now runs 2.5 ns past SAE, and its
-stretch rows are measured at every corner (doc/studies/swing.md).
+The block is 32.155 x 11.75 um with the ring; its extraction holds 62.0 fF of wiring. Over
+signoff's 40 samples the default meets offset_sigma, offset_3sigma, decision_errors and
+kickback; the 300-sample run below reads a wider offset. resolve_time, energy and area are
+missed. Energy is 14 fJ worse than on the spaced plan, since SAE and its inverter's output now
+run the block's length, and the area grows by 57 %: the spine is as long as all four pairs
+and the PMOS region sets the height over the whole of it. The swing bench's window now runs
+2.5 ns past SAE, so its stretch rows are measured at every corner (doc/studies/swing.md); with
+the shorter window its runs at ss_hot, ss_cold and fs_hot had found no output rise on the
+mirrored layout.
 
 ### Trials of the mirrored plan
 
@@ -112,7 +115,7 @@ signoff/sense_amp.toml offset --corner tt --samples 0 --at temp=125` on the same
 | m3 | the SAE inverter's and X driver's NMOS halves below the spine | 377.82 | 7.73 / 8.13, 7.56 / 8.08 | 9.70 / 9.52 / 10.08 | -17.95 / +40.24 at -40 C | +8.39 | 743.5 | 25.6 | 166.8 |
 | vA | m3 with cheaper Metal3 steps along the spine for the nets that are not pairs | 377.82 | 9.37 / 9.02, 7.42 / 7.91 | 7.77 / 8.16 / 12.34 | -31.55 / +42.50 at 125 C | -1.87 | 866.7 | 23.5 | 197.5 |
 | s1 | vA with the SAE inverter's NMOS at 0.45 um, not 0.15 um | 377.82 | 7.69 / 8.11, 8.99 / 8.94 | 9.90 / 9.61 / 10.83 | -23.55 / +41.43 at 125 C | +5.75 | 791.5 | 24.5 | 187.6 |
-| y2 (default) | vA with SAE and SAEB drawn symmetric about the spine | 377.82 | 8.31 / 8.15, 7.19 / 7.30 | 8.65 / 9.16 / 8.97 | -22.93 / +32.01 at 27 C | +2.31 | 799.5 | 27.3 | 183.0 |
+| y2 | vA with SAE and SAEB drawn symmetric about the spine | 377.82 | 8.31 / 8.15, 7.19 / 7.30 | 8.65 / 9.16 / 8.97 | -22.93 / +32.01 at 27 C | +2.31 | 799.5 | 27.3 | 183.0 |
 | y3 | SAE, SAEB and X symmetric, in a state of the router that let a path end on a node whose image another net held | 377.82 | 9.54 / 9.33, 7.86 / 8.09 | 9.14 / 8.97 / 11.07 | -30.39 / +36.05 at 125 C | -7.36 | 894.8 | 22.4 | 209.1 |
 | y5 | y3 with TL, VDD and VSS symmetric as well | 377.82 | 9.55 / 9.43, 7.96 / 8.09 | 9.02 / 9.11 / 11.52 | -32.25 / +36.89 at 125 C | -7.07 | 895.6 | 22.3 | 208.7 |
 | z2 | y2 with VDD and VSS drawn symmetric as well (TL found no symmetric route) | 377.82 | 8.55 / 8.50, 7.58 / 8.09 | 8.99 / 8.91 / 10.64 | -27.79 / +36.06 at 125 C | -1.72 | 855.3 | 26.6 | 191.6 |
@@ -127,27 +130,59 @@ SAE) and the mean stood at +24 mV; with SAE and SAEB drawn symmetric (y2) the no
 fell to +2.3 mV. The spread did not follow any one net's capacitance from trial to trial (m2,
 with little on the clock nets, read 13.82 mV at 125 C), but drawing X symmetric as well (y3,
 y5) put 2.5 fF more on X, 26 fJ more on energy and 2 mV more on the 125 C sigma. The default
-is y2. The nominal offset and the 40-sample mean part by up to 7 mV (vA: -1.87 against
-+5.5 mV), so the nominal figure only ranks the clock wiring's imbalance.
+is y2 with the cancelling devices widened to 0.775 um (next section). The nominal offset and
+the 40-sample mean part by up to 7 mV (vA: -1.87 against +5.5 mV), so the nominal figure only
+ranks the clock wiring's imbalance.
+
+### Kickback on the mirrored layout
+
+With the cancelling devices of the schematic (cancel_w 0.6 um) the mirrored layout kicked
+the bitlines by 27.3 mV at fs_cold. The extraction adds about 1.05 fF from each bitline to T
+and 0.4 to 0.6 fF to X, so the input pair's channel takes more charge from the line than the
+cancelling device gives back. Each width below was drawn in its own copy of the project (its
+routing stays nearly the same, the nets' capacitance within 0.1 fF) and judged with `signoff
+run --only drc,lvs,pex` and `signoff sim signoff/sense_amp.toml decision` (2026-12-23,
+6 cores), the widest kickback over the nine corners:
+
+| cancel_w (um) | kickback (mV) | resolve_time (ps) | energy (fJ) |
+|---|---|---|---|
+| 0.5 | 32.06 (fs_cold) | 799.6 | 181.2 |
+| 0.6 | 27.29 (fs_cold) | 799.5 | 183.0 |
+| 0.675 | 23.58 (fs_cold) | 799.1 | 184.5 |
+| 0.75 | 20.18 (ss_cold) | 799.1 | 185.8 |
+| 0.775 (default) | 19.32 (ff_cold) | 799.1 | 186.3 |
+| 0.8 | 20.57 (ff_cold) | 799.1 | 186.7 |
+| 0.85 | 23.11 (ff_cold) | 799.1 | 187.6 |
+
+Up to 0.75 um the line's dip as T falls sets the figure, and from 0.8 um its rise as X comes
+back, as on the spaced plan. 0.775 um meets the row with 0.7 mV to spare. Unlike the spaced
+plan, where the one variant that met kickback read 28.23 mV of sigma, the mirrored layout
+keeps its offset: over signoff's 40 samples 8.76, 8.74 and 9.07 mV, and mean - 3 sigma /
++ 3 sigma -25.17 / +29.27 mV at 125 C, the widest, so offset_3sigma is met as well. The
+mean falls from about +4.5 to +1.5 mV. The offset bench drives the bitlines from ideal
+sources, so the cancelling devices act there only through X, whose load and timing they
+change; no run has split that effect further. The default's cancel_w is 0.775 um
+since 2026-12-23 (DoubleTailSizes), where the schematic was sized with 0.6 um.
 
 ### Over 300 samples
 
 `make mc NETLIST=extracted` (`python -m keisense.studies.monte_carlo --samples 300 --seed 0
---netlist extracted`, samples 1 to 300) on the default's extraction (2026-12-23, on 6 cores,
-about 15 minutes), beside the spaced plan's and the schematic's runs of the same samples:
+--netlist extracted`, samples 1 to 300) on the default's extraction (2026-12-23, 2 cores,
+about 45 minutes), beside the same layout with 0.6 um cancelling devices (y2, 6 cores), the
+spaced plan and the schematic, all on the same samples:
 
-| temperature | schematic sigma (mV) | spaced sigma (mV) | mirrored sigma (mV) | mirrored 95 % interval (mV) | mirrored mean (mV) | mirrored mean - 3 sigma / + 3 sigma (mV) |
-|---|---|---|---|---|---|---|
-| -40 C | 10.12 | 14.87 | 11.12 | 10.29 to 12.09 | +5.33 | -28.02 / +38.69 |
-| 27 C | 10.43 | 16.51 | 11.63 | 10.76 to 12.64 | +5.26 | -29.62 / +40.14 |
-| 125 C | 11.66 | 19.86 | 12.78 | 11.83 to 13.89 | +5.25 | -33.09 / +43.59 |
+| temperature | schematic sigma (mV) | spaced sigma (mV) | y2 sigma / mean (mV) | default sigma (mV) | default 95 % interval (mV) | default mean (mV) | default mean - 3 sigma / + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| -40 C | 10.12 | 14.87 | 11.12 / +5.33 | 11.00 | 10.18 to 11.96 | +2.01 | -30.99 / +35.01 |
+| 27 C | 10.43 | 16.51 | 11.63 / +5.26 | 11.35 | 10.51 to 12.34 | +2.07 | -31.99 / +36.13 |
+| 125 C | 11.66 | 19.86 | 12.78 / +5.25 | 12.38 | 11.46 to 13.45 | +2.49 | -34.64 / +39.62 |
 
-Over 300 samples the mirrored layout's sigma lies 10 to 12 % above the schematic's, where the
-spaced plan's was 47 to 70 % above it, but it still misses offset_sigma's
-10 mV, which signoff's 40 samples meet (they read low, third review, case T7). The mean of
-+5.3 mV, the same at each temperature, is a systematic offset; with it mean + 3 sigma misses
-offset_3sigma by 8 to 14 mV, and without it the spread alone (3 sigma of 33 to 38 mV) would
-miss as well.
+Over 300 samples the mirrored layout's sigma lies 6 to 9 % above the schematic's, where the
+spaced plan's was 47 to 70 % above it. It still misses offset_sigma's 10 mV at every
+temperature and offset_3sigma's 30 mV, which signoff's 40 samples meet (they read low, third
+review, case T7): the spread alone, 3 sigma of 33 to 37 mV, would miss offset_3sigma even with
+no systematic offset. The wider cancelling devices took the mean from +5.3 to about +2 mV and
+the sigma down by 1 to 3 %.
 
 ## The shelf plans: three recorded attempts
 
@@ -194,7 +229,7 @@ corner (resolve times of 893 ps at 10 mV and 654 ps at 50 mV at tt), and signoff
 run's other figures with it, so the swing study's stretch rows are not measured; on the first
 layout this happened at ss_hot only. The swing study needs a longer window first.
 
-## Kickback against offset
+## Kickback against offset on the spaced plan
 
 These variants were drawn on the spaced plan while it was the default. It misses kickback by
 3.1 mV. Six variants of it were drawn in scratch copies of the
@@ -376,43 +411,37 @@ findings in every `make test`, and signoff/pending lists the miss.
 Four fault entries of signoff/sense_amp.toml plant the specification's layout faults in a copy
 of the project.
 
-| fault | how it is planted | must fail | result |
+| fault | how it is planted | must fail | result on the default |
 |---|---|---|---|
 | outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught |
-| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught: Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates (`signoff run --only drc` on the patched default, 2026-12-23) |
-| input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | not countable: the row fails without the fault |
-| input_w_halved_decisions | the same patch | decision_errors | caught |
+| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught: Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates |
+| input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | caught: +106.89 mV at 125 C against +29.27 mV without the fault |
+| input_w_halved_decisions | the same patch | decision_errors | caught: one wrong decision at each of the nine corners |
+
+The results are those of `signoff run signoff/sense_amp.toml` on a copy of the project at
+the default (2026-12-23, 2 cores, 668 s for the four faults). LVS of the input_w_halved copy
+passes, since both views hold the 6 fingers. signoff counts a fault only where it turns a
+passing item into a failing one, so input_w_halved became countable once the default met
+offset_3sigma; on every earlier layout that row failed without the fault, and the second
+entry, through decision_errors, caught the same patch there.
 
 The poly_spacing patch of the spaced plan moved only a gate pad of row 5, whose neighbour's
-pad stood on the same side; on the mirrored plan no device row has two neighbouring pads on
-one side, and moving the pad of row 1 left DRC clean, which the run below reported as a
-missed catch. The patch now moves the whole gate, and the clean-clone CI run of 6da7170
-(2026-12-23, `taskset -c 0,1`, 734 s for the four faults) caught outputs_shorted,
-poly_spacing and input_w_halved_decisions and listed input_w_halved as open.
-
-On the mirrored default, `signoff run signoff/sense_amp.toml` on a copy of the project
-(2026-12-23, 2 cores, 730 s for the four faults, with the earlier poly_spacing patch) caught
-outputs_shorted and input_w_halved_decisions (one wrong decision at each of the nine corners)
-and listed input_w_halved as open: under the fault offset_3sigma read +108.03 mV at 125 C
-(values from +17.51 to +108.03 mV over the three temperatures) against +32.01 mV without it.
-On the first layout, LVS of the input_w_halved copy passed, its extracted netlist held 6
-fingers of 0.3 um on the BL gate against 12 on BLB, and mean + 3 sigma reached 126.03 mV
-against 72.76 mV without the fault (`signoff run signoff/sense_amp.toml --only faults`,
-2026-12-22). signoff counts a fault only where it turns a passing item into a failing one,
-and offset_3sigma fails on every layout here, so that entry stays in signoff/pending.
+pad stood on the same side. On the mirrored plan no device row has two neighbouring pads on
+one side, and moving the pad of row 1 left DRC clean (a missed catch in a signoff run of
+2026-12-23), so the patch now moves the whole gate.
 
 ## Where this leaves the rows
 
-The mirrored default meets offset_sigma over signoff's 40 samples and decision_errors; every
-other binding row stays missed after extraction, each in signoff/pending with the default's
-figure, after three recorded attempts on the shelf plans and the trials of the mirrored plan
-above. With the pairs routed as mirror images the 300-sample sigma came down from 1.5 to 1.7
-times the schematic's to 1.1 times: the wiring now adds about a tenth to the spread where it
-added half or more. What is left: a systematic offset of about +5 mV, which we read as the
-balance of the couplings that mirror routing does not reach (the rows of nets without a
-partner, the supplies; no run has measured each one's share), a spread
-that alone misses offset_3sigma over 300 samples, kickback 7 mV over its limit, and energy,
-area and the 300-sample offset, which were out of reach on the schematic already
-(doc/studies/sizing.md). Moving them needs changes of the circuit for its wiring, not another
-order of these rows: clock buffers sized for the wire they drive, a latch sized with its OA
-and OB load known, and a cancelling path drawn for the extracted BL to T coupling.
+Over signoff's 40 samples the mirrored default meets offset_sigma, offset_3sigma,
+decision_errors and kickback after extraction, and all four faults are caught. resolve_time,
+energy and area stay missed, each in signoff/pending with the default's figure, after three
+recorded attempts on the shelf plans, the trials of the mirrored plan and, for energy and
+area, the sizing study's attempts (doc/studies/sizing.md). Routing the pairs as mirror images
+brought the 300-sample sigma from 1.5 to 1.7 times the schematic's down to about 1.1 times,
+and the wider cancelling devices brought the kickback under its limit and most of the
+systematic offset away. The 300-sample offset still misses the project's 8.5 mV target and
+offset_sigma's 10 mV at every temperature, which signoff's 40 samples meet (section above). resolve_time
+is twice its limit at ss_hot, energy more than twice and area six times; these were out of
+reach on the schematic already for energy and area, and resolve_time doubled with the wiring.
+Moving them needs changes of the circuit for its wiring, not another order of these rows:
+clock buffers sized for the wire they drive, and a latch sized with its OA and OB load known.
