@@ -253,8 +253,9 @@ device trims the dip and raises the rise, which at 0.75 um sets the worst case a
 one variant that met kickback (0.72 um and 0.675 um) read 28.23 mV of sigma over the same 40
 samples, so the cancelling devices' own mismatch, which returns unequal charge to the two
 bitlines, refers strongly to the input; on the schematic the same sizes gave 17.6 mV of
-kickback and 80.9 fJ, past the energy row. The spaced plan and the mirrored default keep
-0.54 um and 0.6 um. With a
+kickback and 80.9 fJ, past the energy row. The spaced plan keeps 0.54 um and 0.6 um; the
+mirrored default keeps the track space and widens the cancelling devices to 0.775 um (the
+section on kickback on the mirrored layout). With a
 0.9 um track space the router left one Metal2 space under M2.b at (9.383, 6.192), which drc
 reported: a listed miss of the router (signoff/pending); the spaced plan's 0.54 um routes
 clean. The router left one such space in one trial of the mirrored plan too (the SAE
