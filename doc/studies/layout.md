@@ -159,7 +159,7 @@ back, as on the spaced plan. 0.775 um meets the row with 0.7 mV to spare. Unlike
 plan, where the one variant that met kickback read 28.23 mV of sigma, the mirrored layout
 keeps its offset: over signoff's 40 samples 8.76, 8.74 and 9.07 mV, and mean - 3 sigma /
 + 3 sigma -25.17 / +29.27 mV at 125 C, the widest, so offset_3sigma is met as well. The
-mean falls from about +4.5 to +1.5 mV. The offset bench drives the bitlines from ideal
+40-sample mean falls from +4.5 to +5.0 mV to +0.8 to +2.1 mV. The offset bench drives the bitlines from ideal
 sources, so the cancelling devices act there only through X, whose load and timing they
 change; no run has split that effect further. The default's cancel_w is 0.775 um
 since 2026-12-23 (DoubleTailSizes), where the schematic was sized with 0.6 um.
