@@ -729,10 +729,7 @@ class Router:
         blocked = self.blocked(net) | {self.mirror_node(node) for node in self.blocked(partner)} | own_side
         terminals = [[option for option in self.accesses(piece, net, blocked)
                       if self.usable(self.mirror_access(option), partner)] for piece in pieces]
-        for piece, options in zip(pieces, terminals):
-            if not options:
-                x0, y0, x1, y1, layer = piece["rects"][0]
-                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f}) with its mirror image")
+        _check_terminals(net, pieces, terminals, " with its mirror image")
         ends = {option.node for options in terminals for option in options}
         near = self.near_own(net) | {self.mirror_node(node) for node in self.near_own(partner)}
         blocked = blocked | (near - ends)
@@ -747,44 +744,25 @@ class Router:
             self._apply(net, option)
             self._apply(partner, self.mirror_access(option))
 
-        tree = set()
-        left = set(range(1, len(terminals)))
-        start = {option.node: option for option in terminals[0]}
-        while left:
-            targets = {}
-            for index in left:
-                for option in terminals[index]:
-                    if usable(option):
-                        targets.setdefault(option.node, (index, option))
-            sources = tree or {node for node, option in start.items() if usable(option)}
-            path = self.search(sources, targets, blocked, net, partner)
-            if path is None:
-                raise RouteError(net, f"{net}: no mirrored path to {len(left)} of its {len(terminals)} pieces")
-            if not tree:
-                apply(start[path[0]])
-            index, option = targets[path[-1]]
-            apply(option)
-            left.discard(index)
-            if option.metal1:
-                left -= {other for other in left if any(
-                    layer == "Metal1" and _distance(option.metal1, rect) <= EPS
-                    for *rect, layer in pieces[other]["rects"])}
-            tree.update(path)
+        def draw(path):
             self._draw_path(net, path)
             self._draw_path(partner, [self.mirror_node(node) for node in path])
+
+        self._connect(net, pieces, terminals, blocked, usable, apply, draw, partner, "mirrored ")
         self.keep_away([(layer, box) for layer, found in self.drawn.items() for box, _ in found[drawn[layer]:]])
+
+    def pad(self, node):
+        """The metal drawn at a node: a via's landing along the layer's direction."""
+        layer, i, j = node
+        x, y = self.xs[i], self.ys[j]
+        if layer % 2 == 0:
+            return (x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, y + VIA_PAD / 2)
+        return (x - VIA_PAD / 2, y - WIRE / 2, x + VIA_PAD / 2, y + WIRE / 2)
 
     def meets_own(self, net, nodes):
         """Whether the pad of any of nodes touches metal of net already drawn on its layer."""
-        for layer, i, j in nodes:
-            x, y = self.xs[i], self.ys[j]
-            if layer % 2 == 0:
-                pad = (x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, y + VIA_PAD / 2)
-            else:
-                pad = (x - VIA_PAD / 2, y - WIRE / 2, x + VIA_PAD / 2, y + WIRE / 2)
-            if any(other == net and _distance(pad, box) <= EPS for box, other in self.obstacles.get(ROUTE_LAYERS[layer], [])):
-                return True
-        return False
+        return any(other == net and _distance(self.pad(node), box) <= EPS
+                   for node in nodes for box, other in self.obstacles.get(ROUTE_LAYERS[node[0]], []))
 
     def mark(self):
         """What has been drawn so far, for restore()."""
@@ -815,49 +793,22 @@ class Router:
         own = self.blocked(net)
         blocked = own | {self.mirror_node(node) for node in own}
         terminals = [self.accesses(piece, net, blocked) for piece in pieces]
-        for piece, options in zip(pieces, terminals):
-            if not options:
-                x0, y0, x1, y1, layer = piece["rects"][0]
-                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f}) with a mirror image")
+        _check_terminals(net, pieces, terminals, " with a mirror image")
         ends = {option.node for options in terminals for option in options}
         ends |= {self.mirror_node(node) for node in ends}
         near = self.near_own(net)
         blocked = blocked | ((near | {self.mirror_node(node) for node in near}) - ends)
         self.routed.add(net)
+        joined, images = set(), []
 
-        def usable(option):
-            return self.usable(option, net)
-
-        def apply(option):
-            self._apply(net, option)
-
-        tree, joined, images = set(), set(), []
-        left = set(range(1, len(terminals)))
-        start = {option.node: option for option in terminals[0]}
-        while left:
-            targets = {}
-            for index in left:
-                for option in terminals[index]:
-                    if usable(option):
-                        targets.setdefault(option.node, (index, option))
-            sources = tree or {node for node, option in start.items() if usable(option)}
-            path = self.search(sources, targets, blocked, net)
-            if path is None:
-                raise RouteError(net, f"{net}: no symmetric path to {len(left)} of its {len(terminals)} pieces")
-            if not tree:
-                apply(start[path[0]])
-            index, option = targets[path[-1]]
-            apply(option)
-            left.discard(index)
-            if option.metal1:
-                left -= {other for other in left if any(
-                    layer == "Metal1" and _distance(option.metal1, rect) <= EPS
-                    for *rect, layer in pieces[other]["rects"])}
+        def draw(path):
             # only the route itself joins the pieces; its mirror image may reach none of them
-            tree.update(path)
             self._draw_path(net, path)
             joined.update(path)
             images.append(_trim_lone_ends([self.mirror_node(node) for node in path]))
+
+        self._connect(net, pieces, terminals, blocked, lambda option: self.usable(option, net),
+                      lambda option: self._apply(net, option), draw, kind="symmetric ")
         # each image is drawn once it meets the net's own metal, so that none of it floats
         images = [image for image in images if len(image) > 1]
         drawn = True
@@ -911,15 +862,21 @@ class Router:
     def route(self, net, pieces):
         blocked = self.blocked(net)
         terminals = [self.accesses(piece, net, blocked) for piece in pieces]
-        for piece, options in zip(pieces, terminals):
-            if not options:
-                x0, y0, x1, y1, layer = piece["rects"][0]
-                raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f})")
+        _check_terminals(net, pieces, terminals)
         # A wire that passes its own net's Metal2 closer than the space leaves a notch, so
         # only the nodes that reach a piece may come that close.
         ends = {option.node for options in terminals for option in options}
         blocked = blocked | (self.near_own(net) - ends)
         self.routed.add(net)
+        self._connect(net, pieces, terminals, blocked, lambda option: self.usable(option, net),
+                      lambda option: self._apply(net, option), lambda path: self._draw_path(net, path))
+
+    def _connect(self, net, pieces, terminals, blocked, usable, apply, draw, partner=None, kind=""):
+        """Join the pieces of net, one path from the tree grown so far to the next piece.
+
+        usable(option) says whether an access may still be taken, apply(option) draws it and
+        draw(path) draws each path; partner, if given, pays its share of each step's price.
+        """
         tree = set()
         left = set(range(1, len(terminals)))
         start = {option.node: option for option in terminals[0]}
@@ -927,16 +884,16 @@ class Router:
             targets = {}
             for index in left:
                 for option in terminals[index]:
-                    if self.usable(option, net):
+                    if usable(option):
                         targets.setdefault(option.node, (index, option))
-            sources = tree or {node for node, option in start.items() if self.usable(option, net)}
-            path = self.search(sources, targets, blocked, net)
+            sources = tree or {node for node, option in start.items() if usable(option)}
+            path = self.search(sources, targets, blocked, net, partner)
             if path is None:
-                raise RouteError(net, f"{net}: no path to {len(left)} of its {len(terminals)} pieces")
+                raise RouteError(net, f"{net}: no {kind}path to {len(left)} of its {len(terminals)} pieces")
             if not tree:
-                self._apply(net, start[path[0]])
+                apply(start[path[0]])
             index, option = targets[path[-1]]
-            self._apply(net, option)
+            apply(option)
             left.discard(index)
             if option.metal1:
                 # a lengthened strap can reach another piece of the net on its own
@@ -944,7 +901,7 @@ class Router:
                     layer == "Metal1" and _distance(option.metal1, rect) <= EPS
                     for *rect, layer in pieces[other]["rects"])}
             tree.update(path)
-            self._draw_path(net, path)
+            draw(path)
 
     def usable(self, option, net):
         """Whether an access still fits beside what has been drawn since it was found."""
@@ -972,13 +929,7 @@ class Router:
 
     def _draw_path(self, net, path):
         for node in path:
-            layer, i, j = node
-            x, y = self.xs[i], self.ys[j]
-            if layer % 2 == 0:
-                pad = (x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, y + VIA_PAD / 2)
-            else:
-                pad = (x - VIA_PAD / 2, y - WIRE / 2, x + VIA_PAD / 2, y + WIRE / 2)
-            self._add(net, ROUTE_LAYERS[layer], pad)
+            self._add(net, ROUTE_LAYERS[node[0]], self.pad(node))
         for first, second in zip(path, path[1:]):
             (layer, i, j), (other, k, m) = first, second
             if layer != other:
@@ -992,6 +943,13 @@ class Router:
             else:
                 box = (x0, y0 - WIRE / 2, x1, y1 + WIRE / 2)
             self._add(net, ROUTE_LAYERS[layer], box)
+
+
+def _check_terminals(net, pieces, terminals, how=""):
+    for piece, options in zip(pieces, terminals):
+        if not options:
+            x0, y0, x1, y1, layer = piece["rects"][0]
+            raise RouteError(net, f"{net}: no way onto its {layer} at ({x0:.3f}, {y0:.3f}){how}")
 
 
 def _trim_lone_ends(path):
