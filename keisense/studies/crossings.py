@@ -2,11 +2,10 @@
 
 import argparse
 import os
-import re
 import sys
 import tomllib
 
-from keisense.studies.sim import run_sim
+from keisense.studies.sim import read_repeated, run_sim
 
 CONFIG = "benches/sense_amp/crossings.toml"
 LIMITS = "signoff/sense_amp.limits.toml"
@@ -49,24 +48,8 @@ def row_limits(path=LIMITS):
 
 def read_decision(log):
     """{figure: worst value} of one decision run: the larger of the two signs where it prints both."""
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CrossingsError(f"cannot read {log}: {error}") from error
-    voided = re.search(r"^[ \t]*error\b.*$", text, re.MULTILINE | re.IGNORECASE)
-    if voided:
-        raise CrossingsError(f"{log}: ngspice reported {voided.group(0).strip()!r}")
-    found = {}
-    for name, (_, count) in FIGURES.items():
-        values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if len(values) != count:
-            raise CrossingsError(f"{log}: {name} printed {len(values)} times, not {count}")
-        try:
-            found[name] = max(float(value) for value in values)
-        except ValueError:
-            raise CrossingsError(f"{log}: {name} is not a number: {values}") from None
-    return found
+    found = read_repeated(log, {name: count for name, (_, count) in FIGURES.items()}, CrossingsError)
+    return {name: max(values) for name, values in found.items()}
 
 
 def verdicts(figures, limits):

@@ -27,6 +27,13 @@ def run_sim(command, out, error):
 
 def read_log(log, names, error):
     """{name: value} of figures printed once each in a run's log, refusing a run ngspice voided."""
+    found = read_repeated(log, {name: 1 for name in names}, error)
+    return {name: values[0] for name, values in found.items()}
+
+
+def read_repeated(log, counts, error):
+    """{name: [values]} of figures printed counts[name] times each in a run's log, as a bench
+    that echoes a figure for each of its cycles prints them; a run ngspice voided is refused."""
     try:
         with open(log) as handle:
             text = handle.read()
@@ -39,15 +46,18 @@ def read_log(log, names, error):
         raise error(f"{log}: ngspice reported {voided.group(0).strip()!r}")
 
     figures = {}
-    for name in names:
+    for name, count in counts.items():
         found = re.findall(rf"^[ \t]*{name}[ \t]*=(.*)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise error(f"{log}: {name} printed {len(found)} times, not once")
-        try:
-            value = float(found[0].strip())
-        except ValueError:
-            raise error(f"{log}: {name} is not a number: {found[0].strip()!r}") from None
-        if not math.isfinite(value):
-            raise error(f"{log}: {name} is {value}")
-        figures[name] = value
+        if len(found) != count:
+            raise error(f"{log}: {name} printed {len(found)} times, not {'once' if count == 1 else count}")
+        values = []
+        for raw in found:
+            try:
+                value = float(raw.strip())
+            except ValueError:
+                raise error(f"{log}: {name} is not a number: {raw.strip()!r}") from None
+            if not math.isfinite(value):
+                raise error(f"{log}: {name} is {value}")
+            values.append(value)
+        figures[name] = values
     return figures
