@@ -29,7 +29,7 @@ test: views
 	echo "pytest took $$(( $$(date +%s) - start )) s"; \
 	status=0; \
 	$(MAKE) --no-print-directory check-rules || status=1; \
-	$(MAKE) --no-print-directory check-rules-block || echo "listed miss: the rule check on the sense amplifier's layout (signoff/pending)"; \
+	$(MAKE) --no-print-directory check-rules-block || status=1; \
 	$(MAKE) --no-print-directory check-views || status=1; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory pcell-compare || status=1; \
@@ -60,8 +60,7 @@ grid: $(VENV)/installed
 check-rules: grid
 	$(VPY) -m keisense.verify.rules $$(ls build/gds/*.gds | grep -v '/sense_amp\.gds$$')
 
-# The rule check still reads the block's two-device rows as pairs, so its findings on the
-# sense amplifier are a listed miss (signoff/pending, keisense:rule_check:sense_amp).
+# the same rules on the sense amplifier's layout, whose matched rows are its primitives' own
 check-rules-block: views
 	$(VPY) -m keisense.verify.rules build/gds/sense_amp.gds
 

@@ -25,7 +25,14 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    # The kit's recognition layer marks our matched groups. No rule of the kit's KLayout
+    # decks reads its drawing datatype, and the kit's Magic rules ignore it on input, so
+    # DRC, LVS and extraction never see the marker.
+    "Recog": (99, 0),
 }
+
+# marker over the diffusion of every matched group, which the rule check reads
+MATCH_MARKER = "Recog"
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -6,7 +6,7 @@ from keisense import tech
 from keisense.grid import ROWS, ringed
 from keisense.primitives import device_row
 from keisense.primitives.device_row import RowDevice, orient
-from keisense.verify.rules import Extraction, _load, _rows, check
+from keisense.verify.rules import Extraction, _load, _mark_dummies, _rows, check
 from tests.layout_edits import drop_end_gate
 from tests.views import gds_gates, spice_devices
 
@@ -23,9 +23,10 @@ def written(tmp_path, cell):
 
 
 def row_fingers(path):
+    """The fingers of each row, their ends read as the rule check reads a matched group's."""
     layout, top = _load(str(path))
     rows, _, _ = _rows(Extraction(layout, top))
-    return [fingers for _, fingers in rows if fingers]
+    return [_mark_dummies(fingers) for _, fingers in rows if fingers]
 
 
 # orientation and records
@@ -211,44 +212,41 @@ def test_other_nets_give_another_cell():
     assert device_row("nmos", 0.13, CHAIN, dummies=False).name != device_row("nmos", 0.5, CHAIN).name
 
 
-# which rows the rule check takes for matched
+# a device row is plain, so the rule check asks none of its rows for dummies
 
-def ringed_row(tmp_path, devices, dummies=False, kind="nmos", l=0.13):
-    cell = ringed(device_row(kind, l, devices, dummies), kind)
+def ringed_row(tmp_path, devices, dummies=False, kind="nmos", l=0.13, marker=False):
+    row = device_row(kind, l, devices, dummies)
+    if marker:
+        row.rect(tech.MATCH_MARKER, *row.anchors["activ"])
+    cell = ringed(row, kind)
     path = tmp_path / f"{cell.name}.gds"
     cell.write_gds(path)
     return path
 
 
-def test_a_plain_row_of_three_is_clean(tmp_path):
-    assert check(str(ringed_row(tmp_path, CHAIN))) == []
-
-
-def test_two_equal_devices_read_as_a_pair(tmp_path):
-    findings = check(str(ringed_row(tmp_path, [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S")])))
-    assert len(findings) == 2 and all("missing dummy" in finding for finding in findings)
-
-
-def test_two_unequal_devices_are_plain(tmp_path):
-    assert check(str(ringed_row(tmp_path, [(1.0, 1, "X", "GA", "S"), (2.0, 2, "Y", "GB", "S")]))) == []
-
-
-def test_a_shared_gate_reads_as_a_mirror(tmp_path):
-    devices = [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GA", "S"), (2.0, 2, "Y", "GC", "S")]
-    findings = check(str(ringed_row(tmp_path, devices)))
-    assert len(findings) == 2 and all("missing dummy" in finding for finding in findings)
-
-
-def test_split_fingers_read_as_interdigitated(tmp_path):
-    devices = [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S"), (1.0, 1, "Y", "GC", "S"), (1.0, 1, "X", "GA", "S")]
-    findings = check(str(ringed_row(tmp_path, devices)))
-    assert len(findings) == 2 and all("missing dummy" in finding for finding in findings)
+@pytest.mark.parametrize("devices", [
+    CHAIN,
+    [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S")],
+    [(1.0, 1, "X", "GA", "S"), (2.0, 2, "Y", "GB", "S")],
+    [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GA", "S"), (2.0, 2, "Y", "GC", "S")],
+    [(1.0, 1, "X", "GA", "S"), (1.0, 1, "Y", "GB", "S"), (1.0, 1, "Y", "GC", "S"), (1.0, 1, "X", "GA", "S")],
+], ids=["chain", "two_equal", "two_unequal", "shared_gate", "split_fingers"])
+def test_a_plain_row_needs_no_dummies(tmp_path, devices):
+    assert check(str(ringed_row(tmp_path, devices))) == []
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
-def test_one_dummy_left_makes_the_row_matched(tmp_path, end):
+def test_a_plain_row_with_one_dummy_left_is_clean(tmp_path, end):
     devices = [(1.0, 2, "X", "GA", "S"), (1.0, 2, "X", "GB", "S"), (1.0, 2, "Y", "GC", "S")]
     path = ringed_row(tmp_path, devices, dummies=True)
+    assert check(drop_end_gate(path, tmp_path / "cut.gds", end)) == []
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_a_marked_row_with_one_dummy_left(tmp_path, end):
+    devices = [(1.0, 2, "X", "GA", "S"), (1.0, 2, "X", "GB", "S"), (1.0, 2, "Y", "GC", "S")]
+    path = ringed_row(tmp_path, devices, dummies=True, marker=True)
+    assert check(str(path)) == []
     (finding,) = check(drop_end_gate(path, tmp_path / "cut.gds", end))
     assert f"missing dummy at the {end} end" in finding
 
@@ -256,7 +254,7 @@ def test_one_dummy_left_makes_the_row_matched(tmp_path, end):
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_ends_of_a_row_taller_than_wide(tmp_path, end):
     # two 4 um fingers and their dummies make a diffusion 2.34 um long
-    path = ringed_row(tmp_path, [(4.0, 1, "X", "GA", "S"), (4.0, 1, "X", "GB", "S")], dummies=True)
+    path = ringed_row(tmp_path, [(4.0, 1, "X", "GA", "S"), (4.0, 1, "X", "GB", "S")], dummies=True, marker=True)
     (finding,) = check(drop_end_gate(path, tmp_path / "cut.gds", end))
     assert f"missing dummy at the {end} end" in finding
 

@@ -1,16 +1,25 @@
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
+from keisense import tech
 from keisense.cell import Cell, make_device
-from keisense.grid import grid_cells, ringed
-from keisense.primitives import abba_pair, ratioed_mirror
+from keisense.grid import MATCHED, grid_cells, ringed
+from keisense.primitives import abba_pair, device_row, ratioed_mirror
 from keisense.primitives.finger_row import draw_row
-from keisense.verify.rules import Drain, RuleError, check, compare_halves, main
+from keisense.verify.rules import Drain, RuleError, check, compare_halves, inspect, main
 from tests.layout_edits import cut_ring, drop_end_gate
 
 CELLS = grid_cells()
 DUMMY = ("S", True)
+PLAIN_ROWS = tomllib.loads((Path(__file__).parent / "cases" / "rule_check" / "plain_rows.toml").read_text())["row"]
+
+
+def marked(cell, boxes):
+    """Mark the row drawn into cell as a matched group, as the matched primitives do."""
+    cell.rect(tech.MATCH_MARKER, *boxes["activ"])
 
 
 @pytest.fixture(scope="module")
@@ -30,8 +39,8 @@ def one_finger_letters(outer):
     regions = ["S", f"D{outer}", "S", f"D{inner}", "S", f"D{outer}", "S"]
     for name in ("A", "B"):
         cell.devices.append(make_device("nmos", 1.0, length, 2, 1, (f"D{name}", f"G{name}", "S", "B")))
-    draw_row(cell, "nmos", finger, length, gates, regions, "S",
-             tracks={"GA": ("above", 0), "GB": ("below", 0)}, drains={"DA": "above", "DB": "below"})
+    marked(cell, draw_row(cell, "nmos", finger, length, gates, regions, "S",
+                          tracks={"GA": ("above", 0), "GB": ("below", 0)}, drains={"DA": "above", "DB": "below"}))
     cell.add_port("B", None, None)
     return ringed(cell, "nmos")
 
@@ -40,6 +49,54 @@ def one_finger_letters(outer):
 def test_every_grid_cell_is_clean(tmp_path, cell):
     cell.write_gds(tmp_path / "a.gds")
     assert check(str(tmp_path / "a.gds")) == []
+
+
+def test_every_matched_grid_cell_is_read_as_matched(tmp_path):
+    # a split cross pair is one group on two diffusions
+    for cell in CELLS:
+        cell.write_gds(tmp_path / "a.gds")
+        _, rows = inspect(str(tmp_path / "a.gds"))
+        matched = any(cell.name == f"ringed_{primitive(kind, w, l, size).name}"
+                      for primitive, kind, w, l, size in MATCHED)
+        assert rows == ((2 if cell.name.endswith("_split") else 1) if matched else 0), cell.name
+
+
+@pytest.mark.parametrize("row", PLAIN_ROWS, ids=[f"row{index}" for index in range(1, len(PLAIN_ROWS) + 1)])
+def test_plain_rows_need_no_dummies(tmp_path, row):
+    # Six of these hold a device whose source is its drain. The third holds a diode-connected
+    # device in series with the device its gate drives, and passes as well: a row is matched
+    # only where a matched primitive draws the marker, and a plain row promises no matching.
+    cell = ringed(device_row(row["kind"], row["l"], [tuple(device) for device in row["devices"]]), row["kind"])
+    path = tmp_path / "row.gds"
+    cell.write_gds(path)
+    assert inspect(str(path)) == ([], 0)
+
+
+def test_the_plain_rows_case_file_holds_seven_rows():
+    assert len(PLAIN_ROWS) == 7
+    assert all(row["kind"] in ("nmos", "pmos") and row["devices"] for row in PLAIN_ROWS)
+
+
+def test_abutted_groups_stay_two(tmp_path):
+    # two ABBA pairs side by side on one diffusion, each with its own marker and dummies
+    pair = abba_pair("nmos", 1.2, 0.13, 4)
+    cell = Cell("abutted_pairs")
+    cell.place(pair, nets={"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "B"})
+    x0, _, x1, _ = pair.anchors["activ"]
+    cell.place(pair, x1 - x0, 0.0, nets={"DA": "DC", "DB": "DD", "GA": "GC", "GB": "GD", "S": "S", "B": "B"})
+    cell.add_port("B", None, None)
+    path = tmp_path / "abutted.gds"
+    ringed(cell, "nmos").write_gds(path)
+    assert inspect(str(path)) == ([], 2)
+
+
+def test_a_marker_over_no_gate_is_reported(tmp_path, pair):
+    cell = ringed(abba_pair("nmos", 2.0, 0.5, 4), "nmos")
+    cell.rect(tech.MATCH_MARKER, -3.0, -3.0, -2.5, -2.5)
+    path = tmp_path / "stray.gds"
+    cell.write_gds(path)
+    (finding,) = check(str(path))
+    assert "marker over no gate" in finding
 
 
 @pytest.mark.parametrize("side", ["left", "right", "top", "bottom"])
@@ -106,8 +163,8 @@ def stacked_row(right_dummy=True):
     regions = ["S", "S", "X", "D"] + (["S"] if right_dummy else [])
     cell.devices += [make_device("nmos", 0.5, 0.13, 1, 1, ("X", "GA", "S", "B")),
                      make_device("nmos", 0.5, 0.13, 1, 1, ("D", "GB", "X", "B"))]
-    draw_row(cell, "nmos", 0.5, 0.13, gates, regions, "S",
-             tracks={"GA": ("above", 0), "GB": ("below", 0)}, drains={"X": "above", "D": "below"})
+    marked(cell, draw_row(cell, "nmos", 0.5, 0.13, gates, regions, "S",
+                          tracks={"GA": ("above", 0), "GB": ("below", 0)}, drains={"X": "above", "D": "below"}))
     cell.add_port("B", None, None)
     return ringed(cell, "nmos")
 
@@ -125,20 +182,55 @@ def test_stacked_row_without_the_right_dummy(tmp_path):
     assert "missing dummy at the right end" in finding
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a row whose devices are all diode-connected "
-                   "reads as dummies only, so its missing end dummies go unreported")
-def test_diode_connected_pair_without_dummies(tmp_path):
-    cell = Cell("diode_pair")
+def diode_pair(marker):
+    cell = Cell(f"diode_pair_{marker}")
     gates = [("DA", False), ("DB", False)]
     regions = ["DA", "S", "DB"]
     cell.devices += [make_device("nmos", 0.5, 0.13, 1, 1, ("DA", "DA", "S", "B")),
                      make_device("nmos", 0.5, 0.13, 1, 1, ("DB", "DB", "S", "B"))]
-    draw_row(cell, "nmos", 0.5, 0.13, gates, regions, "S",
-             tracks={"DA": ("above", 0), "DB": ("below", 0)}, drains={"DA": "above", "DB": "below"})
+    boxes = draw_row(cell, "nmos", 0.5, 0.13, gates, regions, "S",
+                     tracks={"DA": ("above", 0), "DB": ("below", 0)}, drains={"DA": "above", "DB": "below"})
+    if marker:
+        marked(cell, boxes)
     cell.add_port("B", None, None)
+    return ringed(cell, "nmos")
+
+
+def test_diode_connected_pair_without_dummies(tmp_path):
+    # each end finger's gate is on its own outer drain, not on a source shared by both ends
     path = tmp_path / "diodes.gds"
+    diode_pair(marker=True).write_gds(path)
+    findings = check(str(path))
+    assert [finding.split(": ")[1].split(", gate")[0] for finding in findings] == [
+        "missing dummy at the left end of the row", "missing dummy at the right end of the row"]
+
+
+def test_unmarked_diode_pair_is_a_plain_row(tmp_path):
+    path = tmp_path / "diodes.gds"
+    diode_pair(marker=False).write_gds(path)
+    assert check(str(path)) == []
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_an_end_device_whose_source_is_its_drain_is_no_dummy(tmp_path, end):
+    # a MOS capacitor on the source at one end of a matched row, its gate on its own net
+    cell = Cell(f"capacitor_end_{end}")
+    capacitor = [("C", False)]
+    pair = [("GA", False), ("GB", False)]
+    gates = capacitor + pair + [DUMMY] if end == "left" else [DUMMY] + pair + capacitor
+    regions = ["S", "S", "DA", "DB", "S"] if end == "left" else ["S", "DA", "DB", "S", "S"]
+    cell.devices += [make_device("nmos", 0.5, 0.13, 1, 1, ("S", "C", "S", "B")),
+                     make_device("nmos", 0.5, 0.13, 1, 1, ("DA", "GA", "S", "B")),
+                     make_device("nmos", 0.5, 0.13, 1, 1, ("DB", "GB", "DA", "B")),
+                     make_device("nmos", 0.5, 0.13, 1, 1, ("S", "S", "S", "B"))]
+    marked(cell, draw_row(cell, "nmos", 0.5, 0.13, gates, regions, "S",
+                          tracks={"C": ("above", 1), "GA": ("above", 0), "GB": ("below", 0)},
+                          drains={"DA": "above", "DB": "below"}))
+    cell.add_port("B", None, None)
+    path = tmp_path / "capacitor.gds"
     ringed(cell, "nmos").write_gds(path)
-    assert any("missing dummy" in finding for finding in check(str(path)))
+    (finding,) = check(str(path))
+    assert f"missing dummy at the {end} end" in finding
 
 
 def test_missing_gds_fails(tmp_path):

@@ -8,7 +8,7 @@ from keisense import tech
 from keisense.blocks.sense_amp import DEFAULT, PORTS, sense_amp
 from keisense.blocks.sense_amp_layout import Router, RouteError, arrange, device_rows, flat_devices, sense_amp_layout
 from keisense.blocks.sense_amp_plan import plan_for
-from keisense.verify.rules import check
+from keisense.verify.rules import check, inspect
 
 
 @pytest.fixture(scope="module")
@@ -166,8 +166,6 @@ def test_the_rule_check_reads_the_block(layout_gds):
     assert isinstance(findings, list)
 
 
-@pytest.mark.xfail(reason="listed miss: the rule check reads the block's two-device rows (inverter halves, "
-                          "FN and FP precharge) as pairs without dummies, and the tail that shares the input "
-                          "pair's diffusion as a missing end dummy", strict=True)
 def test_the_block_passes_the_rule_check(layout_gds):
-    assert check(layout_gds) == []
+    # the input pair, the coupling pair and the two latch pairs are its matched rows
+    assert inspect(layout_gds) == ([], 4)

@@ -14,6 +14,12 @@ def _dummies(cell, kind, finger, length, regions, kit, source=SOURCE):
         cell.devices.append(make_device(kind, finger, length, 1, 1, (inner, source, source, "B"), kit=kit))
 
 
+def _mark(cell, box):
+    """Draw the matched-group marker over box, the group's diffusion with its dummies."""
+    x0, y0, x1, y1 = box
+    cell.rect(tech.MATCH_MARKER, x0, y0, x1, y1)
+
+
 def _letters(sequence, drains):
     """Gates and regions for a row of letters, each a source-drain-source pair of fingers."""
     gates, regions = [DUMMY], [SOURCE, SOURCE]
@@ -50,6 +56,8 @@ def abba_pair(kind, w, l, nf, kit=tech.KIT, track_space=None):
     boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
                      tracks={"GA": ("above", 0), "GB": ("below", 0)},
                      drains={"DA": "above", "DB": "below"}, track_space=track_space)
+
+    _mark(cell, boxes["activ"])
 
     cell.add_port("DA", "Metal2", boxes[("drain", "DA")])
     cell.add_port("DB", "Metal2", boxes[("drain", "DB")])
@@ -89,6 +97,7 @@ def cross_pair(kind, w, l, nf=1, shared_source=True, kit=tech.KIT):
         boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
                          tracks={"DA": ("above", 0), "DB": ("below", 0)},
                          drains={"DA": "above", "DB": "below"})
+        _mark(cell, boxes["activ"])
         cell.add_port("DA", "Metal1", boxes[("track", "DA")])
         cell.add_port("DB", "Metal1", boxes[("track", "DB")])
         cell.add_port(SOURCE, "Metal1", boxes["source"])
@@ -124,6 +133,7 @@ def cross_pair(kind, w, l, nf=1, shared_source=True, kit=tech.KIT):
     cell.add_port("B", None, None)
     _, y0, _, y1 = first_boxes["activ"]
     cell.anchors.update(activ=(0.0, y0, second_boxes["activ"][2] + shift, y1))
+    _mark(cell, cell.anchors["activ"])
     return cell
 
 
@@ -163,6 +173,7 @@ def ratioed_mirror(kind, w, l, ratio, kit=tech.KIT):
     _dummies(cell, kind, unit.finger, unit.l, regions, kit)
     boxes = draw_row(cell, kind, unit.finger, unit.l, gates, regions, SOURCE,
                      tracks={"IREF": ("above", 0)}, drains={"IREF": "above", "IOUT": "below"})
+    _mark(cell, boxes["activ"])
 
     cell.add_port("IREF", "Metal1", boxes[("track", "IREF")])
     cell.add_port("IOUT", "Metal2", boxes[("drain", "IOUT")])

@@ -1,4 +1,4 @@
-"""The project's own layout rules: dummies at the ends of matched rows, equal pair halves, closed rings.
+"""The project's own layout rules: dummies at the ends of matched groups, equal pair halves, closed rings.
 
 python -m keisense.verify.rules build/gds/*.gds
 """
@@ -7,8 +7,7 @@ import argparse
 import os
 import sys
 from collections import defaultdict
-from dataclasses import dataclass
-from itertools import groupby
+from dataclasses import dataclass, replace
 
 import klayout.db as kdb
 
@@ -26,8 +25,14 @@ class RuleError(RuntimeError):
 class Finger:
     centre: tuple
     gate: int
-    sides: tuple
+    # diffusion nets before and after the gate along the row
+    left: int
+    right: int
     dummy: bool = False
+
+    @property
+    def sides(self):
+        return tuple(sorted({self.left, self.right} - {None}))
 
 
 @dataclass
@@ -123,24 +128,71 @@ def _rows(extraction):
                                   >= max(point.y for point in centres) - min(point.y for point in centres))
         fingers = []
         for gate in gates:
-            touching = kdb.Region(gate).sized(1)
-            sides = tuple(sorted({net for piece, net in zip(diffusion, diffusion_nets)
-                                  if island.inside(_inside(piece)) and not (kdb.Region(piece) & touching).is_empty()}))
             centre = gate.bbox().center()
-            fingers.append(Finger((centre.x, centre.y), extraction.net(extraction.poly, gate), sides))
+            touching = kdb.Region(gate).sized(1)
+            left = right = None
+            for piece, net in zip(diffusion, diffusion_nets):
+                if not island.inside(_inside(piece)):
+                    continue
+                contact = kdb.Region(piece) & touching
+                if contact.is_empty():
+                    continue
+                middle = contact.bbox().center()
+                if (middle.x < centre.x) if along_x else (middle.y < centre.y):
+                    left = net
+                else:
+                    right = net
+            fingers.append(Finger((centre.x, centre.y), extraction.net(extraction.poly, gate), left, right))
         fingers.sort(key=lambda finger: finger.centre[0] if along_x else finger.centre[1])
-        rows.append((island, _mark_dummies(fingers)))
+        rows.append((island, fingers))
     return rows, diffusion, diffusion_nets
 
 
+def _markers(layout, top):
+    """Every marker shape as drawn. They are not merged, because two matched groups that
+    share a diffusion abut and must stay two groups."""
+    number, datatype = tech.LAYERS[tech.MATCH_MARKER]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return []
+    return [shape.polygon for shape in top.shapes(index).each() if shape.is_box() or shape.is_polygon()]
+
+
+def matched_groups(rows, markers):
+    """The fingers of each matched group: those of one diffusion under one marker.
+
+    Only a matched primitive draws the marker, so a plain row of devices is never a group,
+    however alike its devices are. Returns (marker, island, fingers) for every diffusion
+    that a marker covers, and (marker, None, []) for a marker that covers no gate.
+    """
+    groups = []
+    for marker in markers:
+        found = False
+        for island, fingers in rows:
+            inside = [finger for finger in fingers if marker.inside(kdb.Point(*finger.centre))]
+            if inside:
+                groups.append((marker, island, _mark_dummies(inside)))
+                found = True
+        if not found:
+            groups.append((marker, None, []))
+    return groups
+
+
 def _mark_dummies(fingers):
-    """A dummy is a finger whose gate sits on one of its own diffusion nets, on a net that
-    is the gate of no other finger. A diode-connected finger shares its gate with the
-    fingers it drives, so it is no dummy."""
-    tied = [finger.gate in finger.sides for finger in fingers]
-    driving = {finger.gate for finger, is_tied in zip(fingers, tied) if not is_tied}
-    return [Finger(finger.centre, finger.gate, finger.sides, is_tied and finger.gate not in driving)
-            for finger, is_tied in zip(fingers, tied)]
+    """A dummy is an end finger of a group whose gate is on its outer region's net, where
+    that net also reaches another region of the group and is the gate of no inner finger.
+    So a diode-connected device at an end, whose gate is its own outer drain, is no dummy,
+    and neither is a device whose source is its drain while its gate is a net of its own."""
+    regions = [fingers[0].left] + [finger.right for finger in fingers]
+    inner_gates = {finger.gate for finger in fingers[1:-1]}
+
+    def dummy(finger, outer, others):
+        return outer is not None and finger.gate == outer and outer in others and outer not in inner_gates
+
+    marked = list(fingers)
+    marked[0] = replace(marked[0], dummy=dummy(fingers[0], regions[0], regions[1:]))
+    marked[-1] = replace(marked[-1], dummy=dummy(fingers[-1], regions[-1], regions[:-1]))
+    return marked
 
 
 def _devices(fingers):
@@ -151,27 +203,9 @@ def _devices(fingers):
     return devices
 
 
-def is_matched(fingers, devices):
-    """Whether a row of two or more devices is matched, and so needs a dummy at each end.
-
-    A row is matched when it holds a dummy, when two of its devices share a gate (a mirror),
-    when the fingers of a device are split by another device's (interdigitated or common
-    centroid), or when it holds exactly two devices of equal finger count (a pair). Any
-    other row is a plain row of unmatched devices, and its ends need no dummies.
-    """
-    if any(finger.dummy for finger in fingers):
-        return True
-    gates = [gate for gate, _ in devices]
-    if len(set(gates)) < len(gates):
-        return True
-    runs = [key for key, _ in groupby((finger.gate, finger.sides) for finger in fingers)]
-    if len(runs) > len(devices):
-        return True
-    return len(devices) == 2 and len({len(members) for members in devices.values()}) == 1
-
-
-def _drains(extraction, island, fingers, devices, diffusion, diffusion_nets):
-    """Drain area, perimeter and bordering gate edges of each device of a pair."""
+def _drains(extraction, marker, fingers, devices, diffusion, diffusion_nets):
+    """Drain area, perimeter and bordering gate edges of each device of a pair, counted
+    under the pair's marker."""
     (first, second), dummy_gates = devices, {finger.gate for finger in fingers if finger.dummy}
     source = set(first[1]) & set(second[1])
     # two devices in series share a node too, but the dummies sit on the tail, not on it
@@ -186,7 +220,7 @@ def _drains(extraction, island, fingers, devices, diffusion, diffusion_nets):
         (drain_net,) = set(sides) - source
         drain = Drain()
         for piece, net in zip(diffusion, diffusion_nets):
-            if net != drain_net or not island.inside(_inside(piece)):
+            if net != drain_net or not marker.inside(_inside(piece)):
                 continue
             drain.area += piece.area() * extraction.dbu ** 2
             drain.perimeter += piece.perimeter() * extraction.dbu
@@ -251,6 +285,12 @@ def _gap_place(extraction, ring):
 
 def check(path):
     """Findings of one GDS, one line each. Anything that cannot be read raises RuleError."""
+    return inspect(path)[0]
+
+
+def inspect(path):
+    """The findings of one GDS and the number of its matched rows, one for each diffusion
+    under a matched-group marker."""
     layout, top = _load(path)
     name = top.name
     extraction = Extraction(layout, top)
@@ -259,35 +299,37 @@ def check(path):
         raise RuleError(f"{path}: no transistor in {name}")
     findings = []
 
-    for island, fingers in rows:
-        devices = _devices(fingers)
-        if len(devices) < 2 or not is_matched(fingers, devices):
+    groups = matched_groups(rows, _markers(layout, top))
+    for marker, island, fingers in groups:
+        if island is None:
+            findings.append(f"{name}: matched-group marker over no gate at {extraction.place(marker.bbox().center())}")
             continue
         for end, finger in (("left", fingers[0]), ("right", fingers[-1])):
             if not finger.dummy:
                 place = extraction.place(kdb.Point(*finger.centre))
                 findings.append(f"{name}: missing dummy at the {end} end of the row, gate at {place}")
+        devices = _devices(fingers)
         counts = {len(members) for members in devices.values()}
         if len(devices) != 2 or len(counts) != 1:
             continue
-        drains = _drains(extraction, island, fingers, list(devices), diffusion, diffusion_nets)
+        drains = _drains(extraction, marker, fingers, list(devices), diffusion, diffusion_nets)
         if drains is None:
             continue
         place = extraction.place(island.bbox().center())
         findings += [f"{name}: {finding}, row at {place}" for finding in compare_halves(*drains)]
 
     findings += _ring_findings(name, extraction, rows)
-    return findings
+    return findings, sum(island is not None for _, island, _ in groups)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense.verify.rules")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
-    failed = False
+    failed, total = False, 0
     for path in args.gds:
         try:
-            findings = check(path)
+            findings, groups = inspect(path)
         except RuleError as error:
             print(f"rules: cannot check: {error}")
             failed = True
@@ -295,7 +337,8 @@ def main(argv=None):
         for finding in findings:
             print(f"rules: {finding}")
         failed |= bool(findings)
-    print(f"rules: {len(args.gds)} layouts, {'findings above' if failed else 'clean'}")
+        total += groups
+    print(f"rules: {len(args.gds)} layouts, {total} matched rows, {'findings above' if failed else 'clean'}")
     return 1 if failed else 0
 
 

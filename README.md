@@ -67,8 +67,8 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 
 | command | does |
 |---|---|
-| `make check-rules` | the layout rule check on every built GDS of the primitive grid: dummies at both ends of a matched row, equal pair halves, closed rings |
-| `make check-rules-block` | the same check on the sense amplifier's layout, whose findings are a listed miss in signoff/pending; `make test` prints them without failing |
+| `make check-rules` | the layout rule check on every built GDS of the primitive grid: dummies at both ends of every matched row that a matched primitive marks, equal pair halves, closed rings |
+| `make check-rules-block` | the same check on the sense amplifier's layout |
 | `make check-views` | netlists, with xschem, a schematic that places the symbol once and compares the instance's pin order with the subcircuit's ports (keisense/verify/symbol_check.py); runs the Verilog model with Icarus on tests/cases/verilog/sense_amp_tb.v, the decision bench's two cycles and the model's edge cases (keisense/verify/verilog_check.py) |
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |

@@ -215,29 +215,46 @@ layout.
 Matched rows and guard rings have rules of their own that the kit's DRC deck does not know.
 `make check-rules` runs keisense/verify/rules.py on every GDS under build/gds. It flattens the
 layout, extracts nets from diffusion, poly, contacts and the metal stack with KLayout, and
-prints one line for each finding, naming the cell and the place in um.
+prints one line for each finding, naming the cell and the place in um. Its last line gives the
+number of layouts and of matched rows it read.
 
 | rule | finding printed |
 |---|---|
 | a matched row has a dummy at both ends | missing dummy at the left (right) end of the row |
 | the two devices of a pair (equal finger counts) have equal drain area, drain perimeter and count of gate edges on the drain | pair halves differ in drain area (perimeter, gate edges) |
+| a matched-group marker covers a gate | matched-group marker over no gate |
 | every diffusion with a gate lies inside the opening of a closed ring | ring gap, or no ring around the diffusion |
 
-A diffusion holding two or more devices is a matched row when it holds a dummy, when two of
-its devices share a gate (a mirror), when the fingers of one device are split by another's
-(interdigitated or common centroid), or when it holds exactly two devices of equal finger
-count (a pair). Any other row, such as a `device_row` of three unmatched devices, is a plain
-row and needs no dummies. A plain row of two equal devices therefore reads as a pair and must
-be drawn with its dummies. The order of the fingers follows the spread of the gates, so a row
-of a few tall fingers is read along its length too.
+Whether devices are matched is the designer's intent, which the geometry does not show: two
+equal devices side by side on one diffusion may be a pair or the NMOS halves of two
+inverters. So every matched primitive (`abba_pair`, `cross_pair`, `ratioed_mirror`) draws a
+marker over its diffusion on the kit's recognition layer (Recog, 99/0), and the check reads a
+matched row as the fingers of one diffusion whose gates lie under a marker. No rule of the
+kit's KLayout DRC and LVS decks reads that datatype and the kit's Magic rules ignore it on
+input, so the marker changes nothing in DRC, LVS or extraction (signoff run of the primitive
+grid on 2026-12-23: drc, lvs and pex pass on all 26 cells). A `device_row` draws no marker and
+is a plain row, whatever it holds, so it needs no dummies even when it has two equal devices,
+a shared gate, fingers split by another device or a device whose source is its drain. A
+matched row ends at its marker, so a plain device that shares the diffusion, such as the
+sense amplifier's preamplifier tail beside the input pair, is not read as a missing dummy.
 
-A dummy is a finger whose gate sits on one of its own diffusion nets, where that net is the
-gate of no other finger. The mirror's diode-connected reference fingers share their gate with
-the output fingers and are no dummies. Two devices count as a pair when they have equal finger
-counts and share the net that the dummies sit on, so a series stack (an input device under its
-latch device) is checked for dummies but not compared as a pair. A ring is closed when its diffusion is one shape with a hole. A gap
-of a single 5 nm grid step already breaks the hole, and the gap is located by closing the ring
-shape over 1 um.
+A dummy is an end finger of a matched row whose gate sits on the net of its outer region,
+where that net also reaches another region of the row and is the gate of no inner finger. A
+diode-connected device at an end, whose gate is its own outer drain, is therefore no dummy,
+and a pair of diode-connected devices drawn without dummies is reported. The mirror's
+diode-connected reference fingers lie inside the row and are no dummies either. Two devices
+count as a pair when they have equal finger counts and share the net that the dummies sit on,
+so a series stack (an input device under its latch device) is checked for dummies but not
+compared as a pair. Drains are measured under the marker only.
+
+Seven plain rows of a random draw of ringed `device_row` cells, each of which passed the kit's
+DRC deck and LVS, were once reported for missing dummies. Six hold a device whose source is
+its drain, and one a diode-connected device in series with the device its gate drives. They
+stand in tests/cases/rule_check/plain_rows.toml, and tests/test_rules.py draws each and
+requires no finding and no matched row.
+
+A ring is closed when its diffusion is one shape with a hole. A gap of a single 5 nm grid step
+already breaks the hole, and the gap is located by closing the ring shape over 1 um.
 
 On the reference pair the check finds 0.38 um2 of drain diffusion, 3.52 um of drain perimeter
 and four gate edges on each drain. The layout that the plan's review refused (A B B A with one
@@ -267,10 +284,11 @@ would draw 0.99 um where our record says 1.005 um. No grid point has such a widt
 
 ## Not covered yet
 
-- A row whose devices are all diode-connected reads as dummies only, so missing end dummies
-  there go unreported. tests/test_rules.py keeps this as an expected failure.
-- The rule check reads one diffusion at a time. A pair drawn on two separate diffusions is not
-  recognised as a pair, and gets neither the dummy nor the halves rule.
+- A matched group drawn without its marker is read as a plain row, so its dummies go
+  unchecked. tests/test_rules.py checks that each matched cell of the grid carries its marker
+  and tests/test_sense_amp_layout.py that the sense amplifier holds its four matched rows.
+- The rule check reads one diffusion at a time. The split cross pair, one device on each of two
+  diffusions under one marker, gets the dummy rule on each but not the halves rule.
 
 - The PCell comparison matches nets by connectivity alone, so in a symmetric cell it cannot
   tell A from B. Bulk nets, rings, via stacks and junction areas are not compared.

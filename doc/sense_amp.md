@@ -144,9 +144,8 @@ GDS by `make picture` (keisense/views/picture.py).
 From signoff/pending, with the reasons there: resolve_time, energy and area are missed after
 extraction, each after the recorded attempts of doc/studies/sizing.md and
 doc/studies/layout.md; the 300-sample offset target (8.5 mV) is out of reach; the project's
-rule check misreads the block's two-device rows and the router can leave a Metal2 space under
-M2.b on other plans (both listed misses); and signoff's extraction gives some devices their
-net's Metal1 area as source area (a tool row). At the crossings of the corner list the block
+router can leave a Metal2 space under M2.b on other plans (a listed miss); and signoff's
+extraction gives some devices their net's Metal1 area as source area (a tool row). At the crossings of the corner list the block
 decides right and no figure is worse than at the listed corners (doc/studies/crossings.md).
 Rows that are not out of reach by recorded attempts stand open, so Release 2 is not cut and
 `signoff run signoff/sense_amp.toml --release` has not been run.

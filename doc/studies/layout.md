@@ -399,13 +399,14 @@ measured the imbalance's share alone.
 
 ## The project's rule check
 
-keisense/verify/rules.py reads the block's two-device rows (the halves of the inverters, the FN
-and FP precharge devices) as pairs without dummies, and the preamplifier's tail, which shares
-the input pair's diffusion, as a missing end dummy: ten findings on the first layout and ten
-on the default (`make check-rules-block`, 2026-12-23). It needs to
-tell a block's matched pairs from its plain rows before it can gate the block, so `make
-check-rules` still gates the primitive grid only, `make check-rules-block` prints the block's
-findings in every `make test`, and signoff/pending lists the miss.
+The rule check (keisense/verify/rules.py) once read the block's two-device rows (the halves of
+the inverters, the FN and FP precharge devices) as pairs without dummies, and the
+preamplifier's tail, which shares the input pair's diffusion, as a missing end dummy: ten
+findings on the first layout and eleven on the default. It now reads a matched row only under
+the marker that a matched primitive draws, and ends the row at the marker. On every plan of
+`LAYOUTS` it reads four matched rows (the input pair, the coupling pair and the two latch
+pairs) and finds nothing (`make check-rules-block`, 2026-12-23), so `make test` gates the
+block on it as well.
 
 ## Faults
 
