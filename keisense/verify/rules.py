@@ -126,15 +126,15 @@ def _rows(extraction):
         centres = [gate.bbox().center() for gate in gates]
         along_x = not centres or (max(point.x for point in centres) - min(point.x for point in centres)
                                   >= max(point.y for point in centres) - min(point.y for point in centres))
+        own = [(kdb.Region(piece), net) for piece, net in zip(diffusion, diffusion_nets)
+               if island.inside(_inside(piece))]
         fingers = []
         for gate in gates:
             centre = gate.bbox().center()
             touching = kdb.Region(gate).sized(1)
             left = right = None
-            for piece, net in zip(diffusion, diffusion_nets):
-                if not island.inside(_inside(piece)):
-                    continue
-                contact = kdb.Region(piece) & touching
+            for piece, net in own:
+                contact = piece & touching
                 if contact.is_empty():
                     continue
                 middle = contact.bbox().center()
