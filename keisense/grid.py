@@ -2,7 +2,7 @@
 
 from keisense import tech
 from keisense.cell import Cell
-from keisense.primitives import (abba_pair, cross_pair, device_row, mos_array, nwell_ring, ratioed_mirror,
+from keisense.primitives import (abba_pair, cross_pair, cross_quad, dense_abba, dense_cross, dense_row, device_row, mos_array, nwell_ring, ratioed_mirror,
                                  ring_clearance, tap_ring, via_stack)
 
 STACK_PLATE = 0.8
@@ -118,8 +118,44 @@ MATCHED = [
 ]
 
 
+# kind, l, devices as (w, nf, d, g, s[, l]) from left to right, rail, dummies
+DENSE_ROWS = [
+    ("nmos", 0.13, [(0.15, 1, "X", "GA", "S"), (0.9, 1, "Y", "GB", "S"), (0.3, 1, "GA", "GC", "Y")], "S", False),
+    ("nmos", 0.13, [(0.3, 1, "T", "GA", "S"), (0.775, 1, "X", "GB", "X", 0.6), (0.15, 1, "X", "GC", "S")], "S", True),
+    ("pmos", 0.13, [(0.15, 1, "X", "GA", "S"), (0.3, 2, "Y", "GB", "S"), (0.45, 1, "GA", "GC", "Y")], "S", False),
+    ("pmos", 0.15, [(0.6, 4, "X", "GA", "T"), (1.5, 1, "T", "GB", "S")], "S", True),
+]
+
+
+def quad(kind, w, l, size):
+    return cross_quad(kind, w, l)
+
+
+def abba_on_rail(kind, w, l, nf):
+    return dense_abba(kind, w, l, nf, source_on_rail=True)
+
+
+def cross_off_rail(kind, w, l, nf):
+    return dense_cross(kind, w, l, nf, source_on_rail=False)
+
+
+# dense matched primitives: primitive, kind, w, l, and nf
+DENSE_MATCHED = [
+    (dense_abba, "nmos", 3.6, 0.13, 4),
+    (abba_on_rail, "nmos", 1.2, 0.13, 4),
+    (dense_abba, "pmos", 2.4, 0.25, 8),
+    (quad, "nmos", 1.0, 0.13, 2),
+    (quad, "pmos", 0.6, 0.13, 2),
+    (dense_cross, "nmos", 0.15, 0.13, 1),
+    (dense_cross, "nmos", 1.0, 0.13, 2),
+    (cross_off_rail, "pmos", 0.6, 0.15, 4),
+]
+
+
 def grid_cells():
     cells = [ringed_mos(kind, w, l, nf, m, stack) for kind, w, l, nf, m, stack in GRID]
     cells += [ringed(device_row(kind, l, devices, dummies), kind) for kind, l, devices, dummies in ROWS]
     cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in MATCHED]
+    cells += [ringed(dense_row(kind, l, devices, rail, dummies), kind) for kind, l, devices, rail, dummies in DENSE_ROWS]
+    cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in DENSE_MATCHED]
     return cells

@@ -3,12 +3,12 @@ from collections import Counter
 import pytest
 
 from keisense import tech
-from keisense.grid import MATCHED, grid_cells
+from keisense.grid import GRID, MATCHED, ROWS, grid_cells
 from keisense.primitives import abba_pair, cross_pair, ratioed_mirror
 from keisense.primitives.matched import mirror_sequence
 from tests.views import gds_gates, spice_devices
 
-MATCHED_CELLS = grid_cells()[-len(MATCHED):]
+MATCHED_CELLS = grid_cells()[len(GRID) + len(ROWS):len(GRID) + len(ROWS) + len(MATCHED)]
 
 
 def centroid(sequence, letter):

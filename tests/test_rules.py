@@ -6,7 +6,7 @@ import pytest
 
 from keisense import tech
 from keisense.cell import Cell, make_device
-from keisense.grid import MATCHED, grid_cells, ringed
+from keisense.grid import DENSE_MATCHED, MATCHED, grid_cells, ringed
 from keisense.primitives import abba_pair, device_row, ratioed_mirror
 from keisense.primitives.finger_row import draw_row
 from keisense.verify.rules import Drain, RuleError, check, compare_halves, inspect, main
@@ -57,8 +57,9 @@ def test_every_matched_grid_cell_is_read_as_matched(tmp_path):
         cell.write_gds(tmp_path / "a.gds")
         _, rows = inspect(str(tmp_path / "a.gds"))
         matched = any(cell.name == f"ringed_{primitive(kind, w, l, size).name}"
-                      for primitive, kind, w, l, size in MATCHED)
-        assert rows == ((2 if cell.name.endswith("_split") else 1) if matched else 0), cell.name
+                      for primitive, kind, w, l, size in MATCHED + DENSE_MATCHED)
+        two = cell.name.endswith("_split") or "cross_quad" in cell.name
+        assert rows == ((2 if two else 1) if matched else 0), cell.name
 
 
 @pytest.mark.parametrize("row", PLAIN_ROWS, ids=[f"row{index}" for index in range(1, len(PLAIN_ROWS) + 1)])

@@ -208,8 +208,11 @@ def _drains(extraction, marker, fingers, devices, diffusion, diffusion_nets):
     under the pair's marker."""
     (first, second), dummy_gates = devices, {finger.gate for finger in fingers if finger.dummy}
     source = set(first[1]) & set(second[1])
-    # two devices in series share a node too, but the dummies sit on the tail, not on it
-    if len(source) != 1 or (dummy_gates and not source <= dummy_gates):
+    # Two devices in series share a node too. A pair's dummies sit either on its source or,
+    # in the dense style, on a rail that neither device touches; a series stack's dummies
+    # sit on the tail, which one of its devices touches.
+    on_rail = not dummy_gates & (set(first[1]) | set(second[1]))
+    if len(source) != 1 or (dummy_gates and not (source <= dummy_gates or on_rail)):
         return None
     # a device whose drain is its source, such as a MOS capacitor, has no drain to compare
     if any(len(set(sides) - source) != 1 for _, sides in devices):
