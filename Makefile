@@ -19,9 +19,10 @@ $(VENV)/installed: pyproject.toml
 	$(VPY) -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-# LAYOUT=NAME draws another of the sense amplifier's layout plans (doc/studies/layout.md)
+# LAYOUT=NAME draws another of the sense amplifier's layout plans (doc/studies/layout.md), and
+# WIDTH=UM folds the dense_folded one to a width
 views: $(VENV)/installed
-	$(VPY) -m keisense all --out build $(if $(LAYOUT),--layout $(LAYOUT))
+	$(VPY) -m keisense all --out build $(if $(LAYOUT),--layout $(LAYOUT)) $(if $(WIDTH),--width $(WIDTH))
 
 test: views
 	@start=$$(date +%s); \

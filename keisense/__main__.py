@@ -5,6 +5,8 @@ import os
 import sys
 
 from keisense.blocks.sense_amp import bench_parameters, sense_amp
+from keisense.blocks.sense_amp_dense import dense_block, dense_layout
+from keisense.blocks.sense_amp_dense_mirrored import mirrored_block, mirrored_layout
 from keisense.blocks.sense_amp_layout import DEFAULT_LAYOUT, LAYOUTS, sense_amp_layout
 from keisense.grid import grid_cells
 from keisense.views.lef import lef_abstract
@@ -12,11 +14,22 @@ from keisense.views.symbol import symbol
 from keisense.views.verilog import verilog_model
 
 
-def grid_views(layout=DEFAULT_LAYOUT):
+# the dense plans draw their own primitives, so their schematics are drawn from them too
+DENSE = "dense"
+DENSE_FOLDED = "dense_folded"
+
+
+def grid_views(layout=DEFAULT_LAYOUT, width=None):
     return [(cell, True) for cell in grid_cells()]
 
 
-def sense_amp_views(layout=DEFAULT_LAYOUT):
+def sense_amp_views(layout=DEFAULT_LAYOUT, width=None):
+    if layout == DENSE_FOLDED:
+        return [(dense_block(), False), (dense_layout(width=width), "layout only")]
+    if width is not None:
+        raise ValueError(f"the layout plan {layout!r} folds to no width; only {DENSE_FOLDED} does")
+    if layout == DENSE:
+        return [(mirrored_block(), False), (mirrored_layout(), "layout only")]
     return [(sense_amp(), False), (sense_amp_layout(layout=layout), "layout only")]
 
 
@@ -48,12 +61,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense")
     parser.add_argument("target", choices=sorted(TARGETS) + ["all"])
     parser.add_argument("--out", default="build")
-    parser.add_argument("--layout", default=DEFAULT_LAYOUT, choices=sorted(LAYOUTS),
+    parser.add_argument("--layout", default=DEFAULT_LAYOUT, choices=sorted(LAYOUTS) + [DENSE, DENSE_FOLDED],
                         help="the sense amplifier's layout plan (doc/studies/layout.md)")
+    parser.add_argument("--width", type=float, default=None,
+                        help=f"the width in um that the {DENSE_FOLDED} layout folds its rows to (least area if not given)")
     args = parser.parse_args(argv)
     targets = sorted(TARGETS) if args.target == "all" else [args.target]
     # every cell is drawn before any file is written, so a bad parameter writes nothing
-    views = [view for target in targets for view in TARGETS[target](args.layout)]
+    views = [view for target in targets for view in TARGETS[target](args.layout, args.width)]
     write_views(views, args.out)
     if "sense_amp" in targets:
         os.makedirs(f"{args.out}/spice", exist_ok=True)

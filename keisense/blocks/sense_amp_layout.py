@@ -887,9 +887,15 @@ class Router:
                     if usable(option):
                         targets.setdefault(option.node, (index, option))
             sources = tree or {node for node, option in start.items() if usable(option)}
-            path = self.search(sources, targets, blocked, net, partner)
-            if path is None:
-                raise RouteError(net, f"{net}: no {kind}path to {len(left)} of its {len(terminals)} pieces")
+            while True:
+                path = self.search(sources, targets, blocked, net, partner)
+                if path is None:
+                    raise RouteError(net, f"{net}: no {kind}path to {len(left)} of its {len(terminals)} pieces")
+                # The first path's two accesses are drawn together, so their cuts must keep
+                # the via space from each other as well.
+                if tree or not _cuts_too_close(start[path[0]], targets[path[-1]][1]):
+                    break
+                del targets[path[-1]]
             if not tree:
                 apply(start[path[0]])
             index, option = targets[path[-1]]
@@ -945,6 +951,15 @@ class Router:
             self._add(net, ROUTE_LAYERS[layer], box)
 
 
+def _cuts_too_close(first, second):
+    """Whether two accesses' Via1 cuts, if both have one and they differ, break the via space."""
+    if first.via1 is None or second.via1 is None:
+        return False
+    if all(abs(a - b) <= EPS for a, b in zip(first.via1, second.via1)):
+        return False
+    return _overlaps(first.via1, second.via1, VIA1_SPACE)
+
+
 def _check_terminals(net, pieces, terminals, how=""):
     for piece, options in zip(pieces, terminals):
         if not options:
@@ -972,13 +987,15 @@ def _polygon_boxes(cell, layer):
     return boxes
 
 
-def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=None):
+def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=None, guarded=()):
     """Route every net of the core's pins and return the router with its drawn shapes.
 
     A net that finds no way moves to the front of the order and routing starts again. On a
     core with an axis (arrange_mirrored), each of pairs (MIRROR_PAIRS unless given) is
     routed as one: the second net's wires are the mirror image of the first's; and each net
-    of symmetric (SYMMETRIC_NETS unless given) is drawn mirror-symmetric about the axis.
+    of symmetric (SYMMETRIC_NETS unless given) is drawn mirror-symmetric about the axis. The
+    nets routed later keep away from the wires of guarded nets where they can, as they do
+    from a mirrored pair's.
     """
     if attempts < 1:
         raise ValueError(f"routing needs at least one attempt, not {attempts}")
@@ -1028,6 +1045,12 @@ def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=N
                     except RouteError:
                         router.restore(mark)
                         router.route(unit[0], by_net[unit[0]])
+                elif unit[0] in guarded:
+                    mark = router.mark()
+                    router.paired.add(unit[0])
+                    router.route(unit[0], by_net[unit[0]])
+                    router.keep_away([(layer, box) for layer, found in router.drawn.items()
+                                      for box, _ in found[mark[0][layer]:]])
                 else:
                     router.route(unit[0], by_net[unit[0]])
             return router, by_net

@@ -1,0 +1,147 @@
+import subprocess
+import sys
+
+import gdstk
+import pytest
+
+from keisense import tech
+from keisense.blocks.sense_amp import PORTS
+from keisense.blocks.sense_amp_dense import (ITEM_SPACE, DenseError, dense_block, dense_layout, floorplan, fold,
+                                             items, widths)
+from keisense.blocks.sense_amp_dense_mirrored import mirrored_block, mirrored_layout
+from keisense.blocks.sense_amp_layout import MIRROR_PAIRS
+from keisense.views.lef import lef_abstract
+from keisense.verify.rules import inspect
+
+PRIMITIVES = {"folded": ("dense_abba_", "dense_cross_", "dense_row_"),
+              "mirrored": ("abba_pair_", "cross_pair_", "dense_row_")}
+PLANS = {"folded": (dense_block, dense_layout), "mirrored": (mirrored_block, mirrored_layout)}
+
+
+@pytest.fixture(scope="module", params=sorted(PLANS))
+def plan(request):
+    block, layout = PLANS[request.param]
+    return request.param, block(), layout()
+
+
+@pytest.fixture(scope="module")
+def layout(plan):
+    return plan[2]
+
+
+@pytest.fixture(scope="module")
+def layout_gds(plan, tmp_path_factory):
+    path = tmp_path_factory.mktemp("dense") / "sense_amp.gds"
+    plan[2].write_gds(path)
+    return path
+
+
+def test_every_gate_is_drawn_by_a_library_primitive(plan, layout_gds):
+    library = gdstk.read_gds(str(layout_gds))
+    poly = tech.LAYERS["GatPoly"]
+    for cell in library.cells:
+        drawn = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == poly]
+        if drawn:
+            assert cell.name.startswith(PRIMITIVES[plan[0]]), cell.name
+
+
+def test_layout_and_schematic_hold_the_same_devices(plan):
+    _, block, layout = plan
+    def key(device, nets):
+        return (device.model, device.w, device.l, device.nf, nets[device.d], nets[device.g], nets[device.s],
+                nets[device.b])
+
+    schematic = sorted(key(device, placement.nets) for placement in block.placements
+                       for device in placement.cell.devices)
+    same = {net: net for device in layout.devices for net in (device.d, device.g, device.s, device.b)}
+    assert sorted(key(device, same) for device in layout.devices) == schematic
+
+
+def test_the_sizes_stay_and_only_the_finger_splits_change(layout):
+    wl = {}
+    for device in layout.devices:
+        if device.g not in ("VSS", "VDD") or device.d not in ("VSS", "VDD"):
+            key = (device.model, device.d, device.g, device.s)
+            wl[key] = wl.get(key, 0.0) + device.w
+    assert wl[("sg13_lv_nmos", "FN", "BL", "T")] == pytest.approx(3.6)
+    assert wl[("sg13_lv_nmos", "T", "SAE", "VSS")] == pytest.approx(0.3)
+    assert wl[("sg13_lv_pmos", "TL", "SAEB", "VDD")] == pytest.approx(1.5)
+
+
+def test_every_pin_lies_on_the_boundary(layout):
+    x0, y0, x1, y1 = layout.bbox()
+    for port in layout.ports:
+        bx0, by0, bx1, by1 = port.box
+        assert min(bx0 - x0, by0 - y0, x1 - bx1, y1 - by1) == pytest.approx(0.0, abs=1e-6), port.name
+    assert [port.name for port in layout.ports] == [name for name, _ in PORTS]
+
+
+def test_the_lef_gives_the_boundary_pins(layout):
+    text = lef_abstract(layout)
+    for port in layout.ports:
+        x0, y0, x1, y1 = port.box
+        assert f"PIN {port.name}" in text
+
+
+def test_the_rule_check_reads_the_four_pairs_clean(layout_gds):
+    assert inspect(str(layout_gds)) == ([], 4)
+
+
+def test_rows_fold_to_the_width_asked():
+    narrow = widths()[0]
+    found = items()
+    for width in (narrow, narrow + 3.0):
+        for _, row in fold(found, width):
+            assert sum(item.width for item in row) + ITEM_SPACE * (len(row) - 1) <= width + 1e-6
+
+
+def test_a_narrower_width_gives_a_taller_core():
+    found = items()
+    widest = max(item.width for item in found)
+    tall, _, _ = floorplan(width=widest)
+    low, _, _ = floorplan(width=3 * widest)
+    assert tall.bbox()[3] - tall.bbox()[1] > low.bbox()[3] - low.bbox()[1]
+    assert tall.bbox()[2] - tall.bbox()[0] < low.bbox()[2] - low.bbox()[0]
+
+
+def test_the_default_width_is_the_least_area_that_routes():
+    layout = dense_layout()
+    order = widths()
+    chosen = order.index(layout.anchors["width"])
+    areas = [floorplan(width=width)[0].area() for width in order]
+    assert areas == sorted(areas)
+    for width in order[:chosen]:
+        with pytest.raises(ValueError):
+            dense_layout(width=width)
+
+
+def test_mirrored_pairs_are_drawn_as_mirror_images():
+    layout = mirrored_layout()
+    router, axis = layout.anchors["router"], layout.anchors["core"].anchors["axis"]
+    for first, second in MIRROR_PAIRS:
+        for name in router.drawn:
+            mine = sorted(tuple(round(value, 4) for value in box) for box, net in router.drawn[name] if net == first)
+            image = sorted(tuple(round(value, 4) for value in (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1]))
+                           for box, net in router.drawn[name] if net == second)
+            assert mine == image, (first, second, name)
+        assert first in router.paired and second in router.paired
+
+
+def test_a_width_under_the_widest_item_is_refused():
+    with pytest.raises(DenseError, match="wide, over the width"):
+        floorplan(width=2.0)
+
+
+def test_a_bad_width_writes_nothing(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "keisense", "sense_amp", "--out", str(tmp_path), "--layout",
+                             "dense_folded", "--width", "2"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "over the width" in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_a_width_for_another_plan_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "keisense", "sense_amp", "--out", str(tmp_path), "--layout",
+                             "dense", "--width", "12"], capture_output=True, text=True)
+    assert result.returncode != 0 and "folds to no width" in result.stderr
+    assert not list(tmp_path.iterdir())
