@@ -118,7 +118,6 @@ sizing: views
 netlist-form: $(VENV)/installed
 	$(VPY) -m keisense.studies.netlist_form --samples 1000 --out build/studies/netlist_form
 
-# the picture of the sense amplifier's layout in doc/studies/layout.png
 # the swing study on the extracted default, after `make mc NETLIST=extracted`: the
 # floating-bitline offset over 300 samples and the swing bench at tt and ss_hot (about 40
 # minutes on 6 cores), its plot in doc/studies/swing.png
@@ -134,8 +133,10 @@ crossings: views
 datasheet: $(VENV)/installed
 	$(VPY) -m keisense.views.datasheet --run "$(RUN)"
 
+# the picture of the plan that LAYOUT names in PICTURE
+PICTURE ?= doc/studies/layout.png
 picture: views
-	$(VPY) -m keisense.views.picture build/gds/sense_amp.gds doc/studies/layout.png --width 1400
+	$(VPY) -m keisense.views.picture build/gds/sense_amp.gds $(PICTURE) --width 1400
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -305,3 +305,80 @@ come from the runs named in doc/studies/sizing.md.
        12.38 mV driven, and on the layout with 0.6 um cancelling devices 10.94, 11.14 and
        12.07 mV at -40, 27 and 125 C against 11.12, 11.63 and 12.78 mV, so the swing study
        takes the driven sigma (doc/studies/swing.md). Still open: the column read bench.
+
+Fourth review
+-------------
+
+The plan gained a dense layout style, an equaliser with a history bench, and offset-first sizes
+to be chosen on 300-sample runs of the extraction. One reviewer read the plan with the
+requirements alone, with no simulation. The figures in the last column come from the runs
+named in doc/studies/layout.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - change to the design
+     - covered by
+   * - U1
+     - Any change of the instance list deals signoff's 40 samples again. At a true sigma of
+       12 mV a fresh set passes offset_sigma about 7.5 % of the time, so a dense layout or an
+       equaliser on today's sizes fails a row once met with about 95 % probability.
+     - serious
+     - The dense layout is measured beside the default and becomes the default only with
+       sizes that buy offset first, chosen on 300-sample runs of the extraction and judged
+       once by signoff.
+     - Partly. The dense plans are drawn beside the default (``make views LAYOUT=dense``,
+       ``LAYOUT=dense_folded``) and the default is unchanged; ``make mc NETLIST=extracted`` was
+       run on dense (doc/studies/layout.md). Still open: the offset-first sizes and the one
+       signoff run of the chosen design.
+   * - U2
+     - The column margin divided by the driven 40-sample sigma, while a read fires on
+       floating lines, so a column with 55 mV at SAE printed 6.06 sigma and has 4.4.
+     - serious
+     - The margin report also divides by signoff's sigma times 1.23 times the floating-to-
+       driven ratio, and SAE is timed so that this margin is at least 6 too.
+     - Open. Column margin report.
+   * - U3
+     - The planted mux fault drove both columns on every write, so it failed the natural-order
+       pass too and never tested the reverse order.
+     - serious
+     - The fault is one-directional, and a test checks that every column is written once
+       before and once after its neighbour.
+     - Open. Column fault entry and address-order test.
+   * - U4
+     - An ABBA pair of 2 fingers a side in one row gives FN both end drains and both dummy
+       overlaps, about 2.3 fF more than FP.
+     - minor
+     - 4 fingers a side in one row, or 2 a side as a two-row cross-quad.
+     - Done. ``dense_abba`` refuses nf = 2 and names ``cross_quad``, which the grid holds and
+       the rule check reads as two matched rows (tests/test_dense.py). The rule check reports
+       a dense pair with a drain region moved out beside a dummy. On the extraction of dense
+       FN and FP carry 6.35 and 6.32 fF, and on dense_folded 5.88 and 6.05 fF.
+   * - U5
+     - The wiring energy rate was taken as 1.4 fJ a femtofarad, but the first style paid 1.73.
+     - minor
+     - 1.73 fJ a femtofarad until the dense layout has its own energy split.
+     - Done. keisense/studies/extracted_split.py splits the energy at ff_hot by part with the
+       dense extraction's 58.18 fF on its nets: signoff's 189.7 fJ on that extraction is
+       1.89 fJ a femtofarad over the plan's 79.8 fJ schematic, and the copy with the wiring
+       lumped to VSS gives 1.66.
+   * - U6
+     - With X on Metal1 the extraction's false source area on the cancelling devices grows
+       with X's Metal1.
+     - minor
+     - X is routed for its real capacitance, the tool row stands, and the parasitics study's
+       corrected copy gives the true figure for the dense layout too.
+     - Done. ``python -m keisense.studies.parasitics`` on the dense extraction gives the
+       cancelling devices on X 1.9954 um2 of source area, corrected to 0.2635 um2 in its copy,
+       and the figures of doc/studies/layout.md.
+   * - U7
+     - The equaliser costs about 0.8 fJ a cycle, and a rule that keeps it unless it breaks a
+       row can never reject it on energy.
+     - minor
+     - The equaliser stays because the specification asks for it, with a line of its own in
+       the energy split and the history bench's figure with and without it.
+     - Open. Equaliser and history bench.

@@ -80,8 +80,10 @@ def items(sizes=DEFAULT):
                                           (s.output_p_w, 1, "QB", "LP", vdd), (s.logic_p_w, 1, "LP", "OB", vdd)],
                        vdd), None, "outputs"),
         Item(dense_row("pmos", s.gate_l, [(s.logic_p_w, 1, "SAEB", "SAE", vdd)], vdd), None, "control"),
-        Item(dense_row("pmos", s.gate_l, [(s.cancel_drive_p_w, 1, "X", "SAEB", vdd)], vdd), None, "cancel"),
-        Item(dense_row("pmos", s.gate_l, [(s.latch_tail_w, 2, "TL", "SAEB", vdd)], vdd), None, "latch"),
+        # the X driver and the latch tail share one SAEB track; apart, their tracks stood 0.225 um
+        # from each other and the router's lengthened ends left a notch
+        Item(dense_row("pmos", s.gate_l, [(s.cancel_drive_p_w, 1, "X", "SAEB", vdd),
+                                          (s.latch_tail_w, 2, "TL", "SAEB", vdd)], vdd), None, "latch"),
     ]
     # a plain row's ports are already the block's nets
     return [item if item.nets is not None else

@@ -22,7 +22,10 @@ GROUND_INSET = 1.0
 
 
 def rows(sizes=DEFAULT):
-    """The plan's rows, each a list of items from the left."""
+    """The plan's rows, each a list of items from the left. The energy split moves the supply
+    of a whole item, so the PMOS halves of the SAE inverter and the X driver are one part
+    (drivers), and the FN and FP precharge devices count with the output inverters
+    (precharge_outputs); items of their own cost 22.8 um2 more."""
     s, vss, vdd = sizes, "VSS", "VDD"
 
     def plain(kind, devices, group, rail):
@@ -46,11 +49,11 @@ def rows(sizes=DEFAULT):
               "latch")],
         [plain("pmos", [(s.latch_tail_w, 2, "TL", "SAEB", vdd)], "latch", vdd)],
         [plain("pmos", [(s.logic_p_w, 1, "SAEB", "SAE", vdd), (s.cancel_drive_p_w, 1, "X", "SAEB", vdd)],
-               "control", vdd)],
+               "drivers", vdd)],
         [plain("pmos", [(s.node_precharge_w, 1, "FN", "SAE", vdd), (s.logic_p_w, 1, "LN", "OA", vdd),
-                        (s.output_p_w, 1, "Q", "LN", vdd)], "outputs", vdd)],
+                        (s.output_p_w, 1, "Q", "LN", vdd)], "precharge_outputs", vdd)],
         [plain("pmos", [(s.node_precharge_w, 1, "FP", "SAE", vdd), (s.logic_p_w, 1, "LP", "OB", vdd),
-                        (s.output_p_w, 1, "QB", "LP", vdd)], "outputs", vdd)],
+                        (s.output_p_w, 1, "QB", "LP", vdd)], "precharge_outputs", vdd)],
     ]
 
 

@@ -35,11 +35,15 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `mos_array(kind, w, l, nf, m)` | keisense/primitives/mos_array.py |
 | `abba_pair(kind, w, l, nf)`, `cross_pair(kind, w, l, nf)`, `ratioed_mirror(kind, w, l, ratio)` | keisense/primitives/matched.py |
 | `device_row(kind, l, devices, dummies)`: devices side by side on one diffusion, neighbours sharing a region | keisense/primitives/device_row.py |
+| `dense_row(kind, l, devices, rail)`: a dense row, gate contacts on one side, one finger width per device | keisense/primitives/dense_row.py, drawn by keisense/primitives/dense_fingers.py |
+| `dense_abba(kind, w, l, nf)`, `cross_quad(kind, w, l)`, `dense_cross(kind, w, l, nf)`: matched pairs in dense rows | keisense/primitives/dense_pairs.py |
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
 | `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
 | `sense_amp_layout(sizes, layout)`: the double-tail's layout in one ring, by one of the plans of `LAYOUTS` | keisense/blocks/sense_amp_layout.py |
+| `mirrored_layout(sizes)` and `mirrored_block(sizes)`: the dense plan (`LAYOUT=dense`), its pairs on a spine as mirror images and every other device in dense rows, and its schematic from the same primitives | keisense/blocks/sense_amp_dense_mirrored.py |
+| `dense_layout(sizes, width)` and `dense_block(sizes)`: the folded dense plan (`LAYOUT=dense_folded`), dense primitives folded to a width and stacked back to back (keisense/blocks/dense_stack.py) | keisense/blocks/sense_amp_dense.py |
 | `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
 | `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
 
@@ -59,8 +63,10 @@ build/verilog/sense_amp.v (keisense/views/verilog.py). Committed copies of the L
 model and netlist stand under views/; signoff's lef check judges the LEF against the layout
 and its rebuilt check fails a committed view that differs from the one just built, so after a
 deliberate change `make update-views` copies the built ones there. `--layout NAME` (`make
-views LAYOUT=NAME`) draws another layout plan than the default. `make picture` draws the layout into
-doc/studies/layout.png, and doc/studies/layout.md gives each plan's figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
+views LAYOUT=NAME`) draws another layout plan than the default; the dense plans write their own
+schematic beside their layout, and `--width UM` (`WIDTH=UM`) folds dense_folded to a width. `make
+picture` draws the layout into doc/studies/layout.png (`PICTURE=` another file), and
+doc/studies/layout.md gives each plan's figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
 
 ## Own checks
@@ -73,6 +79,7 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make pcell-compare` | draws every grid device with the kit's SG13_dev PCells, extracts both drawings with the kit's KLayout LVS deck and prints W, L and nf side by side |
 | `make estimates` | the hand estimates against the last sign-off run of the primitives |
 | `python -m keisense.studies.parasitics` | the offset bench at tt, 125 C over 40 samples on copies of the extracted netlist with corrected source areas and without the wiring of chosen nets (outside `make test`) |
+| `python -m keisense.studies.extracted_split --layout dense --extracted-fj FJ` | the energy at ff_hot by part on a dense plan's schematic with and without its extraction's wiring on its nets, and the wiring's cost a femtofarad (outside `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
 | `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
 | `make crossings` | the decision bench once at each crossing of the specification's ranges that its corner list leaves out (benches/sense_amp/crossings.toml, keisense/studies/crossings.py), on the extracted default (outside `make test`) |

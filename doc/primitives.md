@@ -110,6 +110,63 @@ The PCell comparison matches nets by connectivity alone, so a row with two devic
 same connections and different sizes would read several ways. The grid's rows avoid that: the
 devices that can be swapped by a renaming of nets have equal sizes.
 
+## Dense primitives
+
+The dense primitives draw rows in the manner of a standard cell, for blocks that must be small.
+Every gate is contacted above the diffusion on a Metal1 track of its net, the nearest tracks
+first, and every region on the row's rail net is strapped down to one Metal1 rail below the
+row. Any other region net gets a Metal2 strap over the row, stacked in levels 0.41 um apart,
+and a net that is both a region and a gate (a cross-coupled drain, an inverter's output that
+drives the next gate in the row) reaches its own track through a Metal2 stub instead. Each
+device has a finger width of its own: where two neighbours differ, the wider one's diffusion
+runs 0.23 um past its gate (Act.c) and the shared region is contacted within the narrower
+finger.
+
+| function | parameters | row |
+|---|---|---|
+| `dense_row(kind, l, devices, rail, dummies, internal, order)` | `(w, nf, d, g, s[, l])` a device, the rail net | devices in the given order (with `order`, the order that cuts the fewest diffusions), each neighbour pair sharing a region where a net allows, a new diffusion where none does |
+| `dense_abba(kind, w, l, nf, source_on_rail)` | nf a multiple of 4 | dummy, A A B B B B A A, dummy in one row |
+| `cross_quad(kind, w, l, source_on_rail)` | 2 fingers a side | A B over B A, one finger a letter, the lower row mirrored about the shared rail |
+| `dense_cross(kind, w, l, nf, source_on_rail)` | nf of 1 or more | dummy, nf of A, nf of B mirrored, dummy |
+
+A dense pair's dummies tie their gates and outer regions to the rail, which is port R unless
+`source_on_rail`, so a source such as the input pair's tail node carries no end region of a
+dummy. An ABBA pair of 2 fingers a side cannot be balanced in one row (D_A A T B D_B B T A
+D_A gives A both end drains), so `dense_abba` refuses nf = 2 and names `cross_quad`, which
+gives each device one drain beside a dummy in each row and joins the rows' gates and drains
+by Metal2 columns beyond the row ends (A's at the left, B's at the right). `dense_row` refuses
+a gate on the rail, a device tuple it cannot read, an `internal` net that is no region net,
+and every size that `make_device` refuses, before anything is drawn.
+
+A strap that lies between two others along its whole length can only be reached from the
+side, so it runs 1 um past the end of the row. The one-sided stack is not balanced: in the
+extracted `dense_abba` (nmos, 1.2 um, nf 4, source on the rail) DB, the upper strap, couples
+0.115 fF to GA, the lower track, against 0.010 fF from DA to GB, and the drains carry 0.90 and
+0.79 fF of wiring. In the 3.6 um pair with its source strapped, DB lies between DA and S and
+runs on past the row, and carries 1.83 fF against 1.32 fF on DA. A block that needs its pairs'
+nets as mirror images therefore draws its pairs with `abba_pair` and `cross_pair`, which put
+A's tracks and straps above the diffusion and B's below (doc/studies/layout.md).
+
+The grid holds four dense rows and eight dense pairs (keisense/grid.py, `DENSE_ROWS` and
+`DENSE_MATCHED`). The areas include the ring, and the wiring is the extracted total, from
+`signoff run signoff/primitives.toml --only drc,lvs,pex` on 2026-12-23, where all 38 cells
+passed drc, lvs and pex.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| ringed_dense_row_nmos_l130n_nf1_1_1_a97496 (0.15, 0.9 and 0.3 um fingers) | 13.57 | 1.84 |
+| ringed_dense_row_nmos_l130n_nf1_1_1_dummies_d3d099 (a 0.6 um long device inside) | 19.92 | 2.58 |
+| ringed_dense_row_pmos_l130n_nf1_2_1_f6944e (two diffusions) | 20.73 | 3.12 |
+| ringed_dense_row_pmos_l150n_nf4_1_dummies_173bbe | 27.27 | 3.96 |
+| ringed_dense_abba_nmos_w3600n_l130n_nf4_rail (the input pair's size) | 29.49 | 6.19 |
+| ringed_dense_abba_nmos_w1200n_l130n_nf4 (the coupling pair's size) | 22.92 | 4.26 |
+| ringed_dense_abba_pmos_w2400n_l250n_nf8_rail | 62.18 | 16.57 |
+| ringed_cross_quad_nmos_w1u_l130n_rail | 33.97 | 6.00 |
+| ringed_cross_quad_pmos_w600n_l130n_rail | 39.04 | 7.00 |
+| ringed_dense_cross_nmos_w150n_l130n_nf1 | 12.27 | 1.83 |
+| ringed_dense_cross_nmos_w1u_l130n_nf2 | 14.71 | 2.34 |
+| ringed_dense_cross_pmos_w600n_l150n_nf4_rail | 33.08 | 6.45 |
+
 ## Other primitives
 
 | function | parameters | layout |
@@ -227,12 +284,13 @@ number of layouts and of matched rows it read.
 
 Whether devices are matched is the designer's intent, which the geometry does not show: two
 equal devices side by side on one diffusion may be a pair or the NMOS halves of two
-inverters. So every matched primitive (`abba_pair`, `cross_pair`, `ratioed_mirror`) draws a
+inverters. So every matched primitive (`abba_pair`, `cross_pair`, `ratioed_mirror` and the
+dense `dense_abba`, `cross_quad` and `dense_cross`) draws a
 marker over its diffusion on the kit's recognition layer (Recog, 99/0), and the check reads a
 matched row as the fingers of one diffusion whose gates lie under a marker. No rule of the
 kit's KLayout DRC and LVS decks reads that datatype and the kit's Magic rules ignore it on
 input, so the marker changes nothing in DRC, LVS or extraction (signoff run of the primitive
-grid on 2026-12-23: drc, lvs and pex pass on all 26 cells). A `device_row` draws no marker and
+grid on 2026-12-23: drc, lvs and pex pass on all 38 cells). A `device_row` or `dense_row` draws no marker and
 is a plain row, whatever it holds, so it needs no dummies even when it has two equal devices,
 a shared gate, fingers split by another device or a device whose source is its drain. A
 matched row ends at its marker, so a plain device that shares the diffusion, such as the
@@ -243,9 +301,14 @@ where that net also reaches another region of the row and is the gate of no inne
 diode-connected device at an end, whose gate is its own outer drain, is therefore no dummy,
 and a pair of diode-connected devices drawn without dummies is reported. The mirror's
 diode-connected reference fingers lie inside the row and are no dummies either. Two devices
-count as a pair when they have equal finger counts and share the net that the dummies sit on,
-so a series stack (an input device under its latch device) is checked for dummies but not
-compared as a pair. Drains are measured under the marker only.
+count as a pair when they have equal finger counts and share one net, and either the dummies
+sit on that net or, as in the dense pairs, on a rail that neither device touches. A series
+stack (an input device under its latch device), whose dummies sit on the tail that one of its
+devices touches, is checked for dummies but not compared as a pair. Drains are measured under
+the marker only. tests/test_dense.py reads every dense pair of the grid as matched and clean,
+reports a dense pair with its dummy gate taken out at either end, and reports the halves of a
+dense A A B B B B A A whose first A drain is moved out to the end beside the dummy, with its
+source on the rail and off it.
 
 Seven plain rows of a random draw of ringed `device_row` cells, each of which passed the kit's
 DRC deck and LVS, were once reported for missing dummies. Six hold a device whose source is
@@ -261,10 +324,12 @@ and four gate edges on each drain. The layout that the plan's review refused (A 
 finger a letter, device A owning both drains next to the dummies) reports 0.38 against
 0.19 um2, 3.52 against 1.76 um and 4 against 2 gate edges (tests/test_rules.py).
 
-Two faults of signoff/primitives.toml guard the check. ring_gap cuts 0.5 um out of one side
-of every ring and must make `make check-rules` print "ring gap", and missing_dummy leaves out
-the left dummy gate of every matched row and must make it print "missing dummy". Both are
-patches under tests/faults/.
+Three faults of signoff/primitives.toml guard the check. ring_gap cuts 0.5 um out of one side
+of every ring and must make `make check-rules` print "ring gap", missing_dummy leaves out
+the left dummy gate of every matched row and must make it print "missing dummy", and
+dense_missing_dummy leaves out the right dummy gate of every dense diffusion, with the same
+finding required. All are patches under tests/faults/. With dense_missing_dummy applied by
+hand on a copy, the check reported the right end of all ten dense matched rows.
 
 ## Comparison with the kit's PCells
 
@@ -274,7 +339,8 @@ as strings) in another. Both are extracted with the kit's KLayout LVS deck in ne
 with the deck's merging of parallel devices switched off so that each finger stays a device.
 Our fingers are grouped by their gate net and their two diffusion nets, the kit's by the region
 of the PCell they belong to, and W, L and the finger count must agree for every device. The
-run of 2026-12-22 found all 65 devices of the 26 cells equal, including the dummies.
+run of 2026-12-23 found all 108 devices of the 38 cells equal, the dense ones and the dummies
+included.
 
 A few things about the kit matter here. The PCell accepts m but draws one copy, so m copies
 are placed side by side. The deck finds no PMOS outside NWell, so each bare PMOS cell is given
@@ -290,6 +356,11 @@ would draw 0.99 um where our record says 1.005 um. No grid point has such a widt
 - The rule check reads one diffusion at a time. The split cross pair, one device on each of two
   diffusions under one marker, gets the dummy rule on each but not the halves rule.
 
+- With the right dummy of a one-finger `dense_cross` on the rail taken out, the rail merges
+  with B's drain, which is A's gate, so the intact left dummy is no longer read as one and is
+  reported too (dense_missing_dummy on ringed_dense_cross_nmos_w150n_l130n_nf1).
+- The one-sided dense pairs are not balanced in wiring (the section above), and no rule of the
+  check compares the two halves' metal.
 - The PCell comparison matches nets by connectivity alone, so in a symmetric cell it cannot
   tell A from B. Bulk nets, rings, via stacks and junction areas are not compared.
 - No bench measures the PMOS pairs, the cross-coupled pairs or mirrors other than the

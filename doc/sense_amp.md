@@ -145,7 +145,10 @@ From signoff/pending, with the reasons there: resolve_time, energy and area are 
 extraction, each after the recorded attempts of doc/studies/sizing.md and
 doc/studies/layout.md; the 300-sample offset target (8.5 mV) is out of reach; the project's
 router can leave a Metal2 space under M2.b on other plans (a listed miss); and signoff's
-extraction gives some devices their net's Metal1 area as source area (a tool row). At the crossings of the corner list the block
+extraction gives some devices their net's Metal1 area as source area (a tool row). The two
+dense plans (`make views LAYOUT=dense` and `LAYOUT=dense_folded`) are drawn and measured
+beside the default but meet none of the rows that it meets, and their routing layers, their
+folding and their wiring stand open (doc/studies/layout.md, "The dense style"). At the crossings of the corner list the block
 decides right and no figure is worse than at the listed corners (doc/studies/crossings.md).
 Rows that are not out of reach by recorded attempts stand open, so Release 2 is not cut and
 `signoff run signoff/sense_amp.toml --release` has not been run.

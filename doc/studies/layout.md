@@ -184,6 +184,189 @@ review, case T7): the spread alone, 3 sigma of 33 to 37 mV, would miss offset_3s
 no systematic offset. The wider cancelling devices took the mean from +5.3 to about +2 mV and
 the sigma down by 1 to 3 %.
 
+## The dense style
+
+The plan's dense style draws rows in the manner of a standard cell: gate contacts on one side,
+a strap only where a net leaves the row, a finger width for each device, and diffusion shared
+across device boundaries (doc/primitives.md, "Dense primitives"). Two plans draw the
+double-tail at today's sizes with it, beside the default, which stays the mirrored plan. The
+input pair has 4 fingers of 0.9 um a side instead of 12 of 0.3 um, the preamplifier tail and
+the latch tail 2 fingers each; every W and L is the default's, and each plan writes its own
+schematic from the primitives it draws, so LVS compares like with like.
+
+- `make views LAYOUT=dense` (keisense/blocks/sense_amp_dense_mirrored.py) keeps the mirrored
+  plan's rows and places, with its pairs drawn by `abba_pair` and `cross_pair` on the spine
+  and every other device in a `dense_row`. FN and FP, OA and OB, BL and BLB, LN and LP, Q and
+  QB are routed as mirror images about the spine (tests/test_dense_layout.py).
+- `make views LAYOUT=dense_folded` (keisense/blocks/sense_amp_dense.py) draws everything with
+  the dense primitives (`dense_abba`, `dense_cross`, `dense_row`), folds the items into rows
+  no wider than `WIDTH`, and stands the rows back to back in pairs on their rails
+  (keisense/blocks/dense_stack.py). Without `WIDTH` it takes the least-area width of 13 that
+  the router can wire, 14.115 um. Its one-sided pairs have no axis, so nothing is routed as a
+  mirror image, and the router takes OA, OB, FN and FP first and keeps the later nets away
+  from them where it can.
+
+Both plans put every pin on the block's edge as a Metal2 rectangle drawn on to the final
+bounding box, and the LEF gives those rectangles (BL, Q above and BLB, QB below at one x on
+dense, SAE and VDD on the axis at the left and right edges, VSS on the ring's lower side with
+two Via1 cuts onto it; on dense_folded BL, VSS, SAE and BLB on the lower edge and Q, VDD and
+QB on the upper, each as near as it fits to the middle of its net's pins). Both are routed by the project's grid router on Metal2 to Metal4, not
+on Metal1 and Metal2 with Metal3 for the long nets as the plan has it. Every dense row carries
+its drains on Metal2 straps and so blocks the Metal2 columns over it. With the router held to
+Metal2 and Metal3 (a trial with its layer list cut, decision bench at tt, ss_hot, ff_cold and
+ff_hot on the extraction) dense holds 63.1 fF of wiring against 58.2 fF and decides one sign
+wrongly at each of the four corners, and dense_folded holds 51.4 fF and draws a drc finding, so
+both plans keep Metal4.
+
+![The dense plan](layout_dense.png)
+
+![The folded dense plan](layout_dense_folded.png)
+
+The pictures are written by `make picture LAYOUT=dense PICTURE=doc/studies/layout_dense.png`
+and `make picture LAYOUT=dense_folded PICTURE=doc/studies/layout_dense_folded.png`.
+
+### Their rows
+
+`signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec` on a clone of the project after
+`make views LAYOUT=...` (2026-12-23, 3 cores for dense, 6 for dense_folded): drc, lvs and pex
+pass on both. A first drawing of dense_folded put the X driver and the latch tail, whose gates
+are both SAEB, on diffusions of their own; their SAEB tracks stood 0.225 um apart and the
+router lengthened both to one column, which left a Metal1 and a Metal2 notch that drc
+reported, so the two now share one `dense_row` and one track. The offset rows are over signoff's 40 samples at tt, -40, 27 and 125 C, the others the worst of the
+nine corners; the default's column is from the section "Its rows" above.
+
+| row | limit | mirrored (default) | dense | dense_folded |
+|---|---|---|---|---|
+| offset_sigma | 10 mV | 8.76 / 8.74 / 9.07 mV | 27.04 / 24.24 / 22.90 mV | 39.87 / 38.14 / 33.34 mV |
+| offset_3sigma | +-30 mV | -25.17 / +29.27 mV at 125 C | -55.17 / +107.08 mV at -40 C | -252.70 / -13.48 mV at -40 C |
+| decision_errors | 0 | 0 | 2 at ss_hot, 1 at ss_cold | 1 at every corner |
+| resolve_time | 400 ps | 799.1 ps (ss_hot) | 490 to 901 ps where measured; ss_hot gives no value | 407.8 to 776.5 ps |
+| kickback | 20 mV | 19.32 mV (ff_cold) | 30.45 mV (fs_cold) | 26.10 mV (sf_cold) |
+| energy | 80 fJ | 186.3 fJ (ff_hot) | 189.7 fJ (ff_hot) | 137.4 fJ (ff_hot) |
+| area | 60 um2 | 377.82 um2 | 265.10 um2 | 184.19 um2 |
+| extracted wiring, capacitors once | | 63.4 fF | 58.2 fF | 45.3 fF |
+
+On dense the ss_hot decisions are right, but the rising output reaches 1.04 and 1.06 V by the
+bench's sample point 0.99 ns after SAE, under its 90 % mark, so the row counts no decision
+there. dense_folded decides QB high wrongly at every corner: its systematic offset lies beyond
+the bench's 50 mV, as the offset row's mean of about -133 mV at -40 C says.
+
+Neither plan meets a row that the default meets, and neither cuts the wiring as the plan
+expected (15 to 20 fF): the grid router takes as much metal between rows of 2 to 2.5 um as
+between the first style's rows of 2.3 um, and the plans are still 15 and 25 um wide. On dense
+the latch nodes carry more wiring than on the default and the preamplifier's nodes less:
+
+| pair (fF, coupling counted on both nets) | mirrored (default) | dense | dense_folded |
+|---|---|---|---|
+| FN / FP | 8.41 / 8.10 | 6.35 / 6.32 | 5.88 / 6.05 |
+| OA / OB | 7.16 / 7.28 | 9.94 / 9.96 | 7.93 / 9.47 |
+| LN / LP | 3.90 / 3.55 | 3.19 / 3.38 | 2.60 / 2.10 |
+| SAEB | 6.44 | 7.35 | 4.23 |
+
+The default's column comes from `signoff run signoff/sense_amp.toml --only drc,lvs,pex` on a
+clone after `make views`, the same day. With FN and FP lighter and OA and OB heavier the
+preamplifier has discharged its nodes further when the latch fires, and more of the offset
+comes from the latch side, so the spread grows.
+
+### Why the folded plan decides wrongly
+
+On dense_folded OB couples 1.00 fF to FN against 0.51 fF from OA, 0.82 fF to LN against
+0.55 fF from OA, 0.68 fF to LP where OA has none, and 0.16 and 0.07 fF to QB and Q against
+0.01 fF from OA. A
+falling 1.2 V node coupled by 0.1 fF into a latch node of about 10 fF moves it by about 12 mV,
+so these differences are worth a few hundred millivolts at the input. In copies of its
+extracted netlist run through the decision bench at tt (ngspice by hand on signoff's deck of the
+run above, its difference raised), the wrong decision stays at 100 and 200 mV and is right at
+400 mV; at 50 mV it is right without the capacitors between signal nets (296.9 ps) and with no
+capacitors at all (211.1 ps), and leaving out only the coupling of OB to FN, to LP, to LN or to
+SAEB each makes the 200 mV case right, while leaving out OA's to FN does not. The one-sided pairs themselves add to it: in the extracted `dense_abba` of
+the coupling pair's size DB, the upper strap, couples 0.115 fF to GA against 0.010 fF from DA
+to GB (doc/primitives.md). Pairs whose nets can be drawn as mirror images are what removes
+such differences, which is why the dense plan keeps the two-sided pairs on a spine.
+
+### Over 300 samples
+
+`python -m keisense.studies.monte_carlo --samples 300 --seed 0 --netlist extracted --jobs 5`
+(the same as `make mc NETLIST=extracted`, samples 1 to 300) on the clone with dense drawn,
+2026-12-23:
+
+| temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| -40 C | 29.81 | 27.60 to 32.41 | +26.32 | -63.11 | +115.75 |
+| 27 C | 26.20 | 24.26 to 28.48 | +25.63 | -52.97 | +104.23 |
+| 125 C | 24.92 | 23.07 to 27.09 | +23.52 | -51.23 | +98.27 |
+
+The default reads 11.00, 11.35 and 12.38 mV over its 300 samples (section "Over 300
+samples"), so dense is more than twice as wide, with a systematic offset of about +25 mV. It
+was not run on dense_folded, whose systematic offset lies beyond the decision bench's 50 mV
+and whose 40-sample run already reads 33 to 40 mV.
+
+### Energy by part and the wiring's cost
+
+`python -m keisense.studies.extracted_split --layout dense --extracted-fj 189.671` splits the
+BL-high cycle at ff_hot by part on the dense schematic, without and with the extraction's
+capacitors on its nets (each to VSS, a coupling capacitor on both of its nets). The split moves
+the supply of a whole primitive, so the PMOS halves of the SAE inverter and the X driver are
+one part and the FN and FP precharge devices count with the output inverters; the NMOS-only
+parts draw nothing from VDD.
+
+| part (fJ) | schematic | with the extraction's wiring |
+|---|---|---|
+| latch (PMOS tail and cross pair) | 12.9 | 38.8 |
+| drivers (SAE inverter and X driver, PMOS halves) | 22.4 | 42.2 |
+| precharge and outputs | 36.8 | 67.5 |
+| SAE driver of the bench | 7.6 | 27.9 |
+| total | 79.8 | 176.4 |
+
+signoff's 189.7 fJ on the same extraction lies 109.9 fJ above the schematic's 79.8 fJ for
+58.18 fF of extracted capacitors counted once, 1.89 fJ a femtofarad (case U5), and the copy
+with the wiring lumped to VSS gives 1.66. Both lie above the 1.44 fJ of C x VDD^2, as the first
+style's 1.73 did. The bench's SAE driver grows the most in proportion, 3.7 times, since SAE
+carries 13.2 fF here.
+
+### The parasitics study on the dense extraction
+
+`python -m keisense.studies.parasitics --jobs 3` on the same clone (tt, 125 C, signoff's 40
+samples). The devices whose source is their drain carry their net's Metal1 as source area
+here too: 1.9954 um2 on a cancelling device on X (0.2635 um2 in the corrected copy), 4.1053 um2
+on a dummy of T and 4.2632 um2 on one of TL (case U6).
+
+| copy | sigma (mV) | mean (mV) |
+|---|---|---|
+| junctions corrected | 23.06 | +21.34 |
+| and no capacitors on OA and OB | 13.09 | -1.54 |
+
+signoff's own 40 samples at 125 C read 22.90 mV, so the false source areas move the offset
+little, and the latch nodes' wiring sets most of it. The copy without FN and FP capacitors
+voided its first sample (the bisection ended on its +-300 mV bracket) and the study stopped
+there, so the copies without T and without any wiring were not run.
+
+### Area: three recorded attempts
+
+All three are dense_folded at its least-area width that routes, with drc, lvs and pex run by
+`signoff run ... --only drc,lvs,pex` on each (2026-12-23):
+
+| attempt | rows | width (um) | area (um2) |
+|---|---|---|---|
+| rows upright, one above the other | 8 | 6.8 | 191.98 |
+| rows back to back in pairs on their rails (the plan's) | 4 | 14.115 | 184.19 |
+| the same with the input pair as 8 fingers of 0.45 um a side | 3 | 17.96 | 205.06 |
+
+An earlier order of the folded rows, with the SAE inverter in the tail's diffusion and the
+latch-side items in no particular order, was 170.30 um2 at 12.38 um (drc, lvs and pex clean),
+but decided wrongly in both signs at tt and ss_hot in the decision bench (`signoff sim
+signoff/sense_amp.toml decision` on its extraction); the present order, which puts the latch
+side's NMOS under its PMOS, costs 13.9 um2. The area is set by the rows' height more than by the devices: a
+dense row is 1.8 to 2.5 um tall for fingers of 0.15 to 0.9 um, because its rail (0.42 um under
+the diffusion), its Metal2 strap levels (0.41 um each, three on the input pair) and its gate
+tracks (0.44 um each, two on every pair) all stack on one side, and four such rows with the
+n-well's margins (0.31 um enclosure and 0.32 um to the NMOS, the tap strip and NW.e) and the
+ring with its clearance (0.65 um on every side) make the block 12.26 um tall. The ring band
+alone is about 34 um2 of the 184. The gates take 2.7 um2. So the 60 um2 row needs rows with their straps
+on Metal1 inside the diffusion band and a router that wires on Metal1 and Metal2 over the
+rows, which the project does not have yet; the area row stays in signoff/pending with the
+folded plan's 184.19 um2.
+
 ## The shelf plans: three recorded attempts
 
 Each plan was judged with `signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec` on its
