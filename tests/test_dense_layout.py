@@ -6,8 +6,9 @@ import pytest
 
 from keisense import tech
 from keisense.blocks.sense_amp import PORTS
+from keisense.blocks.dense_stack import stack
 from keisense.blocks.sense_amp_dense import (ITEM_SPACE, DenseError, dense_block, dense_layout, floorplan, fold,
-                                             items, widths)
+                                             items, row_cell, widths)
 from keisense.blocks.sense_amp_dense_mirrored import mirrored_block, mirrored_layout
 from keisense.blocks.sense_amp_layout import MIRROR_PAIRS
 from keisense.views.lef import lef_abstract
@@ -145,3 +146,23 @@ def test_a_width_for_another_plan_is_refused(tmp_path):
                              "dense", "--width", "12"], capture_output=True, text=True)
     assert result.returncode != 0 and "folds to no width" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_the_stack_refuses_nmos_rows_above_pmos_rows():
+    found = items()
+    nmos = next(item for item in found if item.kind == "nmos")
+    pmos = next(item for item in found if item.kind == "pmos")
+    cache = {}
+    rows = [row_cell("upper", "pmos", [pmos], cache), row_cell("lower", "nmos", [nmos], cache)]
+    with pytest.raises(ValueError, match="NMOS rows go below"):
+        stack(rows, "refused")
+
+
+def test_rows_back_to_back_share_their_rail_region(monkeypatch):
+    import keisense.blocks.sense_amp_dense as plan
+
+    width = widths()[0]
+    paired, _, _ = floorplan(width=width)
+    monkeypatch.setattr(plan, "PAIRED", False)
+    upright, _, _ = floorplan(width=width)
+    assert paired.bbox()[3] - paired.bbox()[1] < upright.bbox()[3] - upright.bbox()[1]
