@@ -1,9 +1,8 @@
 """Dense rows stacked in pairs back to back on their rails, NMOS below and PMOS in one n-well, in one ring."""
 
 from keisense import tech
-from keisense.blocks.floorplan import TAP_WIDTH, _well_margins
+from keisense.blocks.floorplan import TAP_WIDTH, _well_margins, ring_around, tap_strip
 from keisense.cell import Cell
-from keisense.primitives import ring_clearance, tap_ring
 from keisense.primitives.mos_array import PAD
 from keisense.primitives.rings import RING_WIDTH
 
@@ -77,24 +76,13 @@ def stack(rows, name, paired=True):
     p_right = max(row.bbox()[2] for row in pmos)
     p_left = min(row.bbox()[0] for row in pmos)
     tap_bottom = top_of_pmos + enclosure
-    tap_top = tap_bottom + TAP_WIDTH
-    cell.rect("NWell", p_left - enclosure, well_bottom, p_right + enclosure, tap_top + tech.rule("NW.e"))
-    cell.rect("Activ", p_left, tap_bottom, p_right, tap_top)
-    cell.anchors["tap"] = cell.rect("Metal1", p_left, tap_bottom, p_right, tap_top)
+    cell.rect("NWell", p_left - enclosure, well_bottom, p_right + enclosure,
+              tap_bottom + TAP_WIDTH + tech.rule("NW.e"))
+    cell.anchors["tap"] = tap_strip(cell, p_left, p_right, tap_bottom)
     pins.append(("Metal1", cell.anchors["tap"], "VDD"))
-    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
-    middle = (tap_bottom + tap_top) / 2
-    for index in range(int((p_right - p_left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
-        x = p_left + tech.rule("Cnt.c") + index * pitch
-        cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
 
-    x0, y0, x1, y1 = cell.bbox()
-    margin = ring_clearance()
-    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * margin), tech.snap_up(y1 - y0 + 2 * margin))
-    origin = cell.place(ring, x0 - margin, y0 - margin)
-    opening = ring.anchors["opening"]
-    (rx0, ry0, rx1, ry1) = tuple(value + origin[index % 2] for index, value in enumerate(opening))
-    cell.anchors["ring"] = ((rx0, ry0, rx1, ry1), RING_WIDTH)
+    cell.anchors["ring"] = ring_around(cell)
+    (rx0, ry0, rx1, ry1), _ = cell.anchors["ring"]
     # The NMOS rails run on to the ring's left side, so the ring and they are one piece of
     # VSS that needs no routing. Only the ring's sides name it to the router, which cannot
     # reach a side, so no wire of the router leaves the ring.

@@ -62,6 +62,31 @@ def _well_margins():
     return tech.rule("NW.c"), tech.rule("NW.c") + 0.01
 
 
+def tap_strip(cell, left, right, bottom):
+    """An n+ tap strip from left to right with its lower edge at bottom, contacted along its
+    middle. Returns the box of its Metal1."""
+    top = bottom + TAP_WIDTH
+    cell.rect("Activ", left, bottom, right, top)
+    strap = cell.rect("Metal1", left, bottom, right, top)
+    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
+    middle = (bottom + top) / 2
+    for index in range(int((right - left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
+        x = left + tech.rule("Cnt.c") + index * pitch
+        cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
+    return strap
+
+
+def ring_around(cell):
+    """One p+ ring around everything in cell, its clearance away. Returns its opening box and
+    its width, as the anchor ring holds them."""
+    x0, y0, x1, y1 = cell.bbox()
+    gap = ring_clearance()
+    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * gap), tech.snap_up(y1 - y0 + 2 * gap))
+    origin = cell.place(ring, x0 - gap, y0 - gap)
+    opening = ring.anchors["opening"]
+    return tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH
+
+
 def plan(cells, width):
     """Outer width and height of the ringed block for a row width, and the rows."""
     nmos = [cell for cell in cells if _kind(cell) == "nmos"]
@@ -133,25 +158,11 @@ def pack(cells, name, width=None):
         top_of_pmos = place_rows(p_rows, well_bottom + enclosure)
         p_width, _ = _extent(p_rows)
         tap_bottom = top_of_pmos + enclosure
-        tap_top = tap_bottom + TAP_WIDTH
-        well_top = tap_top + tech.rule("NW.e")
+        well_top = tap_bottom + TAP_WIDTH + tech.rule("NW.e")
         plan_cell.rect("NWell", -enclosure, well_bottom, p_width + enclosure, well_top)
-        plan_cell.rect("Activ", 0.0, tap_bottom, p_width, tap_top)
-        plan_cell.anchors["tap"] = plan_cell.rect("Metal1", 0.0, tap_bottom, p_width, tap_top)
-        contact = tech.rule("Cnt.a")
-        pitch = contact + tech.rule("Cnt.b")
-        middle = (tap_bottom + tap_top) / 2
-        count = int((p_width - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)
-        for index in range(count):
-            x = tech.rule("Cnt.c") + index * pitch
-            plan_cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
+        plan_cell.anchors["tap"] = tap_strip(plan_cell, 0.0, p_width, tap_bottom)
 
-    x0, y0, x1, y1 = plan_cell.bbox()
-    gap = ring_clearance()
-    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * gap), tech.snap_up(y1 - y0 + 2 * gap))
-    origin = plan_cell.place(ring, x0 - gap, y0 - gap)
-    opening = ring.anchors["opening"]
-    plan_cell.anchors["ring"] = (tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH)
+    plan_cell.anchors["ring"] = ring_around(plan_cell)
     x0, y0, x1, y1 = plan_cell.bbox()
     return plan_cell, (round(x1 - x0, 3), round(y1 - y0, 3))
 

@@ -6,7 +6,7 @@ from keisense import tech
 from keisense.blocks.dense_pins import PIN_LENGTH, PIN_SPACE, block_cell, draw_pin, edge_box
 from keisense.blocks.dense_stack import stack
 from keisense.blocks.sense_amp import DEFAULT, PORTS
-from keisense.blocks.sense_amp_layout import RouteError, route_nets
+from keisense.blocks.sense_amp_layout import RouteError, _polygon_boxes, route_nets
 from keisense.cell import Cell
 from keisense.primitives import dense_abba, dense_cross, dense_row
 
@@ -124,12 +124,6 @@ def fold(found, width):
     return rows
 
 
-def _boxes(cell, layer):
-    number, datatype = tech.LAYERS[layer]
-    return [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in
-            (polygon.bounding_box() for polygon in cell.gds.get_polygons(layer=number, datatype=datatype))]
-
-
 def row_cell(name, kind, row_items, cache):
     """One row cell: its items side by side with one rail under all, and its pins."""
     row = Cell(name)
@@ -151,7 +145,7 @@ def row_cell(name, kind, row_items, cache):
         x += item.width + ITEM_SPACE
     # one implant over the whole PMOS row, as the items' own would leave notches under pSD.b
     if kind == "pmos":
-        implants = [box for box in _boxes(row, "pSD")]
+        implants = _polygon_boxes(row.gds, "pSD")
         row.rect("pSD", min(box[0] for box in implants), min(box[1] for box in implants),
                  max(box[2] for box in implants), max(box[3] for box in implants))
     if rails:

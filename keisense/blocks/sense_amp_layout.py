@@ -7,7 +7,7 @@ import heapq
 import gdstk
 
 from keisense import tech
-from keisense.blocks.floorplan import CELL_SPACE, TAP_WIDTH, _well_margins
+from keisense.blocks.floorplan import CELL_SPACE, TAP_WIDTH, _well_margins, ring_around, tap_strip
 from keisense.blocks.sense_amp import DEFAULT, sense_amp
 from keisense.blocks.sense_amp_plan import (DOUBLE_TAIL_MERGED_PLAN, DOUBLE_TAIL_PLAN, _item, draw_plan_row, net_pieces,
                                             resolve)
@@ -168,20 +168,8 @@ def arrange(rows, shelves, name, centre=False):
     tap_bottom = top_of_pmos + enclosure
     tap_top = tap_bottom + TAP_WIDTH
     cell.rect("NWell", p_left - enclosure, well_bottom, p_right + enclosure, tap_top + tech.rule("NW.e"))
-    cell.rect("Activ", p_left, tap_bottom, p_right, tap_top)
-    cell.anchors["tap"] = cell.rect("Metal1", p_left, tap_bottom, p_right, tap_top)
-    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
-    middle = (tap_bottom + tap_top) / 2
-    for index in range(int((p_right - p_left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)):
-        x = p_left + tech.rule("Cnt.c") + index * pitch
-        cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
-
-    x0, y0, x1, y1 = cell.bbox()
-    margin = ring_clearance()
-    ring = tap_ring(tech.snap_up(x1 - x0 + 2 * margin), tech.snap_up(y1 - y0 + 2 * margin))
-    origin = cell.place(ring, x0 - margin, y0 - margin)
-    opening = ring.anchors["opening"]
-    cell.anchors["ring"] = (tuple(value + origin[index % 2] for index, value in enumerate(opening)), RING_WIDTH)
+    cell.anchors["tap"] = tap_strip(cell, p_left, p_right, tap_bottom)
+    cell.anchors["ring"] = ring_around(cell)
     return cell
 
 
@@ -358,16 +346,7 @@ def arrange_mirrored(rows, plan, name):
     tap_bottom = p_top + enclosure
     tap_top = tap_bottom + TAP_WIDTH
     cell.rect("NWell", p_left - enclosure, -tap_top - tech.rule("NW.e"), p_right + enclosure, tap_top + tech.rule("NW.e"))
-    contact, pitch = tech.rule("Cnt.a"), tech.rule("Cnt.a") + tech.rule("Cnt.b")
-    count = int((p_right - p_left - 2 * tech.rule("Cnt.c") + tech.rule("Cnt.b")) // pitch)
-    taps = []
-    for bottom, top in ((tap_bottom, tap_top), (-tap_top, -tap_bottom)):
-        cell.rect("Activ", p_left, bottom, p_right, top)
-        taps.append(cell.rect("Metal1", p_left, bottom, p_right, top))
-        middle = (bottom + top) / 2
-        for index in range(count):
-            x = p_left + tech.rule("Cnt.c") + index * pitch
-            cell.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
+    taps = [tap_strip(cell, p_left, p_right, bottom) for bottom in (tap_bottom, -tap_top)]
     cell.anchors["tap"] = taps[0]
     cell.anchors["taps"] = taps
 

@@ -36,6 +36,15 @@ def _letters(sequence, finger, length):
     return gates, regions
 
 
+def _source_ports(cell, boxes, source_on_rail):
+    """Port S on the rail, or on its Metal2 strap beside the rail's own port R."""
+    if source_on_rail:
+        cell.add_port(SOURCE, "Metal1", boxes["rail"])
+        return
+    cell.add_port(SOURCE, "Metal2", boxes[("strap", SOURCE)])
+    cell.add_port(RAIL, "Metal1", boxes["rail"])
+
+
 def _source_name(source_on_rail):
     return "" if source_on_rail else "_rail"
 
@@ -66,9 +75,7 @@ def dense_abba(kind, w, l, nf, source_on_rail=False, kit=tech.KIT):
     cell.add_port("DB", "Metal2", boxes[("strap", "DB")])
     cell.add_port("GA", "Metal1", boxes[("track", "GA")], direction="input")
     cell.add_port("GB", "Metal1", boxes[("track", "GB")], direction="input")
-    cell.add_port(SOURCE, *(("Metal1", boxes["rail"]) if source_on_rail else ("Metal2", boxes[("strap", SOURCE)])))
-    if not source_on_rail:
-        cell.add_port(RAIL, "Metal1", boxes["rail"])
+    _source_ports(cell, boxes, source_on_rail)
     cell.add_port(BODY, None, None)
     cell.anchors.update(activ=boxes["activ"][0], boxes=boxes)
     return cell
@@ -144,9 +151,7 @@ def cross_quad(kind, w, l, source_on_rail=False, kit=tech.KIT):
     cell.add_port("DB", "Metal2", ports["DB"][1])
     cell.add_port("GA", "Metal1", ports["GA"][1], direction="input")
     cell.add_port("GB", "Metal1", ports["GB"][1], direction="input")
-    cell.add_port(SOURCE, *(("Metal1", upper_boxes["rail"]) if source_on_rail else ("Metal2", upper_boxes[("strap", SOURCE)])))
-    if not source_on_rail:
-        cell.add_port(RAIL, "Metal1", upper_boxes["rail"])
+    _source_ports(cell, upper_boxes, source_on_rail)
     cell.add_port(BODY, None, None)
     cell.anchors.update(activ=(activ[0][0], activ[1][1], activ[0][2], activ[0][3]))
     return cell
@@ -175,9 +180,7 @@ def dense_cross(kind, w, l, nf=1, source_on_rail=True, kit=tech.KIT):
 
     cell.add_port("DA", "Metal1", boxes[("track", "DA")])
     cell.add_port("DB", "Metal1", boxes[("track", "DB")])
-    cell.add_port(SOURCE, *(("Metal1", boxes["rail"]) if source_on_rail else ("Metal2", boxes[("strap", SOURCE)])))
-    if not source_on_rail:
-        cell.add_port(RAIL, "Metal1", boxes["rail"])
+    _source_ports(cell, boxes, source_on_rail)
     cell.add_port(BODY, None, None)
     cell.anchors.update(activ=boxes["activ"][0], boxes=boxes)
     return cell

@@ -103,15 +103,13 @@ def dense_row(kind, l, devices, rail, dummies=False, internal=(), order=False, k
         raise ValueError("a dense row needs at least one device")
     if not isinstance(rail, str) or not rail or rail == BODY:
         raise ValueError(f"the rail of a dense row is a net name, not {rail!r}")
-    records = [make_device(kind, device.w, device.l, device.nf, 1, (device.d, device.g, device.s, BODY), kit=kit)
-               for device in devices]
     for index, device in enumerate(devices, start=1):
         if device.g == rail:
             raise ValueError(f"device {index} has its gate on the rail {rail}; a dense row draws only dummies there")
     if order:
         devices = best_order(devices)
-        records = [make_device(kind, device.w, device.l, device.nf, 1, (device.d, device.g, device.s, BODY), kit=kit)
-                   for device in devices]
+    records = [make_device(kind, device.w, device.l, device.nf, 1, (device.d, device.g, device.s, BODY), kit=kit)
+               for device in devices]
     unknown = set(internal) - {net for device in devices for net in (device.d, device.s)}
     if unknown:
         raise ValueError(f"internal names {sorted(unknown)}, which are no region nets of the row")
