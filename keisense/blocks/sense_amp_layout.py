@@ -890,9 +890,7 @@ class Router:
 
     def usable(self, option, net):
         """Whether an access still fits beside what has been drawn since it was found."""
-        # an equal cut on the same spot is the same via
-        if option.via1 and any(_overlaps(option.via1, other, VIA1_SPACE) and
-                               any(abs(a - b) > EPS for a, b in zip(option.via1, other)) for other in self.vias):
+        if option.via1 and any(_cuts_clash(option.via1, other) for other in self.vias):
             return False
         if option.metal1 and not self.clear("Metal1", option.metal1, net, METAL1_SPACE):
             return False
@@ -930,13 +928,14 @@ class Router:
             self._add(net, ROUTE_LAYERS[layer], box)
 
 
+def _cuts_clash(first, second):
+    """Whether two Via1 cuts break the via space; an equal cut on the same spot is the same via."""
+    return _overlaps(first, second, VIA1_SPACE) and any(abs(a - b) > EPS for a, b in zip(first, second))
+
+
 def _cuts_too_close(first, second):
-    """Whether two accesses' Via1 cuts, if both have one and they differ, break the via space."""
-    if first.via1 is None or second.via1 is None:
-        return False
-    if all(abs(a - b) <= EPS for a, b in zip(first.via1, second.via1)):
-        return False
-    return _overlaps(first.via1, second.via1, VIA1_SPACE)
+    """Whether two accesses' Via1 cuts, if both have one, break the via space."""
+    return first.via1 is not None and second.via1 is not None and _cuts_clash(first.via1, second.via1)
 
 
 def _check_terminals(net, pieces, terminals, how=""):
