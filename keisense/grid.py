@@ -2,7 +2,7 @@
 
 from keisense import tech
 from keisense.cell import Cell
-from keisense.primitives import (abba_pair, cross_pair, cross_quad, dense_abba, dense_cross, dense_row, device_row, mos_array, nwell_ring, ratioed_mirror,
+from keisense.primitives import (abba_pair, mos_across, cross_pair, cross_quad, dense_abba, dense_cross, dense_row, device_row, mos_array, nwell_ring, ratioed_mirror,
                                  ring_clearance, tap_ring, via_stack)
 
 STACK_PLATE = 0.8
@@ -152,10 +152,18 @@ DENSE_MATCHED = [
 ]
 
 
+# one finger across the line y = 0, a switch between mirrored nets: kind, w, l
+ACROSS = [
+    ("pmos", 0.15, 0.13),
+    ("nmos", 0.3, 0.13),
+]
+
+
 def grid_cells():
     cells = [ringed_mos(kind, w, l, nf, m, stack) for kind, w, l, nf, m, stack in GRID]
     cells += [ringed(device_row(kind, l, devices, dummies), kind) for kind, l, devices, dummies in ROWS]
     cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in MATCHED]
     cells += [ringed(dense_row(kind, l, devices, rail, dummies), kind) for kind, l, devices, rail, dummies in DENSE_ROWS]
     cells += [ringed(primitive(kind, w, l, size), kind) for primitive, kind, w, l, size in DENSE_MATCHED]
+    cells += [ringed(mos_across(kind, w, l), kind) for kind, w, l in ACROSS]
     return cells

@@ -47,6 +47,8 @@ class DoubleTailSizes:
     preamp_tail_w: float = 0.3
     preamp_tail_l: float = 0.13
     node_precharge_w: float = 0.15
+    # the PMOS between FN and FP that SAE low turns on, drawn by the dense plan
+    equaliser_w: float = 0.15
     latch_tail_w: float = 1.5
     latch_p_w: float = 0.6
     latch_p_l: float = 0.15

@@ -6,14 +6,14 @@ from keisense.blocks.sense_amp import DEFAULT, PORTS
 from keisense.blocks.sense_amp_dense import INPUT_NF, Item, body, row_cell
 from keisense.blocks.sense_amp_layout import MirrorPlan, arrange_mirrored, route_nets
 from keisense.cell import Cell
-from keisense.primitives import abba_pair, cross_pair, dense_row
+from keisense.primitives import abba_pair, cross_pair, dense_row, mos_across
 
 # Metal1 space from the input pair's source straps to its gate tracks, as on the mirrored plan
 INPUT_TRACK_SPACE = 0.54
 # Rows as the mirrored plan of keisense/blocks/sense_amp_layout.py stands them: the pairs on the
 # spine, the A side's plain rows above it with their B partners mirrored below, and the SAE
 # inverter, X driver and latch tail where the partners leave room.
-PLAN = MirrorPlan((), (2, 3, 4), (9,), ((5, 3), (7, 4), (12, 9), (11, 9)), {5: 6, 7: 8, 12: 13}, ((1, 3), (10, 9)))
+PLAN = MirrorPlan((), (2, 3, 4), (9, 14), ((5, 3), (7, 4), (12, 9), (11, 9)), {5: 6, 7: 8, 12: 13}, ((1, 3), (10, 9)))
 # the mirrored pairs' pins on the upper edge, their partners' below; SAE on the axis at the
 # left, VDD on it at the right, VSS on the ring's lower side near the left corner
 UPPER = ("BL", "Q")
@@ -54,6 +54,8 @@ def rows(sizes=DEFAULT):
                         (s.output_p_w, 1, "Q", "LN", vdd)], "precharge_outputs", vdd)],
         [plain("pmos", [(s.node_precharge_w, 1, "FP", "SAE", vdd), (s.logic_p_w, 1, "LP", "OB", vdd),
                         (s.output_p_w, 1, "QB", "LP", vdd)], "precharge_outputs", vdd)],
+        # the equaliser across the spine, FN above and FP below
+        [Item(mos_across("pmos", s.equaliser_w, s.gate_l), {"D": "FN", "G": "SAE", "S": "FP"}, "equaliser")],
     ]
 
 
