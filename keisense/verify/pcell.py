@@ -14,8 +14,8 @@ import gdstk
 
 from keisense import tech
 from keisense.cell import GDS_TIMESTAMP, format_um
-from keisense.grid import DENSE_MATCHED, DENSE_ROWS, GRID, MATCHED, ROWS
-from keisense.primitives import dense_row, device_row, mos_array
+from keisense.grid import ACROSS, DENSE_MATCHED, DENSE_ROWS, GRID, MATCHED, ROWS
+from keisense.primitives import dense_row, device_row, mos_across, mos_array
 
 DRAW_SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pcell_draw.py")
 OURS_TOP = "keisense_cells"
@@ -121,6 +121,7 @@ def grid_points():
     cells += [primitive(kind, w, l, size) for primitive, kind, w, l, size in MATCHED]
     cells += [dense_row(kind, l, devices, rail, dummies) for kind, l, devices, rail, dummies in DENSE_ROWS]
     cells += [primitive(kind, w, l, size) for primitive, kind, w, l, size in DENSE_MATCHED]
+    cells += [mos_across(kind, w, l) for kind, w, l in ACROSS]
     unique = {}
     for cell in cells:
         unique.setdefault(cell.name, cell)
