@@ -13,7 +13,7 @@ INPUT_TRACK_SPACE = 0.54
 # Rows as the mirrored plan of keisense/blocks/sense_amp_layout.py stands them: the pairs on the
 # spine, the A side's plain rows above it with their B partners mirrored below, and the SAE
 # inverter, X driver and latch tail where the partners leave room.
-PLAN = MirrorPlan((), (2, 3, 4), (9, 14), ((5, 3), (7, 4), (12, 9), (11, 9)), {5: 6, 7: 8, 12: 13}, ((1, 3), (10, 9)))
+PLAN = MirrorPlan((), (2, 3, 4), (14, 9), ((5, 3), (7, 4), (12, 9), (11, 9)), {5: 6, 7: 8, 12: 13}, ((1, 3), (10, 9)))
 # the mirrored pairs' pins on the upper edge, their partners' below; SAE on the axis at the
 # left, VDD on it at the right, VSS on the ring's lower side near the left corner
 UPPER = ("BL", "Q")

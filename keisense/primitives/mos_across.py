@@ -17,9 +17,8 @@ END_CAP = tech.rule("Gat.c")
 
 # a square Metal1 pad over one contact that meets the area rule
 REGION_PAD = tech.snap_up(max(CONTACT + 2 * CONTACT_ENCLOSURE, METAL1_AREA ** 0.5))
-# Each region's Metal1 runs on away from the gate by this much, so that a router on a
-# grid of this pitch always finds a node on it, as near to the gate the two pads stand
-# closer than two vias may.
+# Each region's Metal1 runs on to the right by this much, beside the other region's, so
+# that a router on a grid of this pitch can drop a via on it away from the gate contact.
 REACH = 0.46
 
 
@@ -32,10 +31,8 @@ def _drawn(kind, finger, length):
     cell.rect("Activ", 0.0, 0.0, geometry.width, finger)
     left, right = geometry.draw_contacts(cell)
     middle = geometry.middle
-    pads = [cell.rect("Metal1", left - REGION_PAD / 2 - REACH, middle - REGION_PAD / 2,
-                      left + REGION_PAD / 2, middle + REGION_PAD / 2),
-            cell.rect("Metal1", right - REGION_PAD / 2, middle - REGION_PAD / 2,
-                      right + REGION_PAD / 2 + REACH, middle + REGION_PAD / 2)]
+    pads = [cell.rect("Metal1", centre - REGION_PAD / 2, middle - REGION_PAD / 2 - REACH,
+                      centre + REGION_PAD / 2, middle + REGION_PAD / 2) for centre in (left, right)]
     gate = geometry.gate_x[0]
 
     # the gate contact's Metal1 keeps M1.b from the region pads, the contact Cnt.e from Activ
@@ -70,7 +67,7 @@ def mos_across(kind, w, l, kit=tech.KIT):
     """One finger of width w and length l whose gate lies on y = 0 with its contact at the left.
 
     The drain D is the region above the gate and the source S the one below, each under a
-    Metal1 pad that runs on away from the gate, the two mirror images of each other about y = 0, and the gate G is a
+    Metal1 pad that runs on to the right, the two mirror images of each other about y = 0, and the gate G is a
     Metal1 pad on the line. The body is left to the ring or well that the parent draws.
     """
     device = make_device(kind, w, l, 1, 1, ("D", "G", "S", "B"), kit=kit)
