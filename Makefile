@@ -10,7 +10,7 @@ CONFIGS := $(foreach config,$(ORDER),$(wildcard signoff/$(config).toml))
 UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 $(if $(UNLISTED),$(error $(UNLISTED) missing from ORDER in the Makefile))
 
-.PHONY: all views test pytest signoff grid check-rules check-rules-block check-views update-views pcell-compare estimates referral topology floorplan mc swing crossings datasheet sizing netlist-form picture pending clean
+.PHONY: all views test pytest signoff grid check-rules check-rules-block check-views update-views pcell-compare estimates referral topology floorplan mc swing crossings datasheet sizing netlist-form kickback history picture pending clean
 
 all: views
 
@@ -112,6 +112,12 @@ mc: views
 # hour on 3 cores)
 sizing: views
 	$(VPY) -m keisense.studies.sizing --samples 100 --groups --jobs 3 --out build/studies/sizing
+
+# the decision bench over 40 mismatch samples at ff_cold against the kickback row, on the
+# extracted layout, outside CI
+kickback: views
+	signoff run signoff/sense_amp.toml --only drc,lvs,pex
+	$(VPY) -m keisense.studies.kickback_spread --out build/studies/kickback
 
 # pair offset over 1000 samples, extracted against the schematic in both netlist forms, outside
 # CI (about half an hour on one core)

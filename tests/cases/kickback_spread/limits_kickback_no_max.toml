@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "kickback"
+figure = "decision.kickback_mv"
+unit = "mV"
