@@ -65,6 +65,10 @@ class DoubleTailSizes:
     cancel_l: float = 0.6
     cancel_drive_n_w: float = 0.15
     cancel_drive_p_w: float = 0.3
+    # the SAE inverter, whose SAEB drives the latch tail and the X driver; the dense plan
+    # draws it at these widths, the first style at the logic widths
+    sae_inverter_n_w: float = 0.15
+    sae_inverter_p_w: float = 0.15
     logic_n_w: float = 0.15
     logic_p_w: float = 0.15
     output_n_w: float = 0.15

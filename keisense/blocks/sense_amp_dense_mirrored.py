@@ -33,7 +33,7 @@ def rows(sizes=DEFAULT):
         return Item(cell, {port.name: port.name for port in cell.ports if port.name != "B"}, group)
 
     return [
-        [plain("nmos", [(s.logic_n_w, 1, "SAEB", "SAE", vss), (s.cancel_drive_n_w, 1, "X", "SAEB", vss)],
+        [plain("nmos", [(s.sae_inverter_n_w, 1, "SAEB", "SAE", vss), (s.cancel_drive_n_w, 1, "X", "SAEB", vss)],
                "control", vss)],
         [Item(abba_pair("nmos", s.input_w, s.input_l, INPUT_NF, track_space=INPUT_TRACK_SPACE),
               {"DA": "FN", "DB": "FP", "GA": "BL", "GB": "BLB", "S": "T"}, "preamp"),
@@ -48,7 +48,7 @@ def rows(sizes=DEFAULT):
         [Item(cross_pair("pmos", s.latch_p_w, s.latch_p_l, s.latch_p_nf), {"DA": "OA", "DB": "OB", "S": "TL"},
               "latch")],
         [plain("pmos", [(s.latch_tail_w, 2, "TL", "SAEB", vdd)], "latch", vdd)],
-        [plain("pmos", [(s.logic_p_w, 1, "SAEB", "SAE", vdd), (s.cancel_drive_p_w, 1, "X", "SAEB", vdd)],
+        [plain("pmos", [(s.sae_inverter_p_w, 1, "SAEB", "SAE", vdd), (s.cancel_drive_p_w, 1, "X", "SAEB", vdd)],
                "drivers", vdd)],
         [plain("pmos", [(s.node_precharge_w, 1, "FN", "SAE", vdd), (s.logic_p_w, 1, "LN", "OA", vdd),
                         (s.output_p_w, 1, "Q", "LN", vdd)], "precharge_outputs", vdd)],
