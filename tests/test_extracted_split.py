@@ -43,3 +43,21 @@ def test_cost_per_ff_against_the_first_layout_by_hand():
     assert cost_per_ff(186.3, 79.4, 62.0) == pytest.approx(1.724, abs=1e-3)
     with pytest.raises(ExtractionError):
         cost_per_ff(186.3, 79.4, 0.0)
+
+
+def test_without_drops_one_part_and_keeps_the_ports():
+    from keisense.blocks.sense_amp_dense_mirrored import mirrored_block
+    from keisense.studies.extracted_split import without
+    block = mirrored_block()
+    alone = without(block, "equaliser")
+    assert len(alone.placements) == len(block.placements) - 1
+    assert all(placement.group != "equaliser" for placement in alone.placements)
+    assert [port.name for port in alone.ports] == [port.name for port in block.ports]
+    assert "FN SAE FP" not in alone.spice() and "FN SAE FP" in block.spice()
+
+
+def test_without_a_part_the_block_lacks_fails():
+    from keisense.blocks.sense_amp_dense_mirrored import mirrored_block
+    from keisense.studies.extracted_split import without
+    with pytest.raises(ExtractionError):
+        without(mirrored_block(), "nothing")

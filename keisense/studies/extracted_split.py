@@ -13,6 +13,7 @@ import sys
 
 from keisense.blocks.sense_amp_dense import dense_block
 from keisense.blocks.sense_amp_dense_mirrored import mirrored_block
+from keisense.cell import Cell
 from keisense.studies.energy_split import SplitError
 from keisense.studies.wiring import (ENERGY_CORNER, WiringError, block_nets, corners, wired_energy_split)
 from keisense.verify.bench import BenchError
@@ -20,6 +21,8 @@ from keisense.verify.figures import FigureError
 
 NETLIST = "build/signoff/sense_amp/netlists/sense_amp.spice"
 SUPPLIES = ("VDD", "VSS")
+# parts that draw no supply of their own, priced by the total without them
+PRICED = ("equaliser",)
 BLOCKS = {"dense": mirrored_block, "dense_folded": dense_block}
 
 
@@ -67,6 +70,20 @@ def wiring(path, nets):
     return per_net, total
 
 
+def without(block, group):
+    """A copy of block without the placements of one part, to price a part that draws no supply
+    of its own, as the equaliser between FN and FP."""
+    kept = [placement for placement in block.placements if placement.group != group]
+    if len(kept) == len(block.placements):
+        raise ExtractionError(f"{block.name} places no part {group!r}")
+    cell = Cell(block.name)
+    for placement in kept:
+        cell.place(placement.cell, nets=placement.nets, group=placement.group)
+    for port in block.ports:
+        cell.add_port(port.name, port.layer, port.box, direction=port.direction)
+    return cell
+
+
 def cost_per_ff(extracted_fj, schematic_fj, wiring_ff):
     """Energy that the wiring adds, in fJ for each fF of it."""
     if wiring_ff <= 0:
@@ -92,6 +109,14 @@ def main(argv=None):
         _, process, vdd, temp = hot[0]
         bare, bare_total = wired_energy_split(block, {}, os.path.join(args.out, "bare"), process, vdd, temp)
         wired, wired_total = wired_energy_split(block, capacitors, os.path.join(args.out, "wired"), process, vdd, temp)
+        priced = {}
+        for part in PRICED:
+            if any(placement.group == part for placement in block.placements):
+                alone = without(block, part)
+                _, bare_without = wired_energy_split(alone, {}, os.path.join(args.out, f"bare_no_{part}"), process, vdd, temp)
+                _, wired_without = wired_energy_split(alone, capacitors, os.path.join(args.out, f"wired_no_{part}"),
+                                                      process, vdd, temp)
+                priced[part] = (bare_total - bare_without, wired_total - wired_without)
     except (ExtractionError, WiringError, SplitError, BenchError, FigureError, OSError) as error:
         print(f"extracted_split: cannot run: {error}")
         return 1
@@ -101,6 +126,8 @@ def main(argv=None):
     for part in wired:
         print(f"| {part} | {bare[part]:.1f} | {wired[part]:.1f} |")
     print(f"| total | {bare_total:.1f} | {wired_total:.1f} |")
+    for part, (bare_cost, wired_cost) in priced.items():
+        print(f"| {part}, the total with it less the total without it | {bare_cost:.1f} | {wired_cost:.1f} |")
     print(f"extracted capacitors counted once: {total:.2f} fF")
     print(f"signoff's energy on the extraction: {args.extracted_fj:.1f} fJ, "
           f"{cost_per_ff(args.extracted_fj, bare_total, total):.2f} fJ a fF of wiring over the schematic")
