@@ -119,6 +119,12 @@ kickback: views
 	signoff run signoff/sense_amp.toml --only drc,lvs,pex
 	$(VPY) -m keisense.studies.kickback_spread --out build/studies/kickback
 
+# the offset one precharge after a 200 mV decision of each sign, with and without the
+# equaliser, at tt, ss_hot and ss_cold on the extracted layout, outside CI
+history: views
+	signoff run signoff/sense_amp.toml --only drc,lvs,pex
+	$(VPY) -m keisense.studies.history --corners tt,ss_hot,ss_cold --jobs 2 --out build/studies/history
+
 # pair offset over 1000 samples, extracted against the schematic in both netlist forms, outside
 # CI (about half an hour on one core)
 netlist-form: $(VENV)/installed

@@ -15,7 +15,7 @@ from keisense.views.lef import lef_abstract
 from keisense.verify.rules import inspect
 
 PRIMITIVES = {"folded": ("dense_abba_", "dense_cross_", "dense_row_"),
-              "mirrored": ("abba_pair_", "cross_pair_", "dense_row_")}
+              "mirrored": ("abba_pair_", "cross_pair_", "dense_row_", "mos_across_")}
 PLANS = {"folded": (dense_block, dense_layout), "mirrored": (mirrored_block, mirrored_layout)}
 
 
