@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from keisense import tech
-from keisense.blocks.sense_amp import PORTS
+from keisense.blocks.sense_amp import DEFAULT, DENSE, PORTS
 from keisense.blocks.dense_stack import stack
 from keisense.blocks.sense_amp_dense import (ITEM_SPACE, DenseError, dense_block, dense_layout, floorplan, fold,
                                              items, row_cell, widths)
@@ -16,6 +16,7 @@ from keisense.verify.rules import inspect
 
 PRIMITIVES = {"folded": ("dense_abba_", "dense_cross_", "dense_row_"),
               "mirrored": ("abba_pair_", "cross_pair_", "dense_row_", "mos_across_")}
+SIZES = {"folded": DEFAULT, "mirrored": DENSE}
 PLANS = {"folded": (dense_block, dense_layout), "mirrored": (mirrored_block, mirrored_layout)}
 
 
@@ -58,15 +59,16 @@ def test_layout_and_schematic_hold_the_same_devices(plan):
     assert sorted(key(device, same) for device in layout.devices) == schematic
 
 
-def test_the_sizes_stay_and_only_the_finger_splits_change(layout):
+def test_the_sizes_stay_and_only_the_finger_splits_change(plan, layout):
     wl = {}
     for device in layout.devices:
         if device.g not in ("VSS", "VDD") or device.d not in ("VSS", "VDD"):
             key = (device.model, device.d, device.g, device.s)
             wl[key] = wl.get(key, 0.0) + device.w
-    assert wl[("sg13_lv_nmos", "FN", "BL", "T")] == pytest.approx(3.6)
-    assert wl[("sg13_lv_nmos", "T", "SAE", "VSS")] == pytest.approx(0.3)
-    assert wl[("sg13_lv_pmos", "TL", "SAEB", "VDD")] == pytest.approx(1.5)
+    sizes = SIZES[plan[0]]
+    assert wl[("sg13_lv_nmos", "FN", "BL", "T")] == pytest.approx(sizes.input_w)
+    assert wl[("sg13_lv_nmos", "T", "SAE", "VSS")] == pytest.approx(sizes.preamp_tail_w)
+    assert wl[("sg13_lv_pmos", "TL", "SAEB", "VDD")] == pytest.approx(sizes.latch_tail_w)
 
 
 def test_every_pin_lies_on_the_boundary(layout):
@@ -166,3 +168,17 @@ def test_rows_back_to_back_share_their_rail_region(monkeypatch):
     monkeypatch.setattr(plan, "PAIRED", False)
     upright, _, _ = floorplan(width=width)
     assert paired.bbox()[3] - paired.bbox()[1] < upright.bbox()[3] - upright.bbox()[1]
+
+
+def test_the_equaliser_lies_across_the_axis_between_fn_and_fp():
+    block = mirrored_block()
+    found = [placement for placement in block.placements if placement.group == "equaliser"]
+    assert [(placement.cell.name.split("_w")[0], placement.nets) for placement in found] == [
+        ("mos_across_pmos", {"D": "FN", "G": "SAE", "S": "FP", "B": "VDD"})]
+    layout = mirrored_layout()
+    core = layout.anchors["core"]
+    pins = layout.anchors["pins"]
+    drains = [box for layer, box, net in pins if net == "FN" and layer == "Metal1" and box[1] > 0 and box[1] < 0.2]
+    sources = [box for layer, box, net in pins if net == "FP" and layer == "Metal1" and box[3] < 0 and box[3] > -0.2]
+    assert core.anchors["axis"] == 0.0
+    assert any((x0, -y1, x1, -y0) in sources for x0, y0, x1, y1 in drains)

@@ -114,6 +114,12 @@ class IsolatedSizes:
 
 BASELINE = Sizes()
 DOUBLE_TAIL = DoubleTailSizes()
+# Offset-first sizes of the dense plan: twice the input pair and its cancelling devices, three
+# times the coupling pair and the latch PMOS, and a faster latch (its NMOS pair, its tail and
+# the SAE inverter wider), with an X driver fast enough to time the cancelling charge
+# (doc/studies/layout.md, "Offset-first sizes on the dense plan")
+DENSE = DoubleTailSizes(input_w=7.2, coupling_w=3.6, latch_p_w=1.8, latch_n_w=0.3, latch_tail_w=3.0,
+                        cancel_w=1.55, sae_inverter_n_w=0.3, cancel_drive_n_w=0.3, cancel_drive_p_w=0.6)
 ISOLATED = IsolatedSizes()
 DEFAULT = DOUBLE_TAIL
 DESIGNS = {"baseline": BASELINE, "isolated": ISOLATED, "double_tail": DOUBLE_TAIL}

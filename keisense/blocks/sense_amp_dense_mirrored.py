@@ -2,7 +2,7 @@
 
 from keisense import tech
 from keisense.blocks.dense_pins import block_cell, draw_pin, edge_box
-from keisense.blocks.sense_amp import DEFAULT, PORTS
+from keisense.blocks.sense_amp import DENSE, PORTS
 from keisense.blocks.sense_amp_dense import INPUT_NF, Item, body, row_cell
 from keisense.blocks.sense_amp_layout import MirrorPlan, arrange_mirrored, route_nets
 from keisense.cell import Cell
@@ -21,7 +21,7 @@ LOWER = ("BLB", "QB")
 GROUND_INSET = 1.0
 
 
-def rows(sizes=DEFAULT):
+def rows(sizes=DENSE):
     """The plan's rows, each a list of items from the left. The energy split moves the supply
     of a whole item, so the PMOS halves of the SAE inverter and the X driver are one part
     (drivers), and the FN and FP precharge devices count with the output inverters
@@ -59,7 +59,7 @@ def rows(sizes=DEFAULT):
     ]
 
 
-def mirrored_block(sizes=DEFAULT, name="sense_amp"):
+def mirrored_block(sizes=DENSE, name="sense_amp"):
     """The schematic of the mirrored dense layout, from the same primitives."""
     cell = Cell(name)
     for row in rows(sizes):
@@ -70,7 +70,7 @@ def mirrored_block(sizes=DEFAULT, name="sense_amp"):
     return cell
 
 
-def floorplan(sizes=DEFAULT):
+def floorplan(sizes=DENSE):
     """The core laid about its axis, its pins, and its edge pins with their sides."""
     cache = {}
     drawn = [row_cell(f"sense_amp_mirrored_row{number}", row[0].kind, row, cache)
@@ -108,7 +108,7 @@ def floorplan(sizes=DEFAULT):
     return core, pins
 
 
-def mirrored_layout(sizes=DEFAULT, name="sense_amp"):
+def mirrored_layout(sizes=DENSE, name="sense_amp"):
     """The mirrored dense layout, a cell named name with its pins on its edges."""
     block = mirrored_block(sizes, name)
     core, pins = floorplan(sizes)
