@@ -331,10 +331,11 @@ named in doc/studies/layout.md.
      - The dense layout is measured beside the default and becomes the default only with
        sizes that buy offset first, chosen on 300-sample runs of the extraction and judged
        once by signoff.
-     - Partly. The dense plans are drawn beside the default (``make views LAYOUT=dense``,
-       ``LAYOUT=dense_folded``) and the default is unchanged; ``make mc NETLIST=extracted`` was
-       run on dense (doc/studies/layout.md). Still open: the offset-first sizes and the one
-       signoff run of the chosen design.
+     - Done for the dense plan, not for the default. Three offset-first attempts were run
+       over 300 samples of their extractions, and the chosen one reads 6.07, 6.34 and
+       7.92 mV. Its one signoff run as the default read the offset rows at 5.87, 6.21 and
+       8.01 mV but kickback at 31.99 mV, a row the default meets, so the default stays the
+       mirrored plan (doc/studies/layout.md, "Offset-first sizes on the dense plan").
    * - U2
      - The column margin divided by the driven 40-sample sigma, while a read fires on
        floating lines, so a column with 55 mV at SAE printed 6.06 sigma and has 4.4.
@@ -381,4 +382,15 @@ named in doc/studies/layout.md.
      - minor
      - The equaliser stays because the specification asks for it, with a line of its own in
        the energy split and the history bench's figure with and without it.
-     - Open. Equaliser and history bench.
+     - Partly. The dense plan draws the equaliser, the energy split prices it at 2.2 fJ
+       (the total without it), and the history study gives its shift with and without it
+       at tt, ss_hot and ss_cold (doc/studies/layout.md). The default has no equaliser.
+   * - P2
+     - Kickback is judged on nominal runs only. Over 40 mismatch samples at ff_cold the
+       extracted default kicks 16.3 to 22.3 mV, 9 of 40 samples over 20 mV, while the
+       nominal row reads 19.32 mV.
+     - serious
+     - Kickback is judged over 40 samples at the worst corner as a row of the project's own.
+     - Open. ``make kickback`` (keisense/studies/kickback_spread.py) reads 16.34 to 22.27 mV
+       on the default, 9 of 40 over, and 21.19 to 35.26 mV on the dense plan at
+       offset-first sizes; the row stands in signoff/pending.

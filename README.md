@@ -37,12 +37,13 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `device_row(kind, l, devices, dummies)`: devices side by side on one diffusion, neighbours sharing a region | keisense/primitives/device_row.py |
 | `dense_row(kind, l, devices, rail)`: a dense row, gate contacts on one side, one finger width per device | keisense/primitives/dense_row.py, drawn by keisense/primitives/dense_fingers.py |
 | `dense_abba(kind, w, l, nf)`, `cross_quad(kind, w, l)`, `dense_cross(kind, w, l, nf)`: matched pairs in dense rows | keisense/primitives/dense_pairs.py |
+| `mos_across(kind, w, l)`: one finger across the line y = 0, its regions mirror images about it, as a switch between mirrored nets | keisense/primitives/mos_across.py |
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
 | `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
 | `sense_amp_layout(sizes, layout)`: the double-tail's layout in one ring, by one of the plans of `LAYOUTS` | keisense/blocks/sense_amp_layout.py |
-| `mirrored_layout(sizes)` and `mirrored_block(sizes)`: the dense plan (`LAYOUT=dense`), its pairs on a spine as mirror images and every other device in dense rows, and its schematic from the same primitives | keisense/blocks/sense_amp_dense_mirrored.py |
+| `mirrored_layout(sizes)` and `mirrored_block(sizes)`: the dense plan (`LAYOUT=dense`) at its offset-first sizes (`DENSE`), its pairs on a spine as mirror images, the equaliser across it and every other device in dense rows, and its schematic from the same primitives | keisense/blocks/sense_amp_dense_mirrored.py |
 | `dense_layout(sizes, width)` and `dense_block(sizes)`: the folded dense plan (`LAYOUT=dense_folded`), dense primitives folded to a width and stacked back to back (keisense/blocks/dense_stack.py) | keisense/blocks/sense_amp_dense.py |
 | `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
 | `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
@@ -83,6 +84,8 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make mc` | the offset bench over 300 mismatch samples (`SAMPLES`, `SEED`, `NETLIST=extracted`) at tt and the offset rows' temperatures, with each sigma's 95 % interval against the 8.5 mV target and the limits, and a histogram in build/mc (outside `make test`) |
 | `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
 | `make crossings` | the decision bench once at each crossing of the specification's ranges that its corner list leaves out (benches/sense_amp/crossings.toml, keisense/studies/crossings.py), on the extracted default (outside `make test`) |
+| `make kickback` | the decision bench over 40 mismatch samples at ff_cold (seed 7) against the kickback row, the largest and smallest sample and how many pass 20 mV (keisense/studies/kickback_spread.py, outside `make test`) |
+| `make history` | the offset one 1 ns precharge after a 200 mV decision of each sign, with and without the equaliser, at tt, ss_hot and ss_cold, and its check one millivolt either side of a threshold (benches/sense_amp/history.sp, history_check.sp, keisense/studies/history.py; a plan with an equaliser, `LAYOUT=dense`, outside `make test`) |
 | `make datasheet RUN="..."` | the rows table of doc/sense_amp.md from the last signoff run's values.csv, every row at every corner with its margin (keisense/views/datasheet.py) |
 
 `make test` runs the first five; the studies, `make mc`, `make swing`, `make crossings` and
@@ -101,6 +104,8 @@ unit count (`make estimates`).
 | benches/primitives/pair.sp | vos_mv, the input offset of the reference ABBA pair at a 20 uA tail |
 | benches/primitives/mirror.sp | ratio_error_pct, iout_ua and vgs_mv of the reference 1:4 mirror at 10 uA |
 | benches/sense_amp/offset.sp | vos_mv by bisection over +-300 mV to 0.073 mV, and bracket_edge |
+| benches/sense_amp/offset_settled.sp | the same bisection with every decision that has not resolved at 0.62 ns read again at 3.02 ns: vos_mv, bracket_edge, extended and unresolved |
+| benches/sense_amp/history.sp, history_check.sp | vos_after_bl_mv, vos_after_blb_mv and history_mv one precharge after a 200 mV decision of each sign; the check's decided_bl at one difference |
 | benches/sense_amp/decision.sp | resolve_ps, latch_ps, kickback_mv and energy_fj for each sign of a 50 mV input, and errors |
 | benches/sense_amp/swing.sp | resolve time at bitline differences of 5 to 100 mV |
 | benches/sense_amp/floating_offset.sp | vos_mv by bisection of the precharged difference on floating 100 fF bitlines, and bracket_edge (the swing study) |

@@ -174,6 +174,18 @@ passed drc, lvs and pex.
 | `mos_array(kind, w, l, nf, m)` | nf fingers, m copies on separate diffusions | sources strapped on Metal1 below, gates on Metal1 above, drains on Metal2 |
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | opening size, ring width | closed ring of p+ (VSS) or n+ in an n-well (VDD), contacts on all four sides |
 | `via_stack(bottom, top, width, height)` | Metal1 to Metal5 | via arrays with the rule enclosures |
+| `mos_across(kind, w, l)` | one finger | gate along the line y = 0 with its contact at the left, drain above and source below under Metal1 pads that are mirror images about the line |
+
+`mos_across` is the switch between a mirrored pair of nets, such as the sense amplifier's
+equaliser from FN to FP on the dense plan's spine: placed on the axis, its two regions are
+each other's mirror image, so the router can draw the pair's wires as mirror images too. Each
+region pad runs 0.46 um on to the right (a grid pitch of the block router), because the two
+pads stand only 0.27 um apart at the gate, closer than two via landings may. The grid holds it
+as ringed_mos_across_pmos_w150n_l130n and ringed_mos_across_nmos_w300n_l130n, and
+tests/test_mos_across.py checks the mirror image, the pads' spaces and areas, and the rule
+check on both. `signoff run signoff/primitives.toml --only drc,lvs,pex` and `make
+pcell-compare` on a copy of the project with both cells (2026-12-23) passed them, W, L and nf
+equal to the kit's PCell's. Their areas and wiring are not yet in the table below.
 
 ## Ranges
 
@@ -340,7 +352,7 @@ with the deck's merging of parallel devices switched off so that each finger sta
 Our fingers are grouped by their gate net and their two diffusion nets, the kit's by the region
 of the PCell they belong to, and W, L and the finger count must agree for every device. The
 run of 2026-12-23 found all 108 devices of the 38 cells equal, the dense ones and the dummies
-included.
+included, and a later run with the two `mos_across` cells all 110 devices of 40 cells.
 
 A few things about the kit matter here. The PCell accepts m but draws one copy, so m copies
 are placed side by side. The deck finds no PMOS outside NWell, so each bare PMOS cell is given

@@ -91,6 +91,13 @@ samples; the 300-sample run of the next section reads wider, since 40 samples re
 (third review, case T7). The same run's fault entries caught all four planted faults
 (outputs_shorted, poly_spacing, input_w_halved and input_w_halved_decisions).
 
+The offset bench reads each decision 0.62 ns after SAE, when a decision near the threshold has
+not resolved on this layout. Read on settled outputs (benches/sense_amp/offset_settled.sp, the
+project's rows offset_sigma_settled and offset_3sigma_settled) the same 40 samples give 8.85,
+8.97 and 9.78 mV and mean + 3 sigma of 30.63 mV at 125 C, so offset_3sigma is met here only on
+the early read; the settled row stands in signoff/pending (doc/studies/layout.md, "The offset
+bench's read time").
+
 ## Offset over 300 samples
 
 `make mc NETLIST=extracted` (keisense/studies/monte_carlo.py, samples 1 to 300 at tt) on the
@@ -139,16 +146,69 @@ OA and OB, BL and BLB, LN and LP and Q and QB are routed as mirror images, and S
 mirror-symmetric about the line (doc/studies/layout.md). The picture is drawn from the built
 GDS by `make picture` (keisense/views/picture.py).
 
+## The dense plan at offset-first sizes
+
+`make views LAYOUT=dense` draws the block in dense rows about one spine at sizes chosen for
+offset first (`DENSE` in keisense/blocks/sense_amp.py: the input pair 7.2 / 0.13 um, the
+coupling pair 3.6 um, the latch PMOS 1.8 um, a faster latch), with an equaliser, a
+0.15 / 0.13 um PMOS from FN to FP that SAE low turns on. It is 293.36 um2. It is not the
+default, because its one signoff run missed kickback (below). doc/studies/layout.md, "Offset-first
+sizes on the dense plan", has the attempts that chose it.
+
+`make mc NETLIST=extracted` on its extraction (samples 1 to 300 at tt, 2026-12-23, 2 cores):
+
+| temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma / + 3 sigma (mV) |
+|---|---|---|---|---|
+| -40 C | 6.07 | 5.62 to 6.60 | +1.87 | -16.36 / +20.09 |
+| 27 C | 6.34 | 5.87 to 6.89 | +1.88 | -17.13 / +20.89 |
+| 125 C | 7.92 | 7.33 to 8.61 | +2.13 | -21.62 / +25.89 |
+
+It meets the project's 8.5 mV target and +-30 mV at every temperature.
+
+`make history LAYOUT=dense` (keisense/studies/history.py, 2026-12-23) gives the offset of a
+decision made one 1 ns precharge after a 200 mV decision of each sign, on the extraction and on
+a copy of it without the equaliser. A negative shift leans the block towards repeating its
+last decision.
+
+| corner | with the equaliser: after BL high / after BLB high (mV) | shift (mV) | without it (mV) | shift (mV) |
+|---|---|---|---|---|
+| tt | +2.161 / +2.234 | -0.073 | -1.135 / +5.530 | -6.665 |
+| ss_hot | -0.549 / +6.189 | -6.738 | -7.214 / +12.634 | -19.849 |
+| ss_cold | +1.575 / +2.527 | -0.952 | -8.826 / +12.854 | -21.680 |
+
+At tt a transient 1 mV either side of each threshold decides each way after either sign
+(benches/sense_amp/history_check.sp). The equaliser costs 2.2 fJ a cycle at ff_hot, the
+energy split's total with it less the total without it.
+
+Its one `signoff run signoff/sense_amp.toml` as the default (a copy of the project, the faults
+rewritten for it, 2026-12-23): drc, lvs, pex, lef and rebuilt pass and the four faults are
+caught.
+
+| row | limit | value at each corner or temperature | worst | margin | verdict |
+|---|---|---|---|---|---|
+| offset_sigma | at most 10 mV | -40 C 5.874, 27 C 6.207, 125 C 8.008 | 8.008 at 125 C | +1.992 mV | met |
+| offset_3sigma | -30 to 30 mV | -40 C 19.61, 27 C 20.68, 125 C 26.72 | 26.72 at 125 C | +3.283 mV | met |
+| decision_errors | at most 0 | tt 0, ss_hot 0, ss_cold 0, ff_hot 0, ff_cold 0, sf_hot 0, sf_cold 0, fs_hot 0, fs_cold 0 | 0 at tt | +0 | met |
+| resolve_time | at most 400 ps | tt 571.8, ss_hot 773.1, ss_cold 664.2, ff_hot 526.5, ff_cold 426.5, sf_hot 624.5, sf_cold 534, fs_hot 657.6, fs_cold 540 | 773.1 at ss_hot | -373.1 ps | missed |
+| kickback | at most 20 mV | tt 23.78, ss_hot 27.84, ss_cold 24.35, ff_hot 27.84, ff_cold 31.99, sf_hot 19.01, sf_cold 23.05, fs_hot 23.27, fs_cold 27.52 | 31.99 at ff_cold | -11.99 mV | missed |
+| energy | at most 80 fJ | tt 250.7, ss_hot 236.9, ss_cold 232.6, ff_hot 280.4, ff_cold 253.9, sf_hot 269.2, sf_cold 249.8, fs_hot 254, fs_cold 241.7 | 280.4 at ff_hot | -200.4 fJ | missed |
+| area | at most 60 um2 | layout 293.4 | 293.4 at layout | -233.4 um2 | missed |
+
+Kickback misses by 12 mV, and over 40 mismatch samples at ff_cold (`make kickback`) it reads
+21.19 to 35.26 mV, every sample over 20 mV, against 16.34 to 22.27 mV and 9 samples over on the
+default.
+
 ## What stands open
 
 From signoff/pending, with the reasons there: resolve_time, energy and area are missed after
 extraction, each after the recorded attempts of doc/studies/sizing.md and
 doc/studies/layout.md; the 300-sample offset target (8.5 mV) is out of reach; the project's
 router can leave a Metal2 space under M2.b on other plans (a listed miss); and signoff's
-extraction gives some devices their net's Metal1 area as source area (a tool row). The two
-dense plans (`make views LAYOUT=dense` and `LAYOUT=dense_folded`) are drawn and measured
-beside the default but meet none of the rows that it meets, and their routing layers, their
-folding and their wiring stand open (doc/studies/layout.md, "The dense style"). At the crossings of the corner list the block
+extraction gives some devices their net's Metal1 area as source area (a tool row). The dense
+plan at offset-first sizes meets the 300-sample target but misses kickback, so it is not the
+default, and the default has no equaliser; kickback over 40 mismatch samples is missed on both.
+The dense plans' routing layers, their folding and their wiring stand open
+(doc/studies/layout.md, "The dense style"). At the crossings of the corner list the block
 decides right and no figure is worse than at the listed corners (doc/studies/crossings.md).
 Rows that are not out of reach by recorded attempts stand open, so Release 2 is not cut and
 `signoff run signoff/sense_amp.toml --release` has not been run.

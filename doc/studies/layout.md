@@ -186,6 +186,9 @@ the sigma down by 1 to 3 %.
 
 ## The dense style
 
+The figures of this section are of both dense plans at the default's sizes. The dense plan has
+since taken sizes of its own and an equaliser (section "Offset-first sizes on the dense plan").
+
 The plan's dense style draws rows in the manner of a standard cell: gate contacts on one side,
 a strap only where a net leaves the row, a finger width for each device, and diffusion shared
 across device boundaries (doc/primitives.md, "Dense primitives"). Two plans draw the
@@ -366,6 +369,259 @@ alone is about 34 um2 of the 184. The gates take 2.7 um2. So the 60 um2 row need
 on Metal1 inside the diffusion band and a router that wires on Metal1 and Metal2 over the
 rows, which the project does not have yet; the area row stays in signoff/pending with the
 folded plan's 184.19 um2.
+
+## Offset-first sizes on the dense plan
+
+Over 300 samples the default layout misses the offset rows (section "Over 300 samples"), and
+the dense plan at the default's sizes read twice as wide. So the dense plan now draws its own
+sizes, `DENSE` in keisense/blocks/sense_amp.py, chosen for offset first, and an equaliser
+between FN and FP. The default stays the mirrored plan at its sizes (see "The one signoff run
+of the chosen design" below for why).
+
+| device group | default | dense plan (`DENSE`) |
+|---|---|---|
+| input pair | 3.6 / 0.13 um | 7.2 / 0.13 um, 4 fingers each |
+| cancelling devices | 0.775 / 0.6 um | 1.55 / 0.6 um |
+| coupling pair | 1.2 / 0.13 um | 3.6 / 0.13 um, 4 fingers each |
+| latch PMOS pair | 0.6 / 0.15 um | 1.8 / 0.15 um, 4 fingers each |
+| latch NMOS pair | 0.15 / 0.13 um | 0.3 / 0.13 um |
+| latch tail | 1.5 / 0.13 um | 3.0 / 0.13 um |
+| SAE inverter, NMOS | 0.15 / 0.13 um | 0.3 / 0.13 um |
+| X driver, NMOS and PMOS | 0.15 and 0.3 / 0.13 um | 0.3 and 0.6 / 0.13 um |
+| equaliser, PMOS from FN to FP, gate SAE | none | 0.15 / 0.13 um |
+
+The equaliser is a `mos_across` primitive (doc/primitives.md), one finger whose gate lies on
+the spine with FN above and FP below as mirror images, so that FN and FP stay a mirrored pair
+for the router. It stands first on the PMOS spine. The cancelling devices keep the input
+pair's channel area (W L of 0.936 um2 each).
+
+### How the sizes were found
+
+These are screening runs, not the choice. Each is `python -m keisense.studies.monte_carlo
+--samples 60 --seed 0 --netlist extracted` (samples 1 to 60) on a scratch copy of the dense
+plan with the sizes changed, after `signoff run signoff/sense_amp.toml --only drc,lvs,pex`
+(2026-12-23). The first seven were drawn before the equaliser, the rest with it.
+
+| run | change from the default's sizes | sigma at 125 C (mV) |
+|---|---|---|
+| base | none | 22.81 (25.82 at -40 C) |
+| 1 | input pair, cancelling devices, coupling pair and latch PMOS twice as wide | 12.42 (7.49 at -40 C) |
+| 2 | run 1 with the coupling pair and latch PMOS three times as wide | 11.16 (9.85 on its schematic) |
+| 3 | run 1 with the input pair three times as wide | 17.12 |
+| 4 | run 1 with the preamplifier tail at L = 0.26 um | 22.26 |
+| 5 | run 1 with the preamplifier tail at 0.6 um | 16.01 |
+| 6 | run 1 with the latch tail at 0.75 um | 22.50 |
+| 7 | run 2 with the preamplifier tail at 0.6 um | 12.40 |
+| 8 | run 2 with the input pair at L = 0.2 um | 27.51 |
+| 9 | run 2 with the latch NMOS pair at 0.3 um | 8.90 |
+| 10 | run 2 with the latch tail at 3.0 um | 8.60 |
+| 11 | run 2 with the coupling pair at L = 0.26 um | 40.14 |
+| 12 | runs 9 and 10 together | 7.90 |
+| 13 | run 12 with the coupling pair at L = 0.26 um and the latch PMOS at L = 0.3 um | 128.95 |
+| 14 | run 12 with the latch NMOS pair at 0.6 um | 7.70 |
+| 15 | run 12 with the latch tail at 4.5 um | 9.70 |
+| 16 | run 12 with the coupling pair and latch PMOS only twice as wide | 10.68 |
+
+The referral study on the schematic at run 2's sizes (`make referral` with those sizes,
+125 C) puts 6.52 mV on the input pair, 6.32 mV on the coupling pair and 4.44 mV on the latch
+PMOS, 10.11 mV in all, with dl at L = 0.13 um worth 3.1 to 3.4 mV in each pair. Longer
+devices would cut dl, but every run that lengthened a device or slowed the latch (4, 6, 8,
+11, 13) grew the sigma, and so did a faster preamplifier (5). What moves it is the latch's
+speed against the preamplifier's: the latch must decide while FN and FP still hold the
+coupling pair in conduction. A wider latch NMOS pair and latch tail (runs 9, 10, 12) bring the
+decision earlier, and the dense plan's heavier OA and OB (about 10 fF against 7 fF on the
+default) had pushed it late, which is why the dense plan at the default's sizes read 25 mV.
+
+### Kickback
+
+With the input pair twice as wide, kickback grew to 43.8 mV (run 12, fs_cold). A transient of
+that case (signoff's deck of the decision bench at fs_cold, by hand) shows BL dipping 44 mV
+470 ps after SAE while X has not risen: SAEB, from a 0.15 um SAE inverter loaded by a 3 um
+latch tail, falls over 300 ps, and X follows through a 0.3 um PMOS. These variants of run 12
+were run through the decision bench at all nine corners (`signoff sim signoff/sense_amp.toml
+decision` on each extraction):
+
+| change | kickback (mV) | energy at ff_hot (fJ) |
+|---|---|---|
+| none (run 12) | 43.8 at fs_cold | 267.2 |
+| cancelling devices 1.2 / 1.4 / 1.75 / 2.0 um | 46.6 / 45.1 / 61.1 (2 errors) / 52.9 (1 error) | 257.8 to 274.6 |
+| X driver PMOS 0.6 um | 35.0 at ss_cold | 268.8 |
+| X driver PMOS 1.0 um, NMOS 0.15 or 0.3 um | 34.2 / 33.3 | 270.7 / 271.1 |
+| X driver PMOS 0.6 um, cancelling devices 1.3 um | 34.3 | 261.2 |
+| SAE inverter 0.6 / 0.3 um with the X driver at 1.0 / 0.3 um | 44.3 at sf_hot | 303.9 |
+| the same with the SAE inverter at 1.0 / 0.5 um | 48.0 | 316.4 |
+| the same at 0.6 / 0.3 um with cancelling devices 1.3 / 1.8 / 1.2 um | 36.0 / 47.3 / 35.5 | 296.1 / 308.5 / 294.0 |
+| X driven from T (X = not T) instead of SAEB, three driver sizes | 75.4 at sf_cold | 290.0 to 294.8 |
+| SAE inverter NMOS 0.3 um, X driver 1.0 / 0.3 um | 31.9 at ff_cold | 282.6 |
+| SAE inverter NMOS 0.3 um, X driver 0.6 / 0.3 um (`DENSE`) | 32.0 at ff_cold | 280.4 |
+
+A faster SAEB overshoots at the fast-PMOS corners, a slower one undershoots at the slow ones,
+and no timing of one cancelling edge follows both the input channel's charge and the overlap
+of the wider input devices with FN and FP, which keeps pulling the bitline down while FN
+falls. Kickback stays 12 mV over the row with the input pair at twice the default's area.
+
+### Three recorded attempts over 300 samples
+
+`python -m keisense.studies.monte_carlo --samples 300 --seed 0 --netlist extracted --jobs 2`
+(the same as `make mc NETLIST=extracted`, samples 1 to 300 at tt) on each attempt's copy, the
+decision bench at the nine corners on the same extraction, and `python -m
+keisense.studies.extracted_split --layout dense` for the energy by part at ff_hot
+(2026-12-23). The sigma's 95 % interval is in brackets.
+
+| attempt | sizes | sigma at -40 / 27 / 125 C (mV) | mean (mV) | mean -+ 3 sigma at 125 C (mV) | area (um2) |
+|---|---|---|---|---|---|
+| A, the plan's | run 1 | 7.66 [7.10, 8.33] / 8.36 [7.74, 9.09] / 12.07 [11.17, 13.12] | +3.06 / +3.24 / +4.13 | -32.07 / +40.33 | 296.06 |
+| B | run 12 | 6.21 [5.75, 6.75] / 6.54 [6.06, 7.11] / 8.68 [8.03, 9.43] | +1.10 / +1.12 / +1.32 | -24.71 / +27.34 | 293.36 |
+| C, chosen (`DENSE`) | run 12 with the SAE inverter and X driver of the kickback table's last line | 6.07 [5.62, 6.60] / 6.34 [5.87, 6.89] / 7.92 [7.33, 8.61] | +1.87 / +1.88 / +2.13 | -21.62 / +25.89 | 293.36 |
+
+C meets the project's 8.5 mV target and +-30 mV at every temperature, the first design to do
+so over 300 samples of its extraction. The decision bench at the nine corners (worst sign at
+each):
+
+| attempt | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | sf_cold | fs_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| A | resolve_time (ps) | 617.3 | 864.8 | 745.7 | 560.5 | 458.4 | 652.9 | 568.0 | 721.8 | 601.3 |
+| A | kickback (mV) | 32.0 | 33.0 | 31.8 | 28.0 | 32.3 | 25.8 | 28.9 | 37.0 | 41.3 |
+| A | energy (fJ) | 219.0 | 205.0 | 207.2 | 238.0 | 222.0 | 227.7 | 216.9 | 221.4 | 215.5 |
+| B | decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| B | resolve_time (ps) | 582.5 | 820.8 | 692.5 | 532.4 | 434.8 | 631.0 | 546.2 | 669.7 | 555.5 |
+| B | kickback (mV) | 35.1 | 39.1 | 36.6 | 31.2 | 35.4 | 30.5 | 32.6 | 39.4 | 43.8 |
+| B | energy (fJ) | 239.3 | 223.0 | 222.3 | 267.2 | 243.9 | 253.1 | 237.0 | 243.0 | 233.6 |
+| C | decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| C | resolve_time (ps) | 571.8 | 773.1 | 664.2 | 526.5 | 426.5 | 624.5 | 534.0 | 657.6 | 540.0 |
+| C | kickback (mV) | 23.8 | 27.8 | 24.4 | 27.8 | 32.0 | 19.0 | 23.0 | 23.3 | 27.5 |
+| C | energy (fJ) | 250.7 | 236.9 | 232.6 | 280.4 | 253.9 | 269.2 | 249.8 | 254.0 | 241.7 |
+
+Energy of the BL-high cycle by part at ff_hot, on the schematic and with the extraction's
+capacitors to VSS (fJ):
+
+| part | A | B | C |
+|---|---|---|---|
+| latch (PMOS tail and cross pair) | 33.4 / 55.6 | 52.9 / 76.3 | 57.0 / 85.4 |
+| drivers (SAE inverter and X driver, PMOS halves) | 37.8 / 58.8 | 41.5 / 64.6 | 44.1 / 67.3 |
+| precharge and outputs | 61.6 / 94.8 | 67.3 / 99.1 | 67.3 / 99.1 |
+| SAE driver of the bench | 8.1 / 27.9 | 8.1 / 29.4 | 8.7 / 29.9 |
+| total | 141.0 / 237.2 | 169.8 / 269.4 | 177.0 / 281.6 |
+| equaliser (total with it less total without it) | 1.8 / 1.4 | 2.2 / 1.7 | 2.2 / 1.8 |
+| extracted capacitors, counted once (fF) | 62.83 | 66.61 | 66.55 |
+
+The equaliser, which draws no supply of its own, is priced by the energy split run again
+without it: 2.2 fJ on C's schematic, against the plan's estimate of about 0.8 fJ at half its
+gate area and without its share of the precharge of FN and FP.
+
+### Energy in the parts that do not set the offset
+
+Three attempts on C, each with the decision bench at the nine corners and the offset bench
+over 300 samples (commands as above):
+
+| attempt | change on C | energy at ff_hot (fJ), signoff / split on the schematic / with wiring | sigma at -40 / 27 / 125 C (mV) | mean -+ 3 sigma at 125 C (mV) |
+|---|---|---|---|---|
+| D, output buffer | the Q and QB inverters' PMOS at 0.15 um, not 0.4 um | 279.4 / 175.9 / 280.5 | 5.84 [5.40, 6.35] / 6.10 [5.65, 6.63] / 7.72 [7.15, 8.40] | -20.94 / +25.39 |
+| E, cancellation driver | the X driver back at 0.15 / 0.3 um | 278.1 / 175.6 / 279.4 | 6.00 [5.56, 6.52] / 6.25 [5.79, 6.80] / 7.84 [7.25, 8.52] | -21.35 / +25.66 |
+| F, SAE load | D and E with the SAE inverter's NMOS back at 0.15 um | 266.2 / 168.7 / 268.2 | 6.68 [6.18, 7.26] / 7.03 [6.51, 7.64] / 9.18 [8.50, 9.98] | -25.21 / +29.89 |
+
+| attempt | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | sf_cold | fs_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D | decision_errors | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| D | resolve_time (ps) | 668.9 | 887.8 | 781.8 | 629.0 | 501.7 | 739.0 | 618.4 | 802.9 | 640.6 |
+| D | kickback (mV) | 23.8 | 27.8 | 24.3 | 27.9 | 32.0 | 19.0 | 23.1 | 23.3 | 27.5 |
+| D | energy (fJ) | 249.8 | 236.5 | 232.1 | 279.4 | 253.0 | 268.3 | 248.9 | 253.2 | 240.8 |
+| E | decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| E | resolve_time (ps) | 570.0 | 770.1 | 663.3 | 521.6 | 424.9 | 621.1 | 533.1 | 652.8 | 538.4 |
+| E | kickback (mV) | 28.4 | 30.5 | 30.1 | 25.3 | 31.2 | 24.4 | 26.0 | 33.2 | 38.2 |
+| E | energy (fJ) | 249.5 | 235.5 | 231.5 | 278.1 | 252.9 | 267.6 | 249.1 | 252.0 | 240.5 |
+| F | decision_errors | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| F | resolve_time (ps) | - | - | - | - | - | - | - | - | - |
+| F | kickback (mV) | 35.1 | 39.0 | 36.7 | 31.2 | 35.4 | 30.5 | 32.6 | 39.4 | 43.8 |
+| F | energy (fJ) | 238.4 | 222.5 | 221.7 | 266.2 | 243.0 | 252.2 | 236.1 | 242.2 | 232.7 |
+
+F's resolve times are not measured: signoff voids the row once a decision at ss_hot fails.
+
+None saves more than 14 fJ of the 280 fJ, F also loses the offset target at 125 C, and D and F cost a decision at ss_hot (the
+output rises past 90 % too late for the bench's sample point). The energy sits in the latch
+and its tail, the precharge of FN and FP (whose coupling-pair gates grew threefold) and the
+drivers of X, all set by the offset and the kickback timing, and in the wiring at about
+1.5 fJ a femtofarad. The energy row stays in signoff/pending with C's 280.4 fJ.
+
+### The history bench and the equaliser
+
+`python -m keisense.studies.history --corners tt,ss_hot,ss_cold --jobs 1` on C's extraction
+(benches/sense_amp/history.sp, 2026-12-23) bisects the offset of a decision made 1 ns after a
+decision of 200 mV of each sign, with the equaliser and with a copy of the extraction that
+leaves it out. Each decision under test is read 4 ns after SAE rises, once settled.
+
+| corner | equaliser | after BL high (mV) | after BLB high (mV) | shift (mV) |
+|---|---|---|---|---|
+| tt | with | +2.161 | +2.234 | -0.073 |
+| ss_hot | with | -0.549 | +6.189 | -6.738 |
+| ss_cold | with | +1.575 | +2.527 | -0.952 |
+| tt | without | -1.135 | +5.530 | -6.665 |
+| ss_hot | without | -7.214 | +12.634 | -19.849 |
+| ss_cold | without | -8.826 | +12.854 | -21.680 |
+
+A negative shift leans the amplifier towards repeating its last decision. The equaliser takes
+the shift from 6.7 to 0.07 mV at tt and from about 20 mV to 6.7 and 1.0 mV at the slow
+corners, where the 1 ns precharge leaves T and TL short of their levels. The check deck
+(benches/sense_amp/history_check.sp) decides for BLB 1 mV below and for BL 1 mV above the
+threshold after either first decision at tt. On the same plan at the default's sizes the
+threshold at ss_cold sat near +90 mV after either sign, because T and TL had not recovered in
+the 1 ns precharge.
+
+### The offset bench's read time
+
+benches/sense_amp/offset.sp reads Q and QB 0.62 ns after SAE rises. The history study, which
+reads its decisions settled, showed that near the threshold a slow latch has not resolved by
+then: both outputs are still low and differ by coupling, which can point either way. So
+benches/sense_amp/offset_settled.sp runs the same bisection and reads again at 3.02 ns every
+decision whose outputs are less than half the supply apart at 0.62 ns, and counts any still
+unresolved then (tests/test_offset_settled.py has stand-ins that settle late and lean the
+wrong way early, which the 0.62 ns read follows). Its rows, offset_sigma_settled and
+offset_3sigma_settled, stand in signoff/sense_amp.toml beside the specification's, and run in
+`make test`.
+
+On signoff's 40 samples (`signoff sim signoff/sense_amp.toml offset_settled --samples 40`,
+2026-12-23) the two reads compare as follows:
+
+| design | read | sigma at -40 / 27 / 125 C (mV) | mean + 3 sigma at 125 C (mV) | per sample, settled less 0.62 ns (mV) |
+|---|---|---|---|---|
+| default | 0.62 ns (offset.sp) | 8.76 / 8.74 / 9.07 | +29.27 | |
+| default | settled | 8.85 / 8.97 / 9.78 | +30.63 | up to 5.27 apart, 2.89 in root mean square, at 125 C |
+| dense plan, C | 0.62 ns | 5.87 / 6.21 / 8.01 | +26.72 | |
+| dense plan, C | settled | 7.98 at 125 C | +26.64 | up to 0.37 apart |
+
+The settled reads of the table are copies of offset.sp that read every decision at 3.02 ns;
+offset_settled.sp gives the default's figures within 0.01 mV, with 6 to 10 of the 13
+decisions of a sample read again. Reading OA and OB instead of Q and QB at 0.62 ns gives the
+settled sigma within 0.02 mV on both designs. Read settled, the default misses offset_3sigma at 125 C by 0.63 mV, which
+offset.sp meets, so the default's pass of that row rests on a read of unresolved outputs; the
+row offset_3sigma_settled stands in signoff/pending with that figure. C resolves by 0.62 ns and
+reads the same either way.
+
+### The one signoff run of the chosen design
+
+C was judged once with `signoff run signoff/sense_amp.toml -j 2` on a copy of the project in
+which the dense plan is the default and the faults are rewritten for it (input_w_halved keeps
+every other A letter of the input pair, poly_spacing moves a gate of row 1's dense row 0.27 um,
+outputs_shorted bridges Q and QB in the GDS), with its views written by `make update-views`
+(2026-12-23, 2 cores, spec 411 s, faults 631 s). drc, lvs, pex, lef and rebuilt pass, and the
+four faults are caught.
+
+| row | limit | value at each corner or temperature | worst | margin | verdict |
+|---|---|---|---|---|---|
+| offset_sigma | at most 10 mV | -40 C 5.874, 27 C 6.207, 125 C 8.008 | 8.008 at 125 C | +1.992 mV | met |
+| offset_3sigma | -30 to 30 mV | -40 C 19.61, 27 C 20.68, 125 C 26.72 | 26.72 at 125 C | +3.283 mV | met |
+| decision_errors | at most 0 | tt 0, ss_hot 0, ss_cold 0, ff_hot 0, ff_cold 0, sf_hot 0, sf_cold 0, fs_hot 0, fs_cold 0 | 0 at tt | +0 | met |
+| resolve_time | at most 400 ps | tt 571.8, ss_hot 773.1, ss_cold 664.2, ff_hot 526.5, ff_cold 426.5, sf_hot 624.5, sf_cold 534, fs_hot 657.6, fs_cold 540 | 773.1 at ss_hot | -373.1 ps | missed |
+| kickback | at most 20 mV | tt 23.78, ss_hot 27.84, ss_cold 24.35, ff_hot 27.84, ff_cold 31.99, sf_hot 19.01, sf_cold 23.05, fs_hot 23.27, fs_cold 27.52 | 31.99 at ff_cold | -11.99 mV | missed |
+| energy | at most 80 fJ | tt 250.7, ss_hot 236.9, ss_cold 232.6, ff_hot 280.4, ff_cold 253.9, sf_hot 269.2, sf_cold 249.8, fs_hot 254, fs_cold 241.7 | 280.4 at ff_hot | -200.4 fJ | missed |
+| area | at most 60 um2 | layout 293.4 | 293.4 at layout | -233.4 um2 | missed |
+
+Kickback, met on the default at 19.32 mV, is missed at 31.99 mV (ff_cold). That is the finding:
+a row once met fails, so the default stays the mirrored plan at its sizes, and the dense plan
+draws C (`make views LAYOUT=dense`). No other sizing was tried on signoff's samples. The
+offset rows read 5.87 / 6.21 / 8.01 mV, and the 40-sample kickback study at ff_cold
+(`python -m keisense.studies.kickback_spread`, seed 7) reads 21.19 to 35.26 mV, every one of the 40 samples over 20 mV (16.34 to 22.27 mV and 9 samples over on the default).
 
 ## The shelf plans: three recorded attempts
 
