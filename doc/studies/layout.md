@@ -536,7 +536,7 @@ over 300 samples (commands as above):
 | F | kickback (mV) | 35.1 | 39.0 | 36.7 | 31.2 | 35.4 | 30.5 | 32.6 | 39.4 | 43.8 |
 | F | energy (fJ) | 238.4 | 222.5 | 221.7 | 266.2 | 243.0 | 252.2 | 236.1 | 242.2 | 232.7 |
 
-F's resolve times are not measured: signoff voids the row once a decision at ss_hot fails.
+All three are 293.36 um2, as C. F's resolve times are not measured, since signoff voids the row once a decision at ss_hot fails.
 
 None saves more than 14 fJ of the 280 fJ, F also loses the offset target at 125 C, and D and F cost a decision at ss_hot (the
 output rises past 90 % too late for the bench's sample point). The energy sits in the latch
