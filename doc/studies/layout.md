@@ -886,3 +886,12 @@ is twice its limit at ss_hot, energy more than twice and area six times; these w
 reach on the schematic already for energy and area, and resolve_time doubled with the wiring.
 Moving them needs changes of the circuit for its wiring, not another order of these rows:
 clock buffers sized for the wire they drive, and a latch sized with its OA and OB load known.
+
+Two findings of the dense plan's sizing qualify this. Read on settled outputs, the default's
+40 samples miss offset_3sigma at 125 C by 0.63 mV (section "The offset bench's read time"),
+and over 40 mismatch samples at ff_cold its kickback passes 20 mV in 9 samples. The dense plan
+at offset-first sizes closes the offset, 7.92 mV at 125 C over 300 samples with a settled
+read, but its kickback of 32 mV, from an input pair of twice the area whose charge no timing of
+the cancelling edge follows at every corner, keeps it from being the default. Closing both
+needs a cancellation that tracks the input pair's charge over the whole evaluation, or an input
+stage that takes less from the bitlines, before the sizes can grow again.
