@@ -24,7 +24,8 @@ REACH = 0.46
 
 def _drawn(kind, finger, length):
     """The finger drawn with its gate upright at x = gate (the turn comes after): regions
-    left and right with a square Metal1 pad each, the gate contact above the diffusion.
+    left and right, each under a Metal1 pad that runs on below the diffusion, the gate
+    contact above it.
     Returns the cell, the gate's x and the boxes of the left pad, right pad and gate pad."""
     cell = Cell("across")
     geometry = fingers(finger, length, 1)
