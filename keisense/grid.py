@@ -2,7 +2,7 @@
 
 from keisense import tech
 from keisense.cell import Cell
-from keisense.primitives import (abba_pair, mos_across, cross_pair, cross_quad, dense_abba, dense_cross, dense_row, device_row, mos_array, nwell_ring, ratioed_mirror,
+from keisense.primitives import (abba_pair, cross_pair, cross_quad, dense_abba, dense_cross, dense_row, device_row, mos_across, mos_array, nwell_ring, ratioed_mirror,
                                  ring_clearance, tap_ring, via_stack)
 
 STACK_PLATE = 0.8

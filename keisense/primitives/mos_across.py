@@ -6,14 +6,12 @@ import gdstk
 
 from keisense import tech
 from keisense.cell import Cell, make_device, name_um
-from keisense.primitives.mos_array import CONTACT, CONTACT_ENCLOSURE, PAD, fingers
+from keisense.primitives.mos_array import CONTACT, CONTACT_ENCLOSURE, END_CAP, METAL1_CAP, PAD, fingers
 
 METAL1_SPACE = tech.rule("M1.b")
-METAL1_CAP = tech.rule("M1.c1")
 METAL1_AREA = tech.rule("M1.d")
 CONTACT_ON_POLY_TO_ACTIV = tech.rule("Cnt.e")
 POLY_OVER_CONTACT = tech.rule("Cnt.d")
-END_CAP = tech.rule("Gat.c")
 
 # a square Metal1 pad over one contact that meets the area rule
 REGION_PAD = tech.snap_up(max(CONTACT + 2 * CONTACT_ENCLOSURE, METAL1_AREA ** 0.5))

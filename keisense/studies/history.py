@@ -12,7 +12,7 @@ import os
 import re
 import sys
 
-from keisense.studies.sim import read_log, run_sim
+from keisense.studies.sim import read_block_netlist, read_log, run_sim
 
 CONFIG = "signoff/sense_amp.toml"
 NETLIST = "build/signoff/sense_amp/netlists/sense_amp.spice"
@@ -64,14 +64,7 @@ def drop_equaliser(lines, where):
 
 
 def read_netlist(path):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise HistoryError(f"cannot read {path}: {error}") from error
-    if not any(line.lower().startswith(".subckt sense_amp ") for line in lines):
-        raise HistoryError(f"{path} holds no .subckt sense_amp")
-    return lines
+    return read_block_netlist(path, HistoryError)
 
 
 def write_without(netlist, out):

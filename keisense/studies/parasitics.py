@@ -20,7 +20,7 @@ import re
 import sys
 
 from keisense.studies.monte_carlo import McError, check_report, read_run, statistics
-from keisense.studies.sim import run_sim
+from keisense.studies.sim import read_block_netlist, run_sim
 
 CONFIG = "signoff/sense_amp.toml"
 NETLIST = "build/signoff/sense_amp/netlists/sense_amp.spice"
@@ -104,14 +104,7 @@ def strip_capacitors(lines, nets):
 
 
 def read_netlist(path):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise ParasiticsError(f"cannot read {path}: {error}") from error
-    if not any(line.lower().startswith(".subckt sense_amp ") for line in lines):
-        raise ParasiticsError(f"{path} holds no .subckt sense_amp")
-    return lines
+    return read_block_netlist(path, ParasiticsError)
 
 
 def write_variants(netlist, out):

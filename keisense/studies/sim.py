@@ -25,6 +25,19 @@ def run_sim(command, out, error):
     return command
 
 
+def read_block_netlist(path, error):
+    """The lines of a netlist that must hold the sense amplifier's subcircuit, for the studies
+    that run copies of an extraction."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure}") from failure
+    if not any(line.lower().startswith(".subckt sense_amp ") for line in lines):
+        raise error(f"{path} holds no .subckt sense_amp")
+    return lines
+
+
 def read_log(log, names, error):
     """{name: value} of figures printed once each in a run's log, refusing a run ngspice voided."""
     found = read_repeated(log, {name: 1 for name in names}, error)
