@@ -10,16 +10,14 @@ vsource_bl source_bl 0 pwl(0 {bitline_level} 2.35n {bitline_level} 2.37n {bitlin
 vsource_blb source_blb 0 pwl(0 {bitline_level - difference} 2.35n {bitline_level - difference} 2.37n {bitline_level})
 
 * bitline precharge switches
+* Ideal switches, so that each floating bitline carries exactly its 100 fF: a transistor
+* switch and its charge-injection dummy would add some 6 to 7 fF of their own to the line.
 * They open 150 ps before each SAE rise and close 300 ps after its fall, past the end of the
-* kickback window. Each has a half-width dummy on the complementary gate to take back its
-* charge injection, which would otherwise leave the bitlines some 25 mV above the level; the
-* dummy's channel adds about 4 fF to each bitline while it floats.
-vswitch switch 0 pwl(0 0 0.8n 0 0.85n {vdd} 2.3n {vdd} 2.35n 0 2.8n 0 2.85n {vdd} 4.3n {vdd} 4.35n 0)
-vswitch_b switch_b 0 pwl(0 {vdd} 0.8n {vdd} 0.85n 0 2.3n 0 2.35n {vdd} 2.8n {vdd} 2.85n 0 4.3n 0 4.35n {vdd})
-xswitch_bl bl switch source_bl well sg13_lv_pmos w=4u l=0.13u ng=2
-xswitch_blb blb switch source_blb well sg13_lv_pmos w=4u l=0.13u ng=2
-xdummy_bl bl switch_b bl well sg13_lv_pmos w=2u l=0.13u ng=1
-xdummy_blb blb switch_b blb well sg13_lv_pmos w=2u l=0.13u ng=1
+* kickback window.
+vswitch switch 0 pwl(0 {vdd} 0.8n {vdd} 0.85n 0 2.3n 0 2.35n {vdd} 2.8n {vdd} 2.85n 0 4.3n 0 4.35n {vdd})
+sswitch_bl bl source_bl switch 0 bitline_switch
+sswitch_blb blb source_blb switch 0 bitline_switch
+.model bitline_switch sw vt={vdd / 2} vh=0 ron=50 roff=1e15
 cbl bl 0 100f
 cblb blb 0 100f
 
