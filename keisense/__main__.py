@@ -4,10 +4,10 @@ import argparse
 import os
 import sys
 
-from keisense.blocks.sense_amp import bench_parameters, sense_amp
+from keisense.blocks.sense_amp import DENSE_ISOLATED, bench_parameters, sense_amp
 from keisense.blocks.sense_amp_dense import dense_block, dense_layout
 from keisense.blocks.sense_amp_dense_mirrored import mirrored_block, mirrored_layout
-from keisense.blocks.sense_amp_layout import DEFAULT_LAYOUT, LAYOUTS, sense_amp_layout
+from keisense.blocks.sense_amp_layout import LAYOUTS, sense_amp_layout
 from keisense.grid import grid_cells
 from keisense.views.lef import lef_abstract
 from keisense.views.symbol import symbol
@@ -17,19 +17,23 @@ from keisense.views.verilog import verilog_model
 # the dense plans draw their own primitives, so their schematics are drawn from them too
 DENSE = "dense"
 DENSE_FOLDED = "dense_folded"
+# the dense plan drawn with isolated inputs (DENSE_ISOLATED), the default
+ISOLATED = "isolated"
 
 
-def grid_views(layout=DEFAULT_LAYOUT, width=None):
+def grid_views(layout=ISOLATED, width=None):
     return [(cell, True) for cell in grid_cells()]
 
 
-def sense_amp_views(layout=DEFAULT_LAYOUT, width=None):
+def sense_amp_views(layout=ISOLATED, width=None):
     if layout == DENSE_FOLDED:
         return [(dense_block(), False), (dense_layout(width=width), "layout only")]
     if width is not None:
         raise ValueError(f"the layout plan {layout!r} folds to no width; only {DENSE_FOLDED} does")
     if layout == DENSE:
         return [(mirrored_block(), False), (mirrored_layout(), "layout only")]
+    if layout == ISOLATED:
+        return [(mirrored_block(DENSE_ISOLATED), False), (mirrored_layout(DENSE_ISOLATED), "layout only")]
     return [(sense_amp(), False), (sense_amp_layout(layout=layout), "layout only")]
 
 
@@ -61,7 +65,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keisense")
     parser.add_argument("target", choices=sorted(TARGETS) + ["all"])
     parser.add_argument("--out", default="build")
-    parser.add_argument("--layout", default=DEFAULT_LAYOUT, choices=sorted(LAYOUTS) + [DENSE, DENSE_FOLDED],
+    parser.add_argument("--layout", default=ISOLATED, choices=sorted(LAYOUTS) + [DENSE, DENSE_FOLDED, ISOLATED],
                         help="the sense amplifier's layout plan (doc/studies/layout.md)")
     parser.add_argument("--width", type=float, default=None,
                         help=f"the width in um that the {DENSE_FOLDED} layout folds its rows to (least area if not given)")

@@ -100,12 +100,17 @@ def split_cross_pair(kind, w, l, nf):
     return cross_pair(kind, w, l, nf, shared_source=False)
 
 
+def split_ends_abba_pair(kind, w, l, nf):
+    return abba_pair(kind, w, l, nf, split_ends=True)
+
+
 # primitive, kind, w, l, and nf or ratio
 MATCHED = [
     (abba_pair, "nmos", 2.0, 0.5, 4),
     (abba_pair, "nmos", 1.2, 0.13, 8),
     (abba_pair, "nmos", 0.6, 0.13, 4),
     (abba_pair, "pmos", 4.0, 0.25, 4),
+    (split_ends_abba_pair, "nmos", 2.4, 0.13, 8),
     (cross_pair, "nmos", 1.0, 0.13, 2),
     (cross_pair, "nmos", 0.3, 0.13, 2),
     (cross_pair, "pmos", 0.6, 0.13, 1),

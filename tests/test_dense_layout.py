@@ -5,19 +5,23 @@ import gdstk
 import pytest
 
 from keisense import tech
-from keisense.blocks.sense_amp import DEFAULT, DENSE, PORTS
+from keisense.blocks.sense_amp import DEFAULT, DENSE, DENSE_ISOLATED, PORTS
 from keisense.blocks.dense_stack import stack
 from keisense.blocks.sense_amp_dense import (ITEM_SPACE, DenseError, dense_block, dense_layout, floorplan, fold,
                                              items, row_cell, widths)
-from keisense.blocks.sense_amp_dense_mirrored import mirrored_block, mirrored_layout
+from keisense.blocks.sense_amp_dense_mirrored import ISOLATED_PAIRS, ISOLATED_PLAN, mirrored_block, mirrored_layout, rows
 from keisense.blocks.sense_amp_layout import MIRROR_PAIRS
 from keisense.views.lef import lef_abstract
 from keisense.verify.rules import inspect
 
 PRIMITIVES = {"folded": ("dense_abba_", "dense_cross_", "dense_row_"),
-              "mirrored": ("abba_pair_", "cross_pair_", "dense_row_", "mos_across_")}
-SIZES = {"folded": DEFAULT, "mirrored": DENSE}
-PLANS = {"folded": (dense_block, dense_layout), "mirrored": (mirrored_block, mirrored_layout)}
+              "mirrored": ("abba_pair_", "cross_pair_", "dense_row_", "mos_across_"),
+              "isolated": ("abba_pair_", "cross_pair_", "dense_row_", "mos_across_")}
+SIZES = {"folded": DEFAULT, "mirrored": DENSE, "isolated": DENSE_ISOLATED}
+PLANS = {"folded": (dense_block, dense_layout), "mirrored": (mirrored_block, mirrored_layout),
+         "isolated": (lambda: mirrored_block(DENSE_ISOLATED), lambda: mirrored_layout(DENSE_ISOLATED))}
+# the input pair's gate nets on each plan
+INPUT_GATE = {"folded": "BL", "mirrored": "BL", "isolated": "G"}
 
 
 @pytest.fixture(scope="module", params=sorted(PLANS))
@@ -66,7 +70,7 @@ def test_the_sizes_stay_and_only_the_finger_splits_change(plan, layout):
             key = (device.model, device.d, device.g, device.s)
             wl[key] = wl.get(key, 0.0) + device.w
     sizes = SIZES[plan[0]]
-    assert wl[("sg13_lv_nmos", "FN", "BL", "T")] == pytest.approx(sizes.input_w)
+    assert wl[("sg13_lv_nmos", "FN", INPUT_GATE[plan[0]], "T")] == pytest.approx(sizes.input_w)
     assert wl[("sg13_lv_nmos", "T", "SAE", "VSS")] == pytest.approx(sizes.preamp_tail_w)
     assert wl[("sg13_lv_pmos", "TL", "SAEB", "VDD")] == pytest.approx(sizes.latch_tail_w)
 
@@ -182,3 +186,54 @@ def test_the_equaliser_lies_across_the_axis_between_fn_and_fp():
     sources = [box for layer, box, net in pins if net == "FP" and layer == "Metal1" and box[3] < 0 and box[3] > -0.2]
     assert core.anchors["axis"] == 0.0
     assert any((x0, -y1, x1, -y0) in sources for x0, y0, x1, y1 in drains)
+
+
+@pytest.fixture(scope="module")
+def isolated():
+    return mirrored_layout(DENSE_ISOLATED)
+
+
+def test_the_isolated_pairs_are_drawn_as_mirror_images(isolated):
+    router, axis = isolated.anchors["router"], isolated.anchors["core"].anchors["axis"]
+    for first, second in ISOLATED_PAIRS:
+        for name in router.drawn:
+            mine = sorted(tuple(round(value, 4) for value in box) for box, net in router.drawn[name] if net == first)
+            image = sorted(tuple(round(value, 4) for value in (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1]))
+                           for box, net in router.drawn[name] if net == second)
+            assert mine == image, (first, second, name)
+
+
+def test_every_isolated_row_off_the_spine_has_its_mirror_image(isolated):
+    assert ISOLATED_PLAN.below == ()
+    assert sorted(ISOLATED_PLAN.partners) == sorted(row for row, _ in ISOLATED_PLAN.above)
+    boxes = []
+    for placement in isolated.anchors["core"].placements:
+        if placement.cell.name.startswith("sense_amp_mirrored_row"):
+            x0, y0, x1, y1 = placement.cell.bbox()
+            x, y = placement.origin
+            if placement.reflected:
+                y0, y1 = -y1, -y0
+            boxes.append(tuple(round(value, 4) for value in (x0 + x, y0 + y, x1 + x, y1 + y)))
+    off_spine = [box for box in boxes if box[1] >= 0 or box[3] <= 0]
+    assert len(off_spine) == 2 * len(ISOLATED_PLAN.partners)
+    for x0, y0, x1, y1 in off_spine:
+        assert (x0, -y1, x1, -y0) in off_spine
+
+
+def test_the_isolated_block_holds_switches_and_no_cancelling_device():
+    block = mirrored_block(DENSE_ISOLATED)
+    devices = [(device.model, placement.nets[device.d], placement.nets[device.g], placement.nets[device.s])
+               for placement in block.placements for device in placement.cell.devices]
+    assert not any(gate in ("BL", "BLB") for model, _, gate, _ in devices if model == "sg13_lv_nmos")
+    for line, middle, gate, control in (("BL", "MG", "G", "GC"), ("BLB", "MGB", "GB", "GCB")):
+        assert ("sg13_lv_pmos", middle, "SAE", line) in devices
+        assert ("sg13_lv_pmos", gate, control, middle) in devices
+        assert ("sg13_lv_pmos", line, "SAEB", line) in devices
+        assert ("sg13_lv_nmos", "VSS", gate, "VSS") in devices
+    assert not any("X" in nets for nets in devices)
+
+
+def test_the_isolated_input_pair_splits_its_ends():
+    first = rows(DENSE_ISOLATED)[0][0]
+    assert first.cell.name.endswith("_ends")
+    assert first.nets["GA"] == "G" and first.nets["GB"] == "GB"

@@ -5,7 +5,7 @@ import pytest
 from keisense import tech
 from keisense.grid import GRID, MATCHED, ROWS, grid_cells
 from keisense.primitives import abba_pair, cross_pair, ratioed_mirror
-from keisense.primitives.matched import mirror_sequence
+from keisense.primitives.matched import abba_sequence, mirror_sequence
 from tests.views import gds_gates, spice_devices
 
 MATCHED_CELLS = grid_cells()[len(GRID) + len(ROWS):len(GRID) + len(ROWS) + len(MATCHED)]
@@ -20,6 +20,21 @@ def centroid(sequence, letter):
 def test_abba_pair_refuses_nf_off_a_multiple_of_four(nf):
     with pytest.raises(ValueError, match="multiple of 4"):
         abba_pair("nmos", 2.0, 0.5, nf)
+
+
+@pytest.mark.parametrize("nf", [4, 12, 6, 8.0])
+def test_split_ends_refuse_nf_off_a_multiple_of_eight(nf):
+    with pytest.raises(ValueError, match="multiple of 8"):
+        abba_pair("nmos", 2.4, 0.13, nf, split_ends=True)
+
+
+@pytest.mark.parametrize("nf", [8, 16])
+def test_split_ends_give_each_device_one_end_and_keep_the_centroid(nf):
+    sequence = abba_sequence(nf, split_ends=True)
+    assert (sequence[0], sequence[-1]) == ("A", "B")
+    assert sequence.count("A") == sequence.count("B") == nf // 2
+    assert centroid(sequence, "A") == centroid(sequence, "B")
+    assert abba_sequence(nf) == "ABBA" * (nf // 4)
 
 
 @pytest.mark.parametrize("ratio", [0, -1, 2.5, None])

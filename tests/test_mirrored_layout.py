@@ -302,6 +302,21 @@ def test_route_nets_refuses_a_net_both_paired_and_symmetric():
         route_nets(core, pins, symmetric=("FN",))
 
 
+def test_a_strict_route_moves_a_net_without_a_symmetric_way_to_the_front(monkeypatch):
+    plan = LAYOUTS["mirrored"]
+    block = sense_amp(layout_sizes(DEFAULT, "mirrored"))
+    core, pins = _floorplan(block, plan.table, mirror=plan)
+
+    def refuse(self, net, pieces):
+        raise RouteError(net, f"{net}: no symmetric path")
+
+    monkeypatch.setattr(Router, "route_symmetric", refuse)
+    router, _ = route_nets(core, pins, symmetric=("SAE",))
+    assert any(net == "SAE" for found in router.drawn.values() for _, net in found)
+    with pytest.raises(RouteError, match="no routing in 2 orders.*SAE: no symmetric path"):
+        route_nets(core, pins, symmetric=("SAE",), attempts=2, strict=True)
+
+
 def test_the_clock_nets_of_the_mirrored_layout_are_drawn_symmetric(mirrored):
     assert set(SYMMETRIC_NETS) == {"SAE", "SAEB"}
     assert mirrored.anchors["router"].symmetric == set(SYMMETRIC_NETS)

@@ -10,9 +10,10 @@ FIGURES = ["vos_mv", "bracket_edge", "extended", "unresolved"]
 RESOLUTION_MV = 600 / 2 ** 13
 
 
-def standin(tmp_path, vos_mv, netlist, settle_ns=0.0, deck=SETTLED):
+def standin(tmp_path, vos_mv, netlist, settle_ns=0.0, deck=SETTLED, high=1.2):
     parameters = tmp_path / "parameters.inc"
-    parameters.write_text(bench_parameters() + f".param standin_vos={vos_mv / 1000:g} standin_settle={settle_ns}n\n")
+    parameters.write_text(bench_parameters() + f".param standin_vos={vos_mv / 1000:g} standin_settle={settle_ns}n "
+                          f"standin_high={high}\n")
     figures = FIGURES if deck == SETTLED else FIGURES[:2]
     return run(deck, [netlist, parameters], tmp_path / "run", figures)
 
@@ -52,6 +53,18 @@ def test_one_that_settles_just_before_the_second_read_is_resolved(tmp_path):
     figures = standin(tmp_path, 5.0, "tests/cases/sense_slow.spice", settle_ns=2.9)
     assert figures["unresolved"] == 0
     assert figures["vos_mv"] == pytest.approx(5.0, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("high, unresolved", [(0.59, 13), (0.61, 0)])
+def test_a_decision_counts_once_the_outputs_are_half_the_supply_apart(tmp_path, high, unresolved):
+    # the breakpoints stop each run at 0.6 V of Q - QB either way, and not before
+    figures = standin(tmp_path, -7.5, "tests/cases/sense_partial.spice", settle_ns=1.0, high=high)
+    assert figures["unresolved"] == unresolved and figures["extended"] == 13
+
+
+def test_a_decision_is_read_where_it_stops(tmp_path):
+    figures = standin(tmp_path, -7.5, "tests/cases/sense_partial.spice", settle_ns=1.0, high=0.61)
+    assert figures["vos_mv"] == pytest.approx(-7.5, abs=RESOLUTION_MV)
 
 
 @pytest.mark.parametrize("vos_mv, edge", [(299.5, 0), (300.5, 1), (-299.5, 0), (-300.5, 1)])

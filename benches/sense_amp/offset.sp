@@ -12,10 +12,19 @@ xdut bl blb sae q qb vdd 0 sense_amp
 * state, so no initial conditions are needed on the extracted nets.
 set lo = -0.3
 set hi = 0.3
+* the bitline level, from BL's source while vd is 0
+let level = @vbl[dc]
 repeat 13
   let mid = ($lo + $hi) / 2
-  alterparam vd = $&mid
-  reset
+  * the line that reads low is lowered; alter needs no reset, which reparses the deck
+  let low_side = level - abs(mid)
+  if mid < 0
+    alter @vbl[dc] = $&low_side
+    alter @vblb[dc] = $&level
+  else
+    alter @vbl[dc] = $&level
+    alter @vblb[dc] = $&low_side
+  end
   tran 2p 0.64n
   meas tran qend find v(q) at=0.62n
   meas tran qbend find v(qb) at=0.62n

@@ -112,6 +112,53 @@ class IsolatedSizes:
     bitline_level: float = 1.2
 
 
+@dataclass(frozen=True)
+class IsolatedDoubleTailSizes:
+    """Sizes of the double-tail whose input gates G and GB sit behind PMOS switches, in um,
+    and the bitline level in V.
+
+    Each side has two switches in series: switch_w on the bitline, gated by SAE, and
+    gate_switch_w on the gate, gated by GC or GCB, SAEB inverted by an inverter of that side
+    (gate_control_n_w, gate_control_p_w). switch_dummy_w is a PMOS with source and drain on the
+    bitline and its gate on SAEB, which takes back part of the charge that the bitline switch
+    leaves on the line as it opens. gate_cap_w and gate_cap_l size an NMOS capacitor from
+    each gate to VSS, which holds the gate up while the input channel forms. The SAE inverter
+    and the latch tail are drawn in halves, one a side.
+    """
+
+    input_w: float = 7.2
+    input_l: float = 0.13
+    preamp_tail_w: float = 0.3
+    preamp_tail_l: float = 0.13
+    node_precharge_w: float = 0.15
+    equaliser_w: float = 0.15
+    switch_w: float = 0.6
+    gate_switch_w: float = 0.6
+    switch_dummy_w: float = 0.15
+    gate_cap_w: float = 2.0
+    gate_cap_l: float = 0.6
+    latch_tail_w: float = 3.0
+    latch_p_w: float = 1.8
+    latch_p_l: float = 0.15
+    latch_p_nf: int = 4
+    latch_n_w: float = 0.6
+    latch_n_l: float = 0.13
+    latch_n_nf: int = 1
+    coupling_w: float = 3.6
+    coupling_l: float = 0.13
+    coupling_nf: int = 4
+    sae_inverter_n_w: float = 0.9
+    sae_inverter_p_w: float = 0.3
+    gate_control_n_w: float = 0.3
+    gate_control_p_w: float = 0.6
+    logic_n_w: float = 0.3
+    logic_p_w: float = 0.15
+    output_n_w: float = 0.3
+    output_p_w: float = 0.8
+    gate_l: float = 0.13
+    bitline_level: float = 1.2
+
+
 BASELINE = Sizes()
 DOUBLE_TAIL = DoubleTailSizes()
 # Offset-first sizes of the dense plan: twice the input pair and its cancelling devices, three
@@ -121,6 +168,11 @@ DOUBLE_TAIL = DoubleTailSizes()
 DENSE = DoubleTailSizes(input_w=7.2, coupling_w=3.6, latch_p_w=1.8, latch_n_w=0.3, latch_tail_w=3.0,
                         cancel_w=1.55, sae_inverter_n_w=0.3, cancel_drive_n_w=0.3, cancel_drive_p_w=0.6)
 ISOLATED = IsolatedSizes()
+# The offset-first sizes of DENSE with the input gates isolated from the bitlines instead of
+# the cancelling devices, a faster latch NMOS pair and a stronger SAE inverter and output stage,
+# drawn in the dense mirrored plan; the default since 2026-12-24 (doc/studies/layout.md,
+# "Isolated inputs")
+DENSE_ISOLATED = IsolatedDoubleTailSizes()
 DEFAULT = DOUBLE_TAIL
 DESIGNS = {"baseline": BASELINE, "isolated": ISOLATED, "double_tail": DOUBLE_TAIL}
 

@@ -965,15 +965,17 @@ def _polygon_boxes(cell, layer):
     return boxes
 
 
-def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=None, guarded=()):
+def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=None, guarded=(), strict=False):
     """Route every net of the core's pins and return the router with its drawn shapes.
 
     A net that finds no way moves to the front of the order and routing starts again. On a
     core with an axis (arrange_mirrored), each of pairs (MIRROR_PAIRS unless given) is
     routed as one: the second net's wires are the mirror image of the first's; and each net
-    of symmetric (SYMMETRIC_NETS unless given) is drawn mirror-symmetric about the axis. The
-    nets routed later keep away from the wires of guarded nets where they can, as they do
-    from a mirrored pair's.
+    of symmetric (SYMMETRIC_NETS unless given) is drawn mirror-symmetric about the axis,
+    or, where it finds no symmetric route, as any other net. With strict a symmetric net
+    that finds no symmetric route moves to the front of the order instead.
+    The nets routed later keep away from the wires of guarded nets where they can, as they
+    do from a mirrored pair's.
     """
     if attempts < 1:
         raise ValueError(f"routing needs at least one attempt, not {attempts}")
@@ -1021,6 +1023,8 @@ def route_nets(core, pins, order=NET_ORDER, attempts=40, pairs=None, symmetric=N
                     try:
                         router.route_symmetric(unit[0], by_net[unit[0]])
                     except RouteError:
+                        if strict:
+                            raise
                         router.restore(mark)
                         router.route(unit[0], by_net[unit[0]])
                 elif unit[0] in guarded:

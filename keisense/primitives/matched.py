@@ -32,7 +32,16 @@ def _letters(sequence, drains):
     return gates, regions
 
 
-def abba_pair(kind, w, l, nf, kit=tech.KIT, track_space=None):
+def abba_sequence(nf, split_ends=False):
+    """The letters of an ABBA pair of nf fingers a side, each a source-drain-source pair."""
+    step = 8 if split_ends else 4
+    if not isinstance(nf, int) or nf < step or nf % step:
+        raise ValueError(f"an ABBA pair{' with split ends' if split_ends else ''} needs nf per device a multiple "
+                         f"of {step}, not {nf!r}")
+    return "ABBABAAB" * (nf // 8) if split_ends else "ABBA" * (nf // 4)
+
+
+def abba_pair(kind, w, l, nf, kit=tech.KIT, track_space=None, split_ends=False):
     """Two equal devices A and B of total width w, nf fingers each, in common centroid.
 
     The fingers run A A B B B B A A (repeated for nf of 8 and more), each letter a
@@ -41,16 +50,19 @@ def abba_pair(kind, w, l, nf, kit=tech.KIT, track_space=None):
     a Metal2 strap and drain B downwards to its mirror image, gate A on a Metal1 track
     above and gate B on one below. track_space widens the Metal1 space from the source
     straps to the gate tracks, for a pair whose gates must couple little to its source.
+
+    With split_ends the letters run A B B A B A A B (nf a multiple of 8), so that each
+    device has one dummy gate beside it instead of A both. A pair whose gates float during
+    a decision needs this: the dummies' poly is on the source, and with A beside both of
+    them its gate couples some 0.07 fF more to the source than B's.
     """
-    if not isinstance(nf, int) or nf < 4 or nf % 4:
-        raise ValueError(f"an ABBA pair needs nf per device a multiple of 4, not {nf!r}")
+    sequence = abba_sequence(nf, split_ends)
     first = make_device(kind, w, l, nf, 1, ("DA", "GA", SOURCE, "B"), kit=kit)
     second = make_device(kind, w, l, nf, 1, ("DB", "GB", SOURCE, "B"), kit=kit)
-    suffix = "" if track_space is None else f"_ts{name_um(track_space)}"
+    suffix = ("" if track_space is None else f"_ts{name_um(track_space)}") + ("_ends" if split_ends else "")
     cell = Cell(f"abba_pair_{kind}_w{name_um(first.w)}_l{name_um(first.l)}_nf{nf}{suffix}")
     cell.devices += [first, second]
 
-    sequence = "ABBA" * (nf // 4)
     gates, regions = _letters(sequence, {"A": ("GA", "DA"), "B": ("GB", "DB")})
     _dummies(cell, kind, first.finger, first.l, regions, kit)
     boxes = draw_row(cell, kind, first.finger, first.l, gates, regions, SOURCE,
