@@ -85,7 +85,7 @@ pcell-compare: $(VENV)/installed
 estimates: $(VENV)/installed
 	$(VPY) -m keisense.verify.estimates build/signoff/primitives/spec/values.csv
 
-# offset referred from every mismatch parameter of every device of the default design at tt;
+# offset referred from every mismatch parameter of every device of the first double-tail at tt;
 # MC_SIGMA=-40=10.12,27=10.43,125=11.66 compares the totals with a Monte Carlo run
 referral: views
 	$(VPY) -m keisense.studies.referral --temps -40 27 125 --jobs 2 --out build/studies/referral $(if $(MC_SIGMA),--mc-sigma=$(MC_SIGMA))
@@ -94,7 +94,7 @@ referral: views
 topology: views
 	$(VPY) -m keisense.studies.topology --jobs 3 --out build/studies/topology
 
-# shared-diffusion floorplan of the default design, its wiring allowance and the decision bench
+# shared-diffusion floorplan of the first double-tail, its wiring allowance and the decision bench
 # with it at every corner, outside CI (about two minutes on one core)
 floorplan: $(VENV)/installed
 	$(VPY) -m keisense.studies.wiring --out build/studies/wiring --floorplan build/studies/floorplan

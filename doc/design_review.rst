@@ -189,7 +189,8 @@ a later part names that part and stays open, and the pending list carries it.
      - Done for the isolated candidate, which needs no restore: its gates come back below
        the bitline level (gate_above_mv of -24 mV at ss_hot), and benches/sense_amp/edge.sp
        finds the switches closed and the bitlines settled within 200 ps at every corner
-       (tests/test_edge_bench.py). The chosen double-tail has no isolation switches.
+       (tests/test_edge_bench.py). The isolated double-tail, the default since 2026-12-24,
+       misses it: its switches close 288 to 521 ps after SAE falls (signoff/pending).
    * - S3
      - The pattern test writes each row in address order in both passes, so a control fault
        that also writes column 1 whenever column 0 is written is repaired by the next write
@@ -331,11 +332,10 @@ named in doc/studies/layout.md.
      - The dense layout is measured beside the default and becomes the default only with
        sizes that buy offset first, chosen on 300-sample runs of the extraction and judged
        once by signoff.
-     - Done for the dense plan, not for the default. Three offset-first attempts were run
-       over 300 samples of their extractions, and the chosen one reads 6.07, 6.34 and
-       7.92 mV. Its one signoff run as the default read the offset rows at 5.87, 6.21 and
-       8.01 mV but kickback at 31.99 mV, a row the default meets, so the default stays the
-       mirrored plan (doc/studies/layout.md, "Offset-first sizes on the dense plan").
+     - Done. The dense plan at offset-first sizes read 6.07, 6.34 and 7.92 mV over 300
+       samples but kicked 31.99 mV. With isolated inputs it reads 7.39, 7.32 and 7.60 mV and
+       kicks 6.82 mV, and is the default since its one signoff run of 2026-12-24
+       (doc/studies/layout.md, "Isolated inputs").
    * - U2
      - The column margin divided by the driven 40-sample sigma, while a read fires on
        floating lines, so a column with 55 mV at SAE printed 6.06 sigma and has 4.4.
@@ -384,13 +384,48 @@ named in doc/studies/layout.md.
        the energy split and the history bench's figure with and without it.
      - Partly. The dense plan draws the equaliser, the energy split prices it at 2.2 fJ
        (the total without it), and the history study gives its shift with and without it
-       at tt, ss_hot and ss_cold (doc/studies/layout.md). The default has no equaliser.
+       at tt, ss_hot and ss_cold (doc/studies/layout.md). The isolated default draws it too,
+       but its gates carry the last decision into the next (signoff/pending).
    * - P2
      - Kickback is judged on nominal runs only. Over 40 mismatch samples at ff_cold the
        extracted default kicks 16.3 to 22.3 mV, 9 of 40 samples over 20 mV, while the
        nominal row reads 19.32 mV.
      - serious
      - Kickback is judged over 40 samples at the worst corner as a row of the project's own.
-     - Open. ``make kickback`` (keisense/studies/kickback_spread.py) reads 16.34 to 22.27 mV
-       on the default, 9 of 40 over, and 21.19 to 35.26 mV on the dense plan at
-       offset-first sizes; the row stands in signoff/pending.
+     - Done. ``make kickback`` (keisense/studies/kickback_spread.py, seed 7) reads 5.20 to
+       6.09 mV on the isolated default, none of 40 over (2026-12-24), against 16.34 to
+       22.27 mV on the mirrored plan and 21.19 to 35.26 mV on the dense plan with cancelling
+       devices.
+
+Findings after the fourth review
+--------------------------------
+
+These were found in the project's own runs after the fourth review. The figures in the last
+column come from the runs named in doc/studies/layout.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - change to the design
+     - covered by
+   * - F1
+     - Over 300 extracted samples the default's offset sigma is 11.00 to 12.38 mV.
+     - serious
+     - Isolated inputs at offset-first sizes.
+     - Done. 7.32 to 7.60 mV (``make mc``).
+   * - F2
+     - The decision bench's switches added 6 to 7 fF to each bitline, hiding 20.65 mV of
+       kickback.
+     - minor
+     - Ideal bench switches.
+     - Done. 6.82 mV on the isolated default.
+   * - F3
+     - The datasheet called the offset and kickback rows met and the outputs low while SAE
+       is low, and gave no shortest precharge.
+     - minor
+     - New words, a shortest precharge.
+     - Done. doc/sense_amp.md.

@@ -170,9 +170,10 @@ DENSE = DoubleTailSizes(input_w=7.2, coupling_w=3.6, latch_p_w=1.8, latch_n_w=0.
 ISOLATED = IsolatedSizes()
 # The offset-first sizes of DENSE with the input gates isolated from the bitlines instead of
 # the cancelling devices, a faster latch NMOS pair and a stronger SAE inverter and output stage,
-# drawn in the dense mirrored plan; the default since 2026-12-24 (doc/studies/layout.md,
-# "Isolated inputs")
+# drawn in the dense mirrored plan; the block's default since 2026-12-24 (doc/studies/layout.md,
+# "Isolated inputs, the default")
 DENSE_ISOLATED = IsolatedDoubleTailSizes()
+# the sizes that sense_amp(), the shelf and mirrored plans and the schematic studies take
 DEFAULT = DOUBLE_TAIL
 DESIGNS = {"baseline": BASELINE, "isolated": ISOLATED, "double_tail": DOUBLE_TAIL}
 

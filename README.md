@@ -41,9 +41,9 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 | `tap_ring(width, height)`, `nwell_ring(width, height)` | keisense/primitives/rings.py |
 | `via_stack(bottom, top, width, height)` | keisense/primitives/via_stack.py |
 | `ringed_mos(kind, w, l, nf, m, stack)`, `ringed(primitive, kind)` and the primitive grid | keisense/grid.py |
-| `sense_amp(sizes)`: the double-tail latch by default, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
+| `sense_amp(sizes)`: the double-tail latch at the sizing study's sizes, or the StrongARM baseline and the isolated StrongARM of the topology study, as schematics | keisense/blocks/sense_amp.py |
 | `sense_amp_layout(sizes, layout)`: the double-tail's layout in one ring, by one of the plans of `LAYOUTS` | keisense/blocks/sense_amp_layout.py |
-| `mirrored_layout(sizes)` and `mirrored_block(sizes)`: the dense plan (`LAYOUT=dense`) at its offset-first sizes (`DENSE`), its pairs on a spine as mirror images, the equaliser across it and every other device in dense rows, and its schematic from the same primitives | keisense/blocks/sense_amp_dense_mirrored.py |
+| `mirrored_layout(sizes)` and `mirrored_block(sizes)`: the dense mirrored plan, its pairs on a spine as mirror images, the equaliser across it and every other device in dense rows, and its schematic from the same primitives; at `DENSE_ISOLATED` the default, the double-tail with isolated inputs (`LAYOUT=isolated`), and at `DENSE` the offset-first sizes with cancelling devices (`LAYOUT=dense`) | keisense/blocks/sense_amp_dense_mirrored.py |
 | `dense_layout(sizes, width)` and `dense_block(sizes)`: the folded dense plan (`LAYOUT=dense_folded`), dense primitives folded to a width and stacked back to back (keisense/blocks/dense_stack.py) | keisense/blocks/sense_amp_dense.py |
 | `floorplan(block)`, an unrouted floorplan of the primitives as drawn, inside one ring | keisense/blocks/floorplan.py |
 | `design_floorplan(sizes)`, the double-tail in shared-diffusion rows inside one ring | keisense/blocks/sense_amp_plan.py |
@@ -56,7 +56,7 @@ doc/primitives.md is the datasheet: parameters, ranges, ports, the area of each 
 the figures of the specification's rows.
 
 `python -m keisense sense_amp --out build` writes the schematic build/spice/sense_amp.spice,
-the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_layout.py), the bench
+the layout build/gds/sense_amp.gds (keisense/blocks/sense_amp_dense_mirrored.py), the bench
 parameters in build/spice/sense_amp_params.inc, and the views a chip team takes: a LEF
 abstract build/lef/sense_amp.lef (keisense/views/lef.py), an xschem symbol
 build/xschem/sense_amp.sym (keisense/views/symbol.py) and a behavioural Verilog model
@@ -65,7 +65,7 @@ model and netlist stand under views/; signoff's lef check judges the LEF against
 and its rebuilt check fails a committed view that differs from the one just built, so after a
 deliberate change `make update-views` copies the built ones there. `--layout NAME` (`make
 views LAYOUT=NAME`) draws another layout plan than the default; the dense plans write their own
-schematic beside their layout, and `--width UM` (`WIDTH=UM`) folds dense_folded to a width. `make
+schematic beside their layout, and the shelf and mirrored plans that of `sense_amp()`, and `--width UM` (`WIDTH=UM`) folds dense_folded to a width. `make
 picture` draws the layout into doc/studies/layout.png (`PICTURE=` another file), and
 doc/studies/layout.md gives each plan's figures after extraction. `python -m keisense grid --out build` writes build/gds/NAME.gds and build/spice/NAME.spice for
 each cell of the primitive grid. `python -m keisense all` writes every target.
@@ -85,7 +85,7 @@ each cell of the primitive grid. `python -m keisense all` writes every target.
 | `make swing` | the swing study (keisense/studies/swing.py): the offset on floating bitlines over 300 samples beside `make mc NETLIST=extracted`'s driven run, the swing for N offset sigmas, the swing bench's resolve times at tt and ss_hot and the SAE timing that follows for a cell current, with a plot in doc/studies/swing.png (outside `make test`) |
 | `make crossings` | the decision bench once at each crossing of the specification's ranges that its corner list leaves out (benches/sense_amp/crossings.toml, keisense/studies/crossings.py), on the extracted default (outside `make test`) |
 | `make kickback` | the decision bench over 40 mismatch samples at ff_cold (seed 7) against the kickback row, the largest and smallest sample and how many pass 20 mV (keisense/studies/kickback_spread.py, outside `make test`) |
-| `make history` | the offset one 1 ns precharge after a 200 mV decision of each sign, with and without the equaliser, at tt, ss_hot and ss_cold, and its check one millivolt either side of a threshold (benches/sense_amp/history.sp, history_check.sp, keisense/studies/history.py; a plan with an equaliser, `LAYOUT=dense`, outside `make test`) |
+| `make history` | the offset one 1 ns precharge after a 200 mV decision of each sign, with and without the equaliser, at tt, ss_hot and ss_cold, and its check one millivolt either side of a threshold (benches/sense_amp/history.sp, history_check.sp, keisense/studies/history.py; a plan with an equaliser, such as the default, outside `make test`) |
 | `make datasheet RUN="..."` | the rows table of doc/sense_amp.md from the last signoff run's values.csv, every row at every corner with its margin (keisense/views/datasheet.py) |
 
 `make test` runs the first five; the studies, `make mc`, `make swing`, `make crossings` and
@@ -104,15 +104,16 @@ unit count (`make estimates`).
 | benches/primitives/pair.sp | vos_mv, the input offset of the reference ABBA pair at a 20 uA tail |
 | benches/primitives/mirror.sp | ratio_error_pct, iout_ua and vgs_mv of the reference 1:4 mirror at 10 uA |
 | benches/sense_amp/offset.sp | vos_mv by bisection over +-300 mV to 0.073 mV, and bracket_edge |
-| benches/sense_amp/offset_settled.sp | the same bisection with every decision that has not resolved at 0.62 ns read again at 3.02 ns: vos_mv, bracket_edge, extended and unresolved |
+| benches/sense_amp/offset_settled.sp | the same bisection with every decision read once Q and QB are half the supply apart: vos_mv, bracket_edge, extended (read after 0.62 ns) and unresolved (not apart by 3.02 ns) |
 | benches/sense_amp/history.sp, history_check.sp | vos_after_bl_mv, vos_after_blb_mv and history_mv one precharge after a 200 mV decision of each sign; the check's decided_bl at one difference |
 | benches/sense_amp/decision.sp | resolve_ps, latch_ps, kickback_mv and energy_fj for each sign of a 50 mV input, and errors |
 | benches/sense_amp/swing.sp | resolve time at bitline differences of 5 to 100 mV |
 | benches/sense_amp/floating_offset.sp | vos_mv by bisection of the precharged difference on floating 100 fF bitlines, and bracket_edge (the swing study) |
-
+| benches/sense_amp/reconnect.sp | reclose_ps, when the isolated default's gate switches close after SAE falls, and reconnect_mv, how far the floating bitlines then stand off their level, for two cycles |
+| benches/sense_amp/tracking.sp | tracking, G - GB over BL - BLB at SAE when a current sink develops 70 mV on BL while SAE is low |
 | benches/sense_amp/edge.sp | reclose_ps, settle_mv and gate_above_mv of the isolated StrongARM after SAE falls |
 
-`make referral` refers the offset of the default design to every mismatch parameter of the kit
+`make referral` refers the offset of the double-tail at the sizing study's sizes to every mismatch parameter of the kit
 (delvto, factuo, dw and dl) of every transistor, at tt and -40, 27 and 125 C. Each run shifts one
 parameter of one device by 3 sigma, through a copy of the kit's MOS subcircuits written under
 build/studies/referral, and the offset bench, here with 20 bisection steps, measures the change.
@@ -120,7 +121,7 @@ It prints the root sum square of each device group and parameter, and compares t
 Monte Carlo sigma given as `make referral MC_SIGMA=-40=10.12,27=10.43,125=11.66`.
 `make topology` runs every design of the generator with the decision bench at the nine
 corners, estimates their offsets, splits their energy at ff_hot and sizes their floorplans.
-`make floorplan` draws the default design in shared-diffusion rows inside one ring, prints
+`make floorplan` draws that design in shared-diffusion rows inside one ring, prints
 every net's length and capacitance, and runs the decision bench at the nine corners on a study
 netlist that carries that wiring allowance, and draws the floorplan into
 doc/studies/sizing_floorplan.png with keisense/views/picture.py. `make sizing` runs the sizing attempts on the

@@ -1,42 +1,57 @@
 # sense_amp: datasheet
 
 A clocked double-tail latch sense amplifier for SRAM bitlines precharged to VDD, on the IHP
-SG13G2 1.2 V devices, drawn whole from the library's primitives inside one p+ ring. Every
-figure below is of the extracted default layout unless it says otherwise, and names the run
-that made it. Release 2 is not cut: rows of the sense amplifier stand open in signoff/pending
-(the last section).
+SG13G2 1.2 V devices, drawn whole from the library's primitives inside one p+ ring. Its input
+gates sit behind switches, so the input pair's charge stays off the bitlines. Every figure
+below is of the extracted default layout unless it says otherwise, and names the run that
+made it. Release 2 is not cut: rows of the sense amplifier stand open in signoff/pending (the
+last section).
 
 ## What it does
 
-While SAE is low the block precharges: FN and FP, the preamplifier's outputs, are pulled to
-VDD, so the coupling pair holds the latch nodes OA and OB low, and Q and QB are low. When SAE
-rises, the preamplifier's tail turns on and the input pair discharges FN and FP at rates set
-by BL and BLB. The side whose bitline is higher discharges its node faster, releases its half
-of the coupling pair first, and the cross-coupled PMOS pair on the latch tail TL (switched by
-SAEB, SAE inverted inside the block) regenerates OA and OB, with a cross-coupled NMOS pair, to
-full swing. Two inverters on each side buffer OA to Q and OB to QB. So Q rises when BL is
-above BLB at the rising SAE, QB when BLB is above BL, and the decision holds while SAE stays
-high. Two MOS capacitors, gate on BL and on BLB, source and drain on X (SAEB inverted, so a
-delayed SAE), give back to each bitline part of the charge that the input pair's channel
-takes from it when SAE rises (kickback cancellation).
+While SAE is low the block precharges. FN and FP, the preamplifier's outputs, are pulled to VDD
+and equalised, so the coupling pair pulls the latch nodes OA and OB low and Q and QB return
+low. The input gates G and GB follow BL and BLB through two PMOS switches a side, one gated by
+SAE and one by GC, a copy of SAE delayed by two inverters. When SAE rises the preamplifier's
+tail turns on and the bitline switches open, and the gate switches follow once GC has risen.
+The input pair discharges FN and FP at rates set by the levels that G and GB sampled, and its
+channel charge and the Miller charge of FN and FP fall on the gates, each held by an NMOS
+capacitor, not on the bitlines. The side whose bitline was higher discharges its node faster
+and releases its half of the coupling pair first, and the cross-coupled PMOS pair on the latch
+tail TL (switched by SAEB, SAE inverted inside the block) regenerates OA and OB, with a
+cross-coupled NMOS pair, to full swing. Two inverters on each side buffer OA to Q and OB to QB.
+So Q rises when BL is above BLB at the rising SAE, QB when BLB is above BL, and the decision
+holds while SAE stays high. When SAE falls the bitline switches close at once and the gate
+switches once GC has fallen, 288 to 521 ps later on the extraction.
+
+At ss_hot a 1 ns precharge is too short. The output that was high is still at VDD when SAE
+rises again (it falls under 10 % of VDD 1.24 ns after SAE falls, 0.87 ns at tt, on the
+decision bench's deck), and the next decision's offset depends on the last one, mostly
+because the input gates have not come back to their bitlines (section "Precharge time and
+history"). A precharge of at least 2 ns keeps that shift within 5 mV at tt and ss_cold, and
+ss_hot needs more.
 
 | device group | size (W / L, fingers) | primitive |
 |---|---|---|
-| input pair | 3.6 / 0.13 um, 12 fingers each | abba_pair, with end dummies |
-| preamplifier tail | 0.3 / 0.13 um | device_row |
-| FN and FP precharge | 0.15 / 0.13 um PMOS | device_row |
-| coupling pair | 1.2 / 0.13 um, 4 fingers each | abba_pair |
-| latch PMOS pair | 0.6 / 0.15 um, 4 fingers each | cross_pair |
-| latch NMOS pair | 0.15 / 0.13 um | cross_pair |
-| latch tail | 1.5 / 0.13 um PMOS | device_row |
-| kickback cancelling capacitors | 0.775 / 0.6 um | device_row |
-| SAE inverter, X driver | 0.15 / 0.13 um NMOS; 0.15 and 0.3 / 0.13 um PMOS | device_row |
-| output inverters | 0.15 / 0.13 um NMOS, 0.4 / 0.13 um PMOS at Q and QB, 0.15 / 0.13 um inside | device_row |
+| input pair | 7.2 / 0.13 um, 8 fingers each, ends split (ABBABAAB) | abba_pair, with end dummies |
+| preamplifier tail | 0.3 / 0.13 um, 2 fingers | dense_row |
+| FN and FP precharge | 0.15 / 0.13 um PMOS | dense_row |
+| equaliser, FN to FP | 0.15 / 0.13 um PMOS, gate SAE | mos_across |
+| coupling pair | 3.6 / 0.13 um, 4 fingers each | abba_pair |
+| latch PMOS pair | 1.8 / 0.15 um, 4 fingers each | cross_pair |
+| latch NMOS pair | 0.6 / 0.13 um | cross_pair |
+| latch tail | 3.0 / 0.13 um PMOS, in two halves | dense_row |
+| bitline switches (gate SAE) and gate switches (gate GC, GCB) | 0.6 / 0.13 um PMOS | dense_row |
+| switch dummies, source and drain on the bitline, gate SAEB | 0.15 / 0.13 um PMOS | dense_row |
+| gate capacitors, G and GB to VSS | 2.0 / 0.6 um NMOS | dense_row |
+| SAE inverter | 0.9 / 0.13 um NMOS, 0.3 / 0.13 um PMOS, in two halves | dense_row |
+| GC and GCB inverters | 0.3 / 0.13 um NMOS, 0.6 / 0.13 um PMOS | dense_row |
+| output inverters | 0.3 / 0.13 um NMOS; 0.15 / 0.13 um PMOS inside, 0.8 / 0.13 um at Q and QB | dense_row |
 
-The sizes are those of doc/studies/sizing.md (DoubleTailSizes in
-keisense/blocks/sense_amp.py), except the cancelling capacitors, widened from 0.6 to 0.775 um
-for the extracted layout's kickback (doc/studies/layout.md, "Kickback on the mirrored
-layout"); doc/studies/topology.md says why the double-tail was chosen.
+The sizes are `DENSE_ISOLATED` (IsolatedDoubleTailSizes in keisense/blocks/sense_amp.py):
+the offset-first sizes of the dense plan with isolated inputs in place of its cancelling
+devices (doc/studies/layout.md, "Isolated inputs, the default"); doc/studies/topology.md says
+why the double-tail was chosen.
 
 ## Ports
 
@@ -45,14 +60,13 @@ layout"); doc/studies/topology.md says why the double-tail was chosen.
 | BL | input | bitline, precharged to VDD (the bitline level of the benches, 1.2 V) |
 | BLB | input | the complementary bitline |
 | SAE | input | sense enable, active high: precharge while low, decide on the rising edge |
-| Q | output | high after SAE rises when BL was above BLB; low while SAE is low |
-| QB | output | high after SAE rises when BLB was above BL; low while SAE is low |
+| Q | output | high after SAE rises when BL was above BLB; returns low during precharge |
+| QB | output | high after SAE rises when BLB was above BL; returns low during precharge |
 | VDD | supply | 1.2 V; the n-well taps |
 | VSS | ground | the p+ ring |
 
-Every port is labelled on metal in the top cell (Metal1 for BL, BLB, SAE, VDD and VSS, Metal2
-for Q and QB). The benches load each output with 5 fF and drive SAE through an inverter of
-2 / 0.13 um PMOS and 1 / 0.13 um NMOS.
+Every port is labelled on Metal2 in the top cell. The benches load each output with 5 fF and
+drive SAE through an inverter of 2 / 0.13 um PMOS and 1 / 0.13 um NMOS.
 
 ## Views
 
@@ -71,144 +85,118 @@ and equal or unknown bitlines, an unknown SAE or unpowered supplies give x. It m
 ## The rows after extraction
 
 <!-- rows: written by python -m keisense.views.datasheet; do not edit by hand -->
-From `signoff run signoff/sense_amp.toml` on a copy of the project at the default layout with cancel_w 0.775 um (2026-12-23, 2 cores; the spec rows took 435 s).
+`signoff run signoff/sense_amp.toml` on the isolated default (2026-12-24, 5 cores; the spec rows took 1126 s)
 
 | row | limit | value at each corner or temperature | worst | margin | verdict |
 |---|---|---|---|---|---|
-| offset_sigma | at most 10 mV | -40 C 8.756, 27 C 8.745, 125 C 9.073 | 9.073 at 125 C | +0.927 mV | met |
-| offset_3sigma | -30 to 30 mV | -40 C 27.02, 27 C 26.98, 125 C 29.27 | 29.27 at 125 C | +0.7283 mV | met |
+| offset_sigma | at most 10 mV | -40 C 6.843, 27 C 6.182, 125 C 6.144 | 6.843 at -40 C | +3.157 mV | met |
+| offset_3sigma | -30 to 30 mV | -40 C 21.58, 27 C 19.47, 125 C 20.25 | 21.58 at -40 C | +8.417 mV | met |
 | decision_errors | at most 0 | tt 0, ss_hot 0, ss_cold 0, ff_hot 0, ff_cold 0, sf_hot 0, sf_cold 0, fs_hot 0, fs_cold 0 | 0 at tt | +0 | met |
-| resolve_time | at most 400 ps | tt 582.9, ss_hot 799.1, ss_cold 685.8, ff_hot 523.7, ff_cold 436.3, sf_hot 634.3, sf_cold 548.5, fs_hot 662.9, fs_cold 554.4 | 799.1 at ss_hot | -399.1 ps | missed |
-| kickback | at most 20 mV | tt 18.49, ss_hot 16.75, ss_cold 19.1, ff_hot 15.6, ff_cold 19.32, sf_hot 16.57, sf_cold 18.79, fs_hot 16.36, fs_cold 18.8 | 19.32 at ff_cold | +0.68 mV | met |
-| energy | at most 80 fJ | tt 173.1, ss_hot 170.4, ss_cold 166.2, ff_hot 186.3, ff_cold 174.8, sf_hot 182, sf_cold 173.1, fs_hot 176.9, fs_cold 169 | 186.3 at ff_hot | -106.3 fJ | missed |
-| area | at most 60 um2 | layout 377.8 | 377.8 at layout | -317.8 um2 | missed |
+| resolve_time | at most 400 ps | tt 591.2, ss_hot 793.7, ss_cold 695.1, ff_hot 516.9, ff_cold 443.1, sf_hot 644.6, sf_cold 566.3, fs_hot 640.1, fs_cold 555.2 | 793.7 at ss_hot | -393.7 ps | missed |
+| kickback | at most 20 mV | tt 6.179, ss_hot 5.282, ss_cold 5.468, ff_hot 6.787, ff_cold 5.737, sf_hot 6.764, sf_cold 5.805, fs_hot 6.82, fs_cold 6.016 | 6.82 at fs_hot | +13.18 mV | met |
+| energy | at most 80 fJ | tt 289.9, ss_hot 276.6, ss_cold 274.1, ff_hot 313.1, ff_cold 292.1, sf_hot 313.5, sf_cold 298, fs_hot 283.5, fs_cold 276.1 | 313.5 at sf_hot | -233.5 fJ | missed |
+| area | at most 60 um2 | layout 372.8 | 372.8 at layout | -312.8 um2 | missed |
 <!-- end of rows -->
 
 The offset rows are at tt over signoff's 40 mismatch samples; the others are the worst sign
 at each of the nine corners of signoff/sense_amp.limits.toml. The margin is the distance to
-the nearer bound, negative where the row is missed. The offset rows are met over these 40
-samples; the 300-sample run of the next section reads wider, since 40 samples read low
-(third review, case T7). The same run's fault entries caught all four planted faults
-(outputs_shorted, poly_spacing, input_w_halved and input_w_halved_decisions).
+the nearer bound, negative where the row is missed. The offset rows pass over these 40
+samples, and over the 300 samples of the next section as well. Kickback is read on bitlines
+of exactly 100 fF, which the decision bench opens and closes with ideal switches. The same
+run's fault entries caught outputs_shorted, poly_spacing and input_w_halved, and missed
+input_w_halved_decisions (doc/studies/layout.md, "Faults").
 
-The offset bench reads each decision 0.62 ns after SAE, when a decision near the threshold has
-not resolved on this layout. Read on settled outputs (benches/sense_amp/offset_settled.sp, the
-project's rows offset_sigma_settled and offset_3sigma_settled) the same 40 samples give 8.85,
-8.97 and 9.78 mV and mean + 3 sigma of 30.63 mV at 125 C, so offset_3sigma is met here only on
-the early read; the settled row stands in signoff/pending (doc/studies/layout.md, "The offset
-bench's read time").
+Read on settled outputs (benches/sense_amp/offset_settled.sp, the project's rows
+offset_sigma_settled and offset_3sigma_settled) the same 40 samples give 6.15 mV and a mean
++ 3 sigma of 20.31 mV at worst, so both reads meet the rows.
 
 ## Offset over 300 samples
 
-`make mc NETLIST=extracted` (keisense/studies/monte_carlo.py, samples 1 to 300 at tt) on the
-extraction of the default layout (2026-12-23, 2 cores):
+`make mc NETLIST=extracted` (keisense/studies/monte_carlo.py, samples 1 to 300 at tt, seed 0)
+on the extraction of the signoff run above (2026-12-24, 6 cores):
 
 | temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma / + 3 sigma (mV) |
 |---|---|---|---|---|
-| -40 C | 11.00 | 10.18 to 11.96 | +2.01 | -30.99 / +35.01 |
-| 27 C | 11.35 | 10.51 to 12.34 | +2.07 | -31.99 / +36.13 |
-| 125 C | 12.38 | 11.46 to 13.45 | +2.49 | -34.64 / +39.62 |
+| -40 C | 7.39 | 6.85 to 8.04 | +0.86 | -21.32 / +23.05 |
+| 27 C | 7.32 | 6.77 to 7.95 | +0.71 | -21.24 / +22.66 |
+| 125 C | 7.60 | 7.03 to 8.26 | +1.19 | -21.59 / +23.98 |
 
 ![Offset histogram, 300 samples, extracted default layout](sense_amp_offset.png)
 
 The histogram is written by that run (build/mc/offset_histogram.png) and committed here. Over
-300 samples the offset misses offset_sigma at 125 C and offset_3sigma at every temperature,
-which signoff's 40 samples meet, and the project's 8.5 mV target (signoff/pending). The
-schematic reads 10.12, 10.43 and 11.66 mV over the same samples (doc/studies/sizing.md). The
-mean of about +2 mV is a systematic offset of the wiring: without any extracted capacitance a
-copy of the extraction of a mirrored trial read +0.14 mV (doc/studies/layout.md, "What sets
-the offset after extraction").
+300 samples the offset meets offset_sigma and offset_3sigma at every temperature, and the
+project's 8.5 mV target with every interval under it. The mirrored plan with cancelling devices
+read 11.00, 11.35 and 12.38 mV over the same samples of its extraction.
+
+## Precharge time and history
+
+The isolated gates droop while SAE is high and come back to their bitlines only after the gate
+switches close, with a time constant of about 200 ps at tt and 280 ps at ss_hot. The history
+study (`python -m keisense.studies.history` on the extraction of the signoff run, 2026-12-24)
+bisects the offset of a decision made one precharge after a 200 mV decision of each sign. The
+shift is the difference of the two thresholds, and a negative one leans the block towards
+repeating its last decision. The 1.5 and 2 ns figures are copies of its deck with SAE low for
+that long.
+
+| corner | 1 ns precharge (mV) | 1.5 ns (mV) | 2 ns (mV) | 1 ns without the equaliser (mV) |
+|---|---|---|---|---|
+| tt | -55.74 | -11.94 | -3.08 | -105.98 |
+| ss_hot | -144.07 | -33.84 | -9.59 | -221.12 |
+| ss_cold | -72.22 | -16.19 | -4.17 | -139.75 |
+
+The gates also follow a difference that develops while SAE is low only partly. With 70 mV
+taken off BL by a current sink that ends as SAE rises (benches/sense_amp/tracking.sp), G - GB
+is 0.72 to 0.82 of BL - BLB at 10 uA and 0.31 to 0.40 at 80 uA over the nine corners, so the
+column's SAE timing must count the difference at the gates. And the gates, back on their
+bitlines after the kickback row's window, move floating bitlines by up to 29 mV
+(benches/sense_amp/reconnect.sp), so the column must hold its bitline precharge on until the
+gate switches have closed. doc/studies/layout.md, "The plan's conditions for isolated
+inputs", gives the figures at every corner.
 
 ## Resolve time against the bitline difference
 
 The swing bench (BL high, 100 fF floating bitlines, SAE from the benches' driver) from SAE at
-VDD/2 to Q at 90 % of VDD, on the extracted default layout (`signoff sim
-signoff/sense_amp.toml swing --corner tt` and `--corner ss_hot`, 2026-12-23):
+VDD/2 to Q at 90 % of VDD, from the signoff run above (its swing rows); the 50 mV column is the
+resolve_time row, the worse of both signs:
 
 | difference (mV) | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|
-| tt (ps) | 748.6 | 682.0 | 631.4 | 582.9 | 561.0 |
-| ss_hot (ps) | 1045.3 | 946.0 | 870.6 | 799.1 | 766.8 |
+| tt (ps) | 741.4 | 682.5 | 636.0 | 591.2 | 567.5 |
+| ss_hot (ps) | 974.0 | 904.4 | 848.5 | 793.7 | 762.3 |
 
-For 6 offset sigmas and the systematic offset a read needs 76.7 mV at SAE, where the latch
-resolves in 571 ps at tt and 782 ps at ss_hot; a 20 uA cell develops it on 100 fF in 384 ps
-(doc/studies/swing.md, with the floating-bitline offset and the SAE timing for other cell
-currents).
+The swing study (doc/studies/swing.md), with the floating-bitline offset and the SAE timing
+for each cell current, was run on the mirrored plan and not on this design.
 
 ## Layout and area
 
 ![The default layout](studies/layout.png)
 
-32.155 x 11.75 um, 377.82 um2 with the ring, on the mirrored plan: the four matched pairs on
-one line, each pair's A side above it and B side below, the other rows mirrored about it, the
-PMOS rows at the right in one n-well with n+ tap strips along its top and bottom. FN and FP,
-OA and OB, BL and BLB, LN and LP and Q and QB are routed as mirror images, and SAE and SAEB
-mirror-symmetric about the line (doc/studies/layout.md). The picture is drawn from the built
-GDS by `make picture` (keisense/views/picture.py).
+30.51 x 12.22 um, 372.83 um2 with the ring, on the dense mirrored plan: the input pair,
+coupling pair, latch pairs and equaliser on one spine, every other row above it with its
+mirror image below, the PMOS rows at the right in one n-well. FN and FP, OA and OB, G and GB,
+MG and MGB, GC and GCB, BL and BLB, LN and LP and Q and QB are routed as mirror images, and SAE,
+SAEB, T, VSS and VDD symmetric about the spine (doc/studies/layout.md). The picture is drawn
+from the built GDS by `make picture` (keisense/views/picture.py).
 
-## The dense plan at offset-first sizes
+## Other plans
 
-`make views LAYOUT=dense` draws the block in dense rows about one spine at sizes chosen for
-offset first (`DENSE` in keisense/blocks/sense_amp.py: the input pair 7.2 / 0.13 um, the
-coupling pair 3.6 um, the latch PMOS 1.8 um, a faster latch), with an equaliser, a
-0.15 / 0.13 um PMOS from FN to FP that SAE low turns on. It is 293.36 um2. It is not the
-default, because its one signoff run missed kickback (below). doc/studies/layout.md, "Offset-first
-sizes on the dense plan", has the attempts that chose it.
-
-`make mc NETLIST=extracted` on its extraction (samples 1 to 300 at tt, 2026-12-23, 2 cores):
-
-| temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma / + 3 sigma (mV) |
-|---|---|---|---|---|
-| -40 C | 6.07 | 5.62 to 6.60 | +1.87 | -16.36 / +20.09 |
-| 27 C | 6.34 | 5.87 to 6.89 | +1.88 | -17.13 / +20.89 |
-| 125 C | 7.92 | 7.33 to 8.61 | +2.13 | -21.62 / +25.89 |
-
-It meets the project's 8.5 mV target and +-30 mV at every temperature.
-
-`make history LAYOUT=dense` (keisense/studies/history.py, 2026-12-23) gives the offset of a
-decision made one 1 ns precharge after a 200 mV decision of each sign, on the extraction and on
-a copy of it without the equaliser. A negative shift leans the block towards repeating its
-last decision.
-
-| corner | with the equaliser: after BL high / after BLB high (mV) | shift (mV) | without it (mV) | shift (mV) |
-|---|---|---|---|---|
-| tt | +2.161 / +2.234 | -0.073 | -1.135 / +5.530 | -6.665 |
-| ss_hot | -0.549 / +6.189 | -6.738 | -7.214 / +12.634 | -19.849 |
-| ss_cold | +1.575 / +2.527 | -0.952 | -8.826 / +12.854 | -21.680 |
-
-At tt a transient 1 mV either side of each threshold decides each way after either sign
-(benches/sense_amp/history_check.sp). The equaliser costs 2.2 fJ a cycle at ff_hot, the
-energy split's total with it less the total without it.
-
-Its one `signoff run signoff/sense_amp.toml` as the default (a copy of the project, the faults
-rewritten for it, 2026-12-23): drc, lvs, pex, lef and rebuilt pass and the four faults are
-caught.
-
-| row | limit | value at each corner or temperature | worst | margin | verdict |
-|---|---|---|---|---|---|
-| offset_sigma | at most 10 mV | -40 C 5.874, 27 C 6.207, 125 C 8.008 | 8.008 at 125 C | +1.992 mV | met |
-| offset_3sigma | -30 to 30 mV | -40 C 19.61, 27 C 20.68, 125 C 26.72 | 26.72 at 125 C | +3.283 mV | met |
-| decision_errors | at most 0 | tt 0, ss_hot 0, ss_cold 0, ff_hot 0, ff_cold 0, sf_hot 0, sf_cold 0, fs_hot 0, fs_cold 0 | 0 at tt | +0 | met |
-| resolve_time | at most 400 ps | tt 571.8, ss_hot 773.1, ss_cold 664.2, ff_hot 526.5, ff_cold 426.5, sf_hot 624.5, sf_cold 534, fs_hot 657.6, fs_cold 540 | 773.1 at ss_hot | -373.1 ps | missed |
-| kickback | at most 20 mV | tt 23.78, ss_hot 27.84, ss_cold 24.35, ff_hot 27.84, ff_cold 31.99, sf_hot 19.01, sf_cold 23.05, fs_hot 23.27, fs_cold 27.52 | 31.99 at ff_cold | -11.99 mV | missed |
-| energy | at most 80 fJ | tt 250.7, ss_hot 236.9, ss_cold 232.6, ff_hot 280.4, ff_cold 253.9, sf_hot 269.2, sf_cold 249.8, fs_hot 254, fs_cold 241.7 | 280.4 at ff_hot | -200.4 fJ | missed |
-| area | at most 60 um2 | layout 293.4 | 293.4 at layout | -233.4 um2 | missed |
-
-Kickback misses by 12 mV, and over 40 mismatch samples at ff_cold (`make kickback`) it reads
-21.19 to 35.26 mV, every sample over 20 mV, against 16.34 to 22.27 mV and 9 samples over on the
-default.
+`make views LAYOUT=NAME` draws the block on another plan. The mirrored plan (`LAYOUT=mirrored`)
+with cancelling devices was the default until 2026-12-24. Over 300 samples of its extraction
+the offset sigma is 11.00, 11.35 and 12.38 mV at -40, 27 and 125 C, and on bitlines of exactly
+100 fF it kicks 20.65 mV at ff_cold, so it misses offset_sigma and kickback. The dense plan at
+offset-first sizes with cancelling devices (`LAYOUT=dense`) reads 6.07, 6.34 and 7.92 mV over
+300 samples but kicks 31.99 mV at ff_cold. doc/studies/layout.md gives every plan's figures.
 
 ## What stands open
 
 From signoff/pending, with the reasons there: resolve_time, energy and area are missed after
 extraction, each after the recorded attempts of doc/studies/sizing.md and
-doc/studies/layout.md; the 300-sample offset target (8.5 mV) is out of reach; the project's
-router can leave a Metal2 space under M2.b on other plans (a listed miss); and signoff's
-extraction gives some devices their net's Metal1 area as source area (a tool row). The dense
-plan at offset-first sizes meets the 300-sample target but misses kickback, so it is not the
-default, and the default has no equaliser; kickback over 40 mismatch samples is missed on both.
-The dense plans' routing layers, their folding and their wiring stand open
-(doc/studies/layout.md, "The dense style"). At the crossings of the corner list the block
-decides right and no figure is worse than at the listed corners (doc/studies/crossings.md).
-Rows that are not out of reach by recorded attempts stand open, so Release 2 is not cut and
-`signoff run signoff/sense_amp.toml --release` has not been run.
+doc/studies/layout.md, and input_w_halved_decisions no longer catches its fault on isolated
+inputs. The plan's conditions for isolated inputs are missed: the history shift, the gates'
+tracking of a developing difference and the order of the switches' closing against the
+kickback window. The project's router can leave a Metal2 space under M2.b on other plans (a
+listed miss), and signoff's extraction gives some devices their net's Metal1 area as source
+area (a tool row). The dense plans' routing layers, their folding and their wiring stand
+open (doc/studies/layout.md, "The dense style"). Rows that are not out of reach by recorded
+attempts stand open, so Release 2 is not cut and `signoff run signoff/sense_amp.toml
+--release` has not been run.

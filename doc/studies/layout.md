@@ -1,26 +1,226 @@
 # Layouts of the sense amplifier
 
-keisense/blocks/sense_amp_layout.py draws the default double-tail from shared-diffusion rows
-(keisense/blocks/sense_amp_plan.py) inside one p+ ring with an n+ tap strip in the n-well,
-and routes every net on a grid (0.46 um pitch): Metal2 vertical, Metal3 horizontal and Metal4
-where the rows' Metal2 drain straps block a column. BL, BLB, SAE, Q, QB, VDD and VSS are
-labelled on metal in the top cell. Each run of plain devices in a row is a device_row
-primitive (keisense/primitives/device_row.py) drawn with the orientation, source and gate
-tracks that the plan gives it, and each matched group is its abba_pair or cross_pair
-primitive, so every gate of the block is drawn by a library primitive
-(tests/test_sense_amp_layout.py).
+keisense/blocks/sense_amp_layout.py draws the double-tail of the shelf and mirrored plans from
+shared-diffusion rows (keisense/blocks/sense_amp_plan.py) inside one p+ ring with an n+ tap
+strip in the n-well, and routes every net on a grid (0.46 um pitch): Metal2 vertical, Metal3
+horizontal and Metal4 where the rows' Metal2 drain straps block a column. The dense plans,
+the default among them, draw dense rows and use the same router. BL, BLB, SAE, Q, QB, VDD and
+VSS are labelled on metal in the top cell. Each run of plain devices in a row is a device_row
+or dense_row primitive drawn with the orientation, source and gate tracks that the plan gives
+it, and each matched group is its abba_pair or cross_pair primitive, so every gate of the
+block is drawn by a library primitive (tests/test_sense_amp_layout.py,
+tests/test_dense_layout.py).
 
 A layout plan (LAYOUTS in keisense/blocks/sense_amp_layout.py) names the rows and where they
 stand. The shelf plans (first, first_spaced, spaced, merged) stack rows on shelves, NMOS below
-and PMOS above; the mirrored plan, the default since 2026-12-23, lays the block out as mirror
-images about one line. `make views` draws the default into build/gds/sense_amp.gds, and `make
-views LAYOUT=NAME` another, which signoff/sense_amp.toml then judges on its extraction.
+and PMOS above, and the mirrored plan lays the block out as mirror images about one line. The
+dense plans (keisense/blocks/sense_amp_dense_mirrored.py and sense_amp_dense.py) draw dense
+rows about one spine. The default since 2026-12-24 is the double-tail with isolated inputs on
+the dense mirrored plan (`LAYOUT=isolated`, the next section). The mirrored plan was the
+default from 2026-12-23, and the sections on it below call it the default. `make views` draws
+the default into build/gds/sense_amp.gds, and `make views LAYOUT=NAME` another, which
+signoff/sense_amp.toml then judges on its extraction.
 
-![The default layout, mirrored](layout.png)
+![The default layout, isolated inputs on the dense mirrored plan](layout.png)
 
 The picture is written by `make picture` (`python -m keisense.views.picture
 build/gds/sense_amp.gds doc/studies/layout.png --width 1400`, keisense/views/picture.py) from
 the default plan.
+
+## Isolated inputs, the default
+
+Over 300 samples the mirrored plan misses offset_sigma (11.00 to 12.38 mV, "Over 300 samples"
+under "The mirrored layout"), and on bitlines of exactly 100 fF it kicks 20.65 mV at ff_cold. The
+offset-first sizes close the offset (section "Offset-first sizes on the dense plan"), but at
+that input size no cancelling design holds kickback. On exact 100 fF the dense plan with
+cancelling devices read 34.19 mV, the same sizes on the mirrored plan 34.44 mV at 466.87 um2,
+faster X drivers 39 to 65 mV, and an ideal cancelling edge (a behavioural X of 1.2 V less the
+mean of FN and FP) with cancelling devices of 1.0 to 2.1 um still 26 mV or more. These were
+scratch copies run through the decision bench on their extractions (2026-12-24). So the
+default now keeps the input pair's charge off the bitlines instead of cancelling it.
+
+Each input gate (G, GB) is fed from its bitline through two PMOS switches in series. The
+bitline switch (BL to MG) is gated by SAE and opens as SAE rises. The gate switch (MG to G) is
+gated by GC, SAEB inverted by an inverter of its own side, so it opens a little later and
+closes again only once SAEB has risen after SAE falls. While SAE is high the input pair's
+channel charge and the Miller charge of FN and FP land on G and GB, each held by a
+2.0 / 0.6 um NMOS capacitor to VSS, and not on the bitlines. A 0.15 / 0.13 um PMOS with source
+and drain on the bitline and its gate on SAEB takes back part of the charge that the bitline
+switch leaves on the line as it opens. The cancelling devices and X are gone, and the FN-FP
+equaliser stays.
+
+`DENSE_ISOLATED` (IsolatedDoubleTailSizes in keisense/blocks/sense_amp.py) holds the sizes,
+and `mirrored_layout(DENSE_ISOLATED)` in keisense/blocks/sense_amp_dense_mirrored.py draws
+them on the dense mirrored plan.
+
+| device group | size (W / L) | rows |
+|---|---|---|
+| input pair | 7.2 / 0.13 um, 8 fingers a side, ends split (ABBABAAB) | spine |
+| preamplifier tail | 0.3 / 0.13 um, 2 fingers | spine |
+| coupling pair | 3.6 / 0.13 um, 4 fingers a side | spine |
+| latch NMOS pair | 0.6 / 0.13 um | spine |
+| latch PMOS pair | 1.8 / 0.15 um, 4 fingers a side | spine |
+| equaliser | 0.15 / 0.13 um PMOS across the spine | spine |
+| gate capacitors | 2.0 / 0.6 um NMOS, G and GB to VSS | 4, 5 |
+| bitline and gate switches | 0.6 / 0.13 um PMOS each | 12, 13 |
+| switch dummies | 0.15 / 0.13 um PMOS, source and drain on the bitline, gate SAEB | 12, 13 |
+| GC and GCB inverters | 0.3 / 0.13 um NMOS, 0.6 / 0.13 um PMOS | 4, 5 and 12, 13 |
+| SAE inverter | 0.9 / 0.13 um NMOS, 0.3 / 0.13 um PMOS, drawn in halves | 4, 5 and 12, 13 |
+| latch tail | 3.0 / 0.13 um PMOS, drawn in halves | 10, 11 |
+| FN and FP precharge | 0.15 / 0.13 um PMOS | 10, 11 |
+| output stage | 0.3 / 0.13 um NMOS throughout; 0.15 / 0.13 um PMOS inside, 0.8 / 0.13 um at Q and QB | 6, 7 and 10, 11 |
+
+Every row off the spine stands above it with its mirror image below: the gate side's NMOS
+(gate capacitor, GC inverter, half the SAE inverter) over the input pair, the output
+inverters' NMOS over the latch NMOS pair, the precharge and output PMOS with half the latch
+tail over the latch PMOS pair, and the switches with the GC inverter's PMOS and half the SAE
+inverter's over the equaliser. G and GB, MG and MGB and GC and GCB route as mirrored pairs
+beside FN and FP, OA and OB, BL and BLB, LN and LP and Q and QB, and T, VSS and VDD are drawn
+symmetric about the spine, like SAE and SAEB. A pair whose symmetric route fails is an error
+here rather than a second try with the net moved to the front. The block is 30.51 x 12.22 um,
+372.83 um2 with the ring.
+
+The input pair splits its row's ends because, with device A next to both end dummies, the
+extraction gave G 0.497 fF to T against 0.430 fF for GB. ABBABAAB puts one A and one B at
+the ends (keisense/primitives/matched.py, `abba_pair(..., split_ends=True)`), and the grid
+holds a ringed copy of 2.4 um fingers for signoff's primitive checks.
+
+### How the isolated design was found
+
+These variants were screened on scratch copies of the plan, each after `signoff run
+signoff/sense_amp.toml --only drc,lvs,pex`, with the decision bench at the nine corners and
+the offset over the first 60 samples of `python -m keisense.studies.monte_carlo --netlist
+extracted` (2026-12-24). They are screening runs, and the choice was made on the 300-sample
+run below.
+
+| change | what it did |
+|---|---|
+| one delayed SAE for both gate switches, routed beside one side more than the other | a mean offset of about -10 mV |
+| a GC inverter a side, the SAE inverter and latch tail in halves | every clock net meets both nets of each pair alike (the chosen design's mean is +0.7 to +1.2 mV) |
+| output stage at 0.8 um PMOS and 0.3 um NMOS at Q and QB, 0.3 um NMOS inside | resolve at ss_hot from 907 to 792 ps |
+| latch NMOS pair at 0.6 um | a decision near the threshold resolves by 0.62 ns, so the early and settled reads agree (0.58 mV rms apart over 60 samples) |
+| switches at 0.6 um, from the planning probe's 0.3 um | a smaller sigma |
+| gate capacitors at 2.0 / 0.6 um | a smaller mean offset than the other widths tried |
+| T, VSS and VDD routed symmetric | the chosen design |
+
+Three attempts precharged T to VDD from SAE, so that the gates come back nearer the bitline
+level when the switches close. G returned to 1.21 V, but the energy rose to 339 to 376 fJ at
+ff_hot and the early and settled reads parted by 3.2 to 13.7 mV rms, so T is not precharged.
+
+### The signoff run
+
+`signoff run signoff/sense_amp.toml -j 5` on the isolated default (2026-12-24, the spec rows
+1126 s and the faults 1338 s): drc, lvs, pex, lef and rebuilt pass. Its rows stand in
+doc/sense_amp.md ("The rows after extraction"). offset_sigma reads 6.84, 6.18 and 6.14 mV at
+-40, 27 and 125 C and offset_3sigma 21.58 mV, and the settled read 6.15 mV and 20.31 mV at
+worst. There is no decision error at the nine corners, and kickback is 6.82 mV at fs_hot.
+resolve_time (793.7 ps at ss_hot), energy (313.5 fJ at sf_hot, 313.1 fJ at ff_hot) and area
+(372.83 um2) stay missed. The energy is about 12 % above the dense plan with cancelling
+devices at the same input size (280.4 fJ at ff_hot), and most of its rise over the mirrored
+plan's 186.3 fJ is that input size.
+
+The offset benches were changed for this design's run time, not its figures. A run of
+offset.sp took 11.8 s and of offset_settled.sp 37.8 s on the extraction, and the W-halved fault
+runs its 120 offset runs on one core, which would not fit CI's hour on 2 cores. Both benches
+now step the bitline sources with `alter` instead of reparsing the deck, and the settled bench
+stops each decision at breakpoints once Q and QB are half the supply apart, 7.3 and 13.3 s on
+the same sample. On the judged extraction the new decks give the same offset as the old on 113 of 120
+early and 115 of 120 settled samples, and one bisection step (0.073 mV) apart on the rest
+(`signoff sim signoff/sense_amp.toml offset offset_settled --samples 40`, 2026-12-24).
+
+### Over 300 samples
+
+`python -m keisense.studies.monte_carlo --samples 300 --seed 0 --netlist extracted --jobs 6`
+(the same as `make mc NETLIST=extracted`, samples 1 to 300 at tt) on the extraction of the
+signoff run (2026-12-24):
+
+| temperature | sigma (mV) | 95 % interval (mV) | mean (mV) | mean - 3 sigma / + 3 sigma (mV) |
+|---|---|---|---|---|
+| -40 C | 7.39 | 6.85 to 8.04 | +0.86 | -21.32 / +23.05 |
+| 27 C | 7.32 | 6.77 to 7.95 | +0.71 | -21.24 / +22.66 |
+| 125 C | 7.60 | 7.03 to 8.26 | +1.19 | -21.59 / +23.98 |
+
+Every interval lies under the project's 8.5 mV target and mean + 3 sigma is within 24 mV, so the
+offset rows hold with margin. A first run with the earlier offset deck, on an extraction of the
+same layout, read the same sigmas.
+
+### Kickback over 40 samples
+
+`python -m keisense.studies.kickback_spread --jobs 6` (the decision bench at ff_cold over
+40 mismatch samples, seed 7, 2026-12-24) reads 5.20 to 6.09 mV, mean 5.61 mV, none over 20 mV
+and no decision error. What remains is the switches' own feedthrough as SAE and GC move.
+
+### The plan's conditions for isolated inputs
+
+The plan sizes isolated inputs against restore, history, tracking and edge-order conditions
+before offset, energy or speed. The default meets the gate restore condition at tt only, on the
+limit, and misses the others except kickback. Each miss stands in signoff/pending.
+
+| condition | limit | on the extracted default | run |
+|---|---|---|---|
+| gate restore | time constant at most 200 ps, a fifth of a 1 ns precharge | about 200 ps at tt and 280 ps at ss_hot | G - GB decaying with SAE held low after a 200 mV decision (below) |
+| history | shift of at most 5 mV | -55.74, -144.07 and -72.22 mV at tt, ss_hot and ss_cold | `python -m keisense.studies.history` |
+| tracking | at least 0.9 at every corner, 10 to 80 uA | 0.72 to 0.82 at 10 uA, 0.31 to 0.40 at 80 uA | `signoff sim signoff/sense_amp.toml tracking` |
+| edge order | switches closed and lines within 1 mV 200 ps after SAE falls | closed 288 to 521 ps after SAE falls, lines then 23.1 to 29.0 mV off | `signoff sim signoff/sense_amp.toml reconnect` |
+| kickback over 40 samples | every sample under 20 mV | 5.20 to 6.09 mV | above |
+
+While SAE is high the gates droop. At tt after a 200 mV decision of BL high, G falls from 1.2
+to 0.85 V and GB from 1.0 to 0.62 V (a transient of the history bench's deck at vd = 0). They
+return only once GC has fallen, through two 0.6 um switches in series, and with SAE held low
+G - GB decays from 215 mV at 1.52 ns to 25.2, 2.1 and 0.17 mV at 1, 1.5 and 2 ns after SAE
+fell at tt, and to 49.1, 8.3 and 1.1 mV at ss_hot, a time constant of about 200 and 280 ps.
+A hand figure agrees: taking about 4.5 kOhm for each 0.6 / 0.13 um switch in triode at 1.2 V of
+gate drive, and about 22 fF on G (the gate capacitor, the input gate and wiring), the two
+switches in series give 9 kOhm times 22 fF, about 200 ps.
+
+The history study (`python -m keisense.studies.history --netlist` on the extraction, one 1 ns
+precharge after 200 mV of each sign, 2026-12-24):
+
+| corner | with the equaliser: after BL high / after BLB high (mV) | shift (mV) | without it (mV) | shift (mV) |
+|---|---|---|---|---|
+| tt | -26.111 / +29.626 | -55.737 | -51.965 / +54.016 | -105.981 |
+| ss_hot | -70.056 / +74.011 | -144.067 | -109.606 / +111.511 | -221.117 |
+| ss_cold | -34.680 / +37.537 | -72.217 | -69.470 / +70.276 | -139.746 |
+
+The block leans hard towards repeating its last decision, and the equaliser halves that. Copies
+of the history deck with a longer precharge (SAE low for 1.5 or 2 ns, the bitlines changed in
+its middle, the same bisection) read:
+
+| corner | 1 ns (mV) | 1.5 ns (mV) | 2 ns (mV) |
+|---|---|---|---|
+| tt | -55.74 | -11.94 | -3.08 |
+| ss_hot | -144.07 | -33.84 | -9.59 |
+| ss_cold | -72.22 | -16.19 | -4.17 |
+
+So the shift is under 5 mV with a 2 ns precharge at tt and ss_cold, and ss_hot needs more.
+
+Tracking (benches/sense_amp/tracking.sp: BL discharged by a current sink for the time that
+takes 70 mV off 100 fF, ending as SAE rises, and G - GB over BL - BLB at SAE):
+
+| current | tt | worst corner | best corner |
+|---|---|---|---|
+| 10 uA | 0.766 | 0.721 at ss_hot | 0.816 at ff_cold |
+| 20 uA | 0.618 | 0.563 at ss_hot | 0.688 at ff_cold |
+| 40 uA | 0.463 | 0.416 at ss_hot | 0.532 at ff_cold |
+| 80 uA | 0.345 | 0.312 at ss_hot | 0.399 at ff_cold |
+
+A first-order follower of 200 ps, ramped for 700 or 87.5 ps and then left 57 ps to SAE at
+VDD/2, gives 0.79 and 0.39 at 10 and 80 uA, within 0.05 of the tt column. A read in which the cell current develops the difference just before SAE therefore
+meets the latch with about half of it at 40 uA, and the column's SAE timing must count the
+difference at the gates.
+
+The reconnection bench (benches/sense_amp/reconnect.sp) holds the bitlines floating until
+850 ps after SAE falls. The gate switches close 288 ps (ff_cold) to 521 ps (ss_hot) after SAE
+falls, after the kickback row's 200 ps window, and between then and 800 ps the lines stand
+23.1 to 29.0 mV (fs_hot) off their level before SAE rose on the first cycle and 14.6 to
+24.1 mV on the second. The kickback row does not see this step, so a column must hold its
+bitline precharge on until the switches have closed.
+
+The W-halved fault is about six times weaker on isolated inputs (fifth review, W3). In the
+fault run of the signoff run above, device A at half width moves the offset by 2.9, 4.1 and
+10.2 mV on average over signoff's 40 samples at -40, 27 and 125 C. offset_3sigma still fails
+at 125 C (34.51 mV), so input_w_halved is caught, but no decision of the 50 mV decision bench
+fails, and input_w_halved_decisions is a listed miss.
 
 ## The mirrored layout
 
@@ -573,10 +773,11 @@ the 1 ns precharge.
 benches/sense_amp/offset.sp reads Q and QB 0.62 ns after SAE rises. The history study, which
 reads its decisions settled, showed that near the threshold a slow latch has not resolved by
 then: both outputs are still low and differ by coupling, which can point either way. So
-benches/sense_amp/offset_settled.sp runs the same bisection and reads again at 3.02 ns every
-decision whose outputs are less than half the supply apart at 0.62 ns, and counts any still
-unresolved then (tests/test_offset_settled.py has stand-ins that settle late and lean the
-wrong way early, which the 0.62 ns read follows). Its rows, offset_sigma_settled and
+benches/sense_amp/offset_settled.sp runs the same bisection and reads each decision once Q and
+QB are half the supply apart, at breakpoints on their difference, counting any not that far
+apart by 3.02 ns as unresolved and any read after 0.62 ns as extended
+(tests/test_offset_settled.py has stand-ins that settle late, lean the wrong way early, which
+the 0.62 ns read follows, or stop just short of half the supply). Its rows, offset_sigma_settled and
 offset_3sigma_settled, stand in signoff/sense_amp.toml beside the specification's, and run in
 `make test`.
 
@@ -591,8 +792,9 @@ On signoff's 40 samples (`signoff sim signoff/sense_amp.toml offset_settled --sa
 | dense plan, C | settled | 7.98 at 125 C | +26.64 | up to 0.37 apart |
 
 The settled reads of the table are copies of offset.sp that read every decision at 3.02 ns;
-offset_settled.sp gives the default's figures within 0.01 mV, with 6 to 10 of the 13
-decisions of a sample read again. Reading OA and OB instead of Q and QB at 0.62 ns gives the
+offset_settled.sp, which then read again at 3.02 ns each decision not resolved at 0.62 ns,
+gave the default's figures within 0.01 mV, with 6 to 10 of the 13 decisions of a sample read
+again. Reading OA and OB instead of Q and QB at 0.62 ns gives the
 settled sigma within 0.02 mV on both designs. Read settled, the default misses offset_3sigma at 125 C by 0.63 mV, which
 offset.sp meets, so the default's pass of that row rests on a read of unresolved outputs; the
 row offset_3sigma_settled stands in signoff/pending with that figure. C resolves by 0.62 ns and
@@ -852,46 +1054,43 @@ block on it as well.
 Four fault entries of signoff/sense_amp.toml plant the specification's layout faults in a copy
 of the project.
 
-| fault | how it is planted | must fail | result on the default |
+| fault | how it is planted | must fail | result on the isolated default |
 |---|---|---|---|
 | outputs_shorted | after `make views`, tests/layout_edits.py joins Q and QB on Metal5 through a via stack from each net's Metal2, in the built GDS | lvs | caught |
-| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of row 1's first device row, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught: Gat.b, and Cnt.j, Cnt.d and Act.c where the moved line lands on the source-drain contact between the gates |
-| input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair of 12 or more fingers a side, so the input pair's BL device is drawn and netlisted with 6 of its 12 fingers | offset_3sigma | caught: +106.89 mV at 125 C against +29.27 mV without the fault |
-| input_w_halved_decisions | the same patch | decision_errors | caught: one wrong decision at each of the nine corners |
+| poly_spacing | tests/faults/poly_spacing.patch moves the second gate of the preamplifier's tail, its poly line, pad and gate contact, 0.27 um towards the first, 0.17 um apart against Gat.b's 0.18 um | drc | caught: Gat.b, and Act.c, Cnt.b, Cnt.d and Cnt.j where the moved line lands on the source-drain contact between the gates |
+| input_w_halved | tests/faults/input_w_halved.patch keeps every other A letter of an ABBA pair with split ends (ABBABAAB becomes ABBBAB), so the input pair's BL device is drawn and netlisted with 4 of its 8 fingers | offset_3sigma | caught: mean + 3 sigma 34.51 mV at 125 C against 20.25 mV without the fault |
+| input_w_halved_decisions | the same patch | decision_errors | missed: the offset moves by 2.9, 4.1 and 10.2 mV on average at -40, 27 and 125 C, and no decision of the 50 mV bench fails |
 
-The results are those of `signoff run signoff/sense_amp.toml` on a copy of the project at
-the default (2026-12-23, 2 cores, 668 s for the four faults). LVS of the input_w_halved copy
-passes, since both views hold the 6 fingers. signoff counts a fault only where it turns a
-passing item into a failing one, so input_w_halved became countable once the default met
-offset_3sigma; on every earlier layout that row failed without the fault, and the second
-entry, through decision_errors, caught the same patch there.
+The results are those of the signoff run of the isolated default (2026-12-24, 5 cores, 1338 s
+for the four faults, most of it the 120 offset runs of input_w_halved on one core). LVS of the
+input_w_halved copy passes, since both views hold the 4 fingers. signoff counts a fault only
+where it turns a passing item into a failing one. On the mirrored plan (2026-12-23) all four
+were caught, input_w_halved at +106.89 mV and input_w_halved_decisions with one wrong decision
+at each corner. The isolated gates weaken the fault's systematic offset about six times, so
+the second entry is a listed miss in signoff/pending, and the design is not weakened to
+restore it.
 
 The poly_spacing patch of the spaced plan moved only a gate pad of row 5, whose neighbour's
 pad stood on the same side. On the mirrored plan no device row has two neighbouring pads on
 one side, and moving the pad of row 1 left DRC clean (a missed catch in a signoff run of
-2026-12-23), so the patch now moves the whole gate.
+2026-12-23), so the patch moves the whole gate.
 
 ## Where this leaves the rows
 
-Over signoff's 40 samples the mirrored default meets offset_sigma, offset_3sigma,
-decision_errors and kickback after extraction, and all four faults are caught. resolve_time,
-energy and area stay missed, each in signoff/pending with the default's figure, after three
-recorded attempts on the shelf plans, the trials of the mirrored plan and, for energy and
-area, the sizing study's attempts (doc/studies/sizing.md). Routing the pairs as mirror images
-brought the 300-sample sigma from 1.5 to 1.7 times the schematic's down to about 1.1 times,
-and the wider cancelling devices brought the kickback under its limit and most of the
-systematic offset away. The 300-sample offset still misses the project's 8.5 mV target and
-offset_sigma's 10 mV at every temperature, which signoff's 40 samples meet (section above). resolve_time
-is twice its limit at ss_hot, energy more than twice and area six times; these were out of
-reach on the schematic already for energy and area, and resolve_time doubled with the wiring.
-Moving them needs changes of the circuit for its wiring, not another order of these rows:
-clock buffers sized for the wire they drive, and a latch sized with its OA and OB load known.
+The isolated default meets offset_sigma, offset_3sigma, decision_errors and kickback after
+extraction over signoff's 40 samples, and the offset rows over 300 samples with margin
+(7.60 mV at worst against 10 mV and the project's 8.5 mV target). resolve_time, energy and
+area stay missed, each in signoff/pending with its figure. resolve_time is about twice its
+limit at ss_hot, energy about four times and area six times. Energy and area were out of reach
+on the schematic already, and the input size that the offset needs raised the energy again.
+Moving them needs changes of the circuit for its wiring rather than another order of rows:
+clock buffers sized for the wire they drive, a latch sized with its OA and OB load known, and
+a hand-planned cell without the grid router's channels.
 
-Two findings of the dense plan's sizing qualify this. Read on settled outputs, the default's
-40 samples miss offset_3sigma at 125 C by 0.63 mV (section "The offset bench's read time"),
-and over 40 mismatch samples at ff_cold its kickback passes 20 mV in 9 samples. The dense plan
-at offset-first sizes closes the offset, 7.92 mV at 125 C over 300 samples with a settled
-read, but its kickback of 32 mV, from an input pair of twice the area whose charge no timing of
-the cancelling edge follows at every corner, keeps it from being the default. Closing both
-needs a cancellation that tracks the input pair's charge over the whole evaluation, or an input
-stage that takes less from the bitlines, before the sizes can grow again.
+The isolated inputs bring their own misses. The gates droop while SAE is high and come back
+only through two switches in series after GC falls. So the threshold one 1 ns precharge after
+a 200 mV decision of BL high and the one after BLB high are 56 mV apart at tt, a read whose difference develops just
+before SAE meets the latch with half of it at 40 uA, and the lines step by up to 29 mV just
+after the kickback window. Each of these needs a faster or earlier gate restore, a single
+switch a side or wider switches, with the feedthrough that they add to the kickback weighed
+against the 13 mV of margin left.
