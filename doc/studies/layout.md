@@ -90,8 +90,8 @@ holds a ringed copy of 2.4 um fingers for signoff's primitive checks.
 These variants were screened on scratch copies of the plan, each after `signoff run
 signoff/sense_amp.toml --only drc,lvs,pex`, with the decision bench at the nine corners and
 the offset over the first 60 samples of `python -m keisense.studies.monte_carlo --netlist
-extracted` (2026-12-24). They are screening runs, and the choice was made on the 300-sample
-run below.
+extracted` (2026-12-24). They are screening runs of 60 samples, and only the chosen design was
+then run over 300 samples (below) before its one signoff run.
 
 | change | what it did |
 |---|---|
@@ -214,7 +214,11 @@ The reconnection bench (benches/sense_amp/reconnect.sp) holds the bitlines float
 falls, after the kickback row's 200 ps window, and between then and 800 ps the lines stand
 23.1 to 29.0 mV (fs_hot) off their level before SAE rose on the first cycle and 14.6 to
 24.1 mV on the second. The kickback row does not see this step, so a column must hold its
-bitline precharge on until the switches have closed.
+bitline precharge on until the switches have closed. Two checks of these figures, by hand on
+the bench's own transient at tt: just before GC falls, G stands at 1.024 V and BL at
+1.2015 V, so charge sharing of about 22 fF on G with the 100 fF line moves BL by
+22 / 122 x 177 mV = 32 mV, against the 26.3 mV that BL falls by; and the history deck, whose
+SAE is an ideal 20 ps edge, puts GC's fall 345 ps after SAE's at tt, against 369 ps here.
 
 The W-halved fault is about six times weaker on isolated inputs (fifth review, W3). In the
 fault run of the signoff run above, device A at half width moves the offset by 2.9, 4.1 and
