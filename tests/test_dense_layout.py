@@ -122,15 +122,20 @@ def test_the_default_width_is_the_least_area_that_routes():
             dense_layout(width=width)
 
 
-def test_mirrored_pairs_are_drawn_as_mirror_images():
-    layout = mirrored_layout()
+def assert_mirror_images(layout, pairs):
     router, axis = layout.anchors["router"], layout.anchors["core"].anchors["axis"]
-    for first, second in MIRROR_PAIRS:
+    for first, second in pairs:
         for name in router.drawn:
             mine = sorted(tuple(round(value, 4) for value in box) for box, net in router.drawn[name] if net == first)
             image = sorted(tuple(round(value, 4) for value in (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1]))
                            for box, net in router.drawn[name] if net == second)
             assert mine == image, (first, second, name)
+    return router
+
+
+def test_mirrored_pairs_are_drawn_as_mirror_images():
+    router = assert_mirror_images(mirrored_layout(), MIRROR_PAIRS)
+    for first, second in MIRROR_PAIRS:
         assert first in router.paired and second in router.paired
 
 
@@ -194,13 +199,7 @@ def isolated():
 
 
 def test_the_isolated_pairs_are_drawn_as_mirror_images(isolated):
-    router, axis = isolated.anchors["router"], isolated.anchors["core"].anchors["axis"]
-    for first, second in ISOLATED_PAIRS:
-        for name in router.drawn:
-            mine = sorted(tuple(round(value, 4) for value in box) for box, net in router.drawn[name] if net == first)
-            image = sorted(tuple(round(value, 4) for value in (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1]))
-                           for box, net in router.drawn[name] if net == second)
-            assert mine == image, (first, second, name)
+    assert_mirror_images(isolated, ISOLATED_PAIRS)
 
 
 def test_every_isolated_row_off_the_spine_has_its_mirror_image(isolated):
