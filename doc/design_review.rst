@@ -429,3 +429,9 @@ column come from the runs named in doc/studies/layout.md.
      - minor
      - New words, a shortest precharge.
      - Done. doc/sense_amp.md.
+   * - F4
+     - The datasheet let a 1 ns precharge serve at tt and ss_cold; it shifts the next decision
+       there too (-55.74 and -72.22 mV).
+     - minor
+     - New words.
+     - Done. doc/sense_amp.md.

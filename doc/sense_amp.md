@@ -24,12 +24,13 @@ So Q rises when BL is above BLB at the rising SAE, QB when BLB is above BL, and 
 holds while SAE stays high. When SAE falls the bitline switches close at once and the gate
 switches once GC has fallen, 288 to 521 ps later on the extraction.
 
-At ss_hot a 1 ns precharge is too short. The output that was high is still at VDD when SAE
-rises again (it falls under 10 % of VDD 1.24 ns after SAE falls, 0.87 ns at tt, on the
-decision bench's deck), and the next decision's offset depends on the last one, mostly
-because the input gates have not come back to their bitlines (section "Precharge time and
-history"). A precharge of at least 2 ns keeps that shift within 5 mV at tt and ss_cold, and
-ss_hot needs more.
+A 1 ns precharge is too short. The next decision's offset depends on the last one, mostly
+because the input gates have not come back to their bitlines (-55.74 mV at tt and -72.22 mV at
+ss_cold after a 200 mV decision, section "Precharge time and history"). At ss_hot and ss_cold
+the output that was high is also still high when SAE rises again (at ss_hot it falls under
+10 % of VDD 1.24 ns after SAE falls, 0.87 ns at tt, on the decision bench's deck). A
+precharge of at least 2 ns keeps that shift within 5 mV at tt and ss_cold, and ss_hot needs
+more.
 
 | device group | size (W / L, fingers) | primitive |
 |---|---|---|
